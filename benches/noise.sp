@@ -1,0 +1,55 @@
+noise: input-referred noise of the continuous-time path, 1 Hz to 5 kHz
+
+.param cdl=1n
+.csparam background=300e-9
+.include benches/lib/supplies.inc
+.include benches/lib/ota_fixture.inc
+.include spice/afe.spice
+
+* bare 1 nF from each input to the scanned node, held at mid-supply
+vre RE 0 {vdd/2}
+cin1 WE1 RE {cdl}
+cin2 WE2 RE {cdl}
+
+* background of either ramp, a bench source across each capacitor
+ibg1 RE WE1 dc 0
+ibg2 RE WE2 dc 0
+
+xafe AVDD 0 WE1 WE2 VREF IBA ITEST 0 AVDD 0 AVDD SUM afe
+* DAC held in one state, sinking from SUM
+xfixdac DVDD 0 ib_dac DVDD 0 SUM VCM_MOD VCM_MOD dac
+
+* noise input: current into WE1
+iin 0 WE1 dc 0 ac 1
+
+.control
+set num_threads=1
+set filetype=ascii
+
+foreach case rest up down
+  strcmp isup $case up
+  strcmp isdown $case down
+  alter ibg1 dc = 0
+  alter ibg2 dc = 0
+  if $isup = 0
+    alter ibg1 dc = $&background
+    alter ibg2 dc = $&background
+  end
+  if $isdown = 0
+    alter ibg1 dc = -$&background
+    alter ibg2 dc = -$&background
+  end
+  op
+  strcmp isrest $case rest
+  if $isrest = 0
+    print @m.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xafe.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id] > iq.txt
+    print @m.xafe.xcore.xmn11.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcore.xmn12.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcore.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xafe.xcore.xmp12.msky130_fd_pr__pfet_g5v0d10v5[id] >> iq.txt
+  end
+  noise v(vint) iin dec 20 1 10k 1
+  setplot previous
+  write noise_{$case}.raw
+  destroy all
+end
+.endc
+
+.end

@@ -1,0 +1,38 @@
+rejection: background residual of matched electrodes on both ramps
+
+.param cdl=1n
+.option reltol=1e-4
+.param vstart={vdd/2 - 0.0675}
+.include benches/lib/supplies.inc
+.include benches/lib/electrodes.inc
+.include benches/lib/ota_fixture.inc
+.include spice/afe.spice
+
+* scan: up at 300 V/s, apex at 450 us, back down
+vscan SCAN 0 pwl(0 {vstart} 450u {vstart + 0.135} 900u {vstart})
+
+xafe AVDD 0 WE1 WE2 VREF IBA ITEST 0 AVDD 0 AVDD SUM afe
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* rest reading and quiescent state
+op
+print i(vsense) > rest.txt
+print @m.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xafe.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id] > iq.txt
+print @m.xafe.xcore.xmn11.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcore.xmn12.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcore.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xafe.xcore.xmp12.msky130_fd_pr__pfet_g5v0d10v5[id] >> iq.txt
+
+* window plan
+echo "up_open = 250e-6" > plan.txt
+echo "up_ideal = 0" >> plan.txt
+echo "down_open = 700e-6" >> plan.txt
+echo "down_ideal = 0" >> plan.txt
+
+save i(vsense)
+tran 100n 901u
+wrdata rejection.txt i(vsense)
+.endc
+
+.end

@@ -1,0 +1,179 @@
+"""Bench figures from the files a deck wrote"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+QUIESCENT_LOW = 25e-9
+QUIESCENT_HIGH = 100e-9
+FULL_SCALE = 50e-9
+PERIOD = 781.25e-9
+WINDOW_BITS = 256
+
+
+def say(name, value):
+    print(f"{name} = {value:.8g}")
+
+
+def quiescent(folder, required=True):
+    """Check the operating-point currents of the class-AB devices."""
+    path = os.path.join(folder, "iq.txt")
+    if not required and not os.path.exists(path):
+        return
+    values = measure.read_values(path)
+    for name, value in values.items():
+        say("iq_" + short_name(name) + "_na", abs(value) * 1e9)
+    outside = measure.check_band(values, QUIESCENT_LOW, QUIESCENT_HIGH)
+    if outside:
+        raise measure.MeasureError("quiescent current outside 25 to 100 nA: "
+                                   + ", ".join(short_name(name) for name in outside))
+
+
+def short_name(probe):
+    """xcmr.xmn1 from @m.xdut.xafe.xcmr.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]"""
+    parts = probe.strip("@").split("[")[0].split(".")
+    parts = [part for part in parts if part not in ("m", "xdut", "xafe")
+             and not part.startswith("msky130")]
+    return "_".join(part[1:] if part.startswith("x") else part for part in parts)
+
+
+def plan_windows(folder):
+    values = measure.read_values(os.path.join(folder, "plan.txt"))
+    names = sorted({key.rsplit("_", 1)[0] for key in values if key.endswith("_open")})
+    if not names:
+        raise measure.MeasureError("plan.txt names no window")
+    return [(name, values[name + "_open"], values[name + "_ideal"]) for name in names], values
+
+
+def chain(folder):
+    quiescent(folder)
+    windows, plan = plan_windows(folder)
+    table = measure.read_table(os.path.join(folder, "chain.txt"))
+    time = measure.column(table, "time")
+    clock = measure.column(table, "v(clksrc)")
+    bits = measure.column(table, "v(bs)")
+    threshold = plan["dvdd"] / 2
+
+    errors = []
+    powers = []
+    for name, t_open, ideal in windows:
+        ones, edges = measure.count_ones(time, clock, bits, t_open, WINDOW_BITS, threshold)
+        value = measure.reading(ones, WINDOW_BITS, FULL_SCALE)
+        errors.append(value - ideal)
+        say(f"reading_{name}_na", value * 1e9)
+        t_stop = edges[-1] + PERIOD / 2
+        supply = -(plan["vdd"] * measure.column(table, "i(vavdd)")
+                   + plan["dvdd"] * measure.column(table, "i(vdvdd)"))
+        powers.append(measure.window_mean(time, supply, t_open, t_stop))
+        cmr = [measure.window_mean(time, measure.column(table, column_name), t_open, t_stop)
+               for column_name in ("cmr_out1", "cmr_out2")]
+        say(f"cmr_{name}_na", 1e9 * (cmr[0] + cmr[1]) / 2)
+
+    say("error_na", abs(measure.worst_abs(errors)) * 1e9)
+    say("power_uw", float(np.mean(powers)) * 1e6)
+
+
+def rejection(folder):
+    quiescent(folder)
+    windows, _ = plan_windows(folder)
+    table = measure.read_table(os.path.join(folder, "rejection.txt"))
+    time = measure.column(table, "time")
+    current = measure.column(table, "i(vsense)")
+    rest = measure.read_values(os.path.join(folder, "rest.txt"))
+    say("rest_na", list(rest.values())[0] * 1e9)
+
+    means = []
+    for name, t_open, _ in windows:
+        mean = measure.window_mean(time, current, t_open, t_open + 200e-6)
+        means.append(mean)
+        say(f"window_{name}_na", mean * 1e9)
+    say("residual_na", measure.worst_abs(means) * 1e9)
+
+
+def loop(folder):
+    quiescent(folder, required=False)
+    margins = []
+    for path in sorted(os.listdir(folder)):
+        if not (path.startswith("loop_") and path.endswith(".txt")):
+            continue
+        table = measure.read_table(os.path.join(folder, path))
+        frequency = measure.column(table, "frequency")
+        voltage = measure.column(table, "tv_re") + 1j * measure.column(table, "tv_im")
+        current = measure.column(table, "ti_re") + 1j * measure.column(table, "ti_im")
+        gain = measure.middlebrook(voltage, current)
+        margin = min(measure.phase_margins(frequency, gain))
+        say(f"margin_{path[5:-4]}_deg", margin)
+        margins.append(margin)
+    if not margins:
+        raise measure.MeasureError("no loop_*.txt written")
+    say("phase_margin_deg", min(margins))
+
+
+def noise(folder):
+    quiescent(folder)
+    totals = []
+    for path in sorted(os.listdir(folder)):
+        if not (path.startswith("noise_") and path.endswith(".raw")):
+            continue
+        table = measure.read_raw(os.path.join(folder, path))
+        for name, density in table.items():
+            if name.startswith("onoise") and (np.any(~np.isfinite(density)) or np.any(density < 0)):
+                raise measure.MeasureError(f"{path}: {name} is negative or NaN")
+        frequency = measure.column(table, "frequency")
+        density = measure.column(table, "inoise_spectrum")
+        total = measure.integrate_noise(frequency, density, 1.0, 5e3)
+        say(f"in_{path[6:-4]}_pa", total * 1e12)
+        totals.append(total)
+    if not totals:
+        raise measure.MeasureError("no noise_*.raw written")
+    say("in_rms_pa", max(totals) * 1e12)
+
+
+def startup(folder):
+    values = measure.read_values(os.path.join(folder, "plan.txt"))
+    table = measure.read_table(os.path.join(folder, "startup.txt"))
+    time = measure.column(table, "time")
+    sum_peak = float(np.max(measure.column(table, "v(xdut.sum)")))
+    say("sum_peak_v", sum_peak)
+    if sum_peak > values["sum_limit"]:
+        raise measure.MeasureError(f"SUM reached {sum_peak:.3f} V, over the 1.8 V devices' "
+                                   f"{values['sum_limit']:.2f} V")
+    conditions = []
+    for name in table:
+        if name.startswith("iq_"):
+            magnitude = np.abs(table[name])
+            conditions.append((magnitude >= QUIESCENT_LOW) & (magnitude <= QUIESCENT_HIGH))
+    if len(conditions) < 8:
+        raise measure.MeasureError(f"{len(conditions)} class-AB device currents, 8 expected")
+    vref = measure.column(table, "v(vref)")
+    for pin in ("v(we1)", "v(we2)"):
+        conditions.append(np.abs(measure.column(table, pin) - vref) <= 5e-3)
+    settle = measure.settle_time(time, conditions, values["supplies_up"])
+    say("settle_us", settle * 1e6)
+
+
+BENCHES = {"chain": chain, "rejection": rejection, "loop": loop, "noise": noise,
+           "startup": startup, "quiescent": quiescent}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args()
+    print(f"post: {args.bench} in {args.folder}", file=sys.stderr)
+    try:
+        BENCHES[args.bench](args.folder)
+    except (measure.MeasureError, KeyError) as error:
+        print(f"post {args.bench} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

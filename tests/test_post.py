@@ -1,0 +1,146 @@
+"""Bench post-processing tests"""
+
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+POST = os.path.join(HERE, "..", "scripts", "post.py")
+CASES = os.path.join(HERE, "cases")
+PERIOD = 781.25e-9
+
+
+def run_post(bench, folder):
+    result = subprocess.run([sys.executable, POST, bench, "--folder", str(folder)],
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def write_values(path, values):
+    with open(path, "w") as handle:
+        for name, value in values.items():
+            handle.write(f"{name} = {value}\n")
+
+
+def write_chain(folder, ones_per_window, iq=50e-9):
+    """A chain run of four windows with a known count of ones in each."""
+    names = ["down_neg", "down_pos", "up_neg", "up_pos"]
+    ideals = [-10e-9, 10e-9, -10e-9, 10e-9]
+    opens = [1150e-6, 1600e-6, 700e-6, 250e-6]
+    plan = {"vdd": 3.3, "dvdd": 1.8}
+    for name, ideal, t_open in zip(names, ideals, opens):
+        plan[name + "_open"] = t_open
+        plan[name + "_ideal"] = ideal
+    write_values(folder / "plan.txt", plan)
+    write_values(folder / "iq.txt", {"@m.xdut.xafe.xcmr.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]": iq,
+                                     "@m.xdut.xafe.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]": -iq})
+    periods = int(1810e-6 / PERIOD)
+    edges = (np.arange(periods) + 0.5) * PERIOD
+    bits = np.zeros(periods)
+    for name, t_open in zip(names, opens):
+        first = int(np.searchsorted(edges, t_open))
+        bits[first:first + ones_per_window[name]] = 1
+    time = np.sort(np.concatenate([edges - 2e-9, edges + 2e-9, edges + PERIOD / 2]))
+    clock = np.where(np.isin(time, edges + 2e-9), 1.8, 0.0)
+    level = np.interp(time, edges, bits, left=0, right=0)
+    level = np.where(level > 0.5, 1.8, 0.0)
+    supply_avdd = np.full_like(time, -6e-6)
+    supply_dvdd = np.full_like(time, -5e-6)
+    cmr = np.full_like(time, 300e-9)
+    with open(folder / "chain.txt", "w") as handle:
+        handle.write(" time v(clksrc) v(bs) i(vavdd) i(vdvdd) cmr_out1 cmr_out2\n")
+        for row in zip(time, clock, level, supply_avdd, supply_dvdd, cmr, cmr):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_chain_known_windows(tmp_path):
+    write_chain(tmp_path, {"up_pos": 154, "up_neg": 102, "down_neg": 103, "down_pos": 153})
+    code, figures, _ = run_post("chain", tmp_path)
+    assert code == 0
+    assert figures["reading_up_pos_na"] == pytest.approx(10.15625)
+    assert figures["reading_up_neg_na"] == pytest.approx(-10.15625)
+    assert figures["reading_down_neg_na"] == pytest.approx(-9.765625)
+    assert figures["error_na"] == pytest.approx(0.234375)
+    assert figures["power_uw"] == pytest.approx(3.3 * 6 + 1.8 * 5, rel=1e-6)
+    assert figures["cmr_up_pos_na"] == pytest.approx(300)
+
+
+def test_chain_error_picks_worst_in_either_order(tmp_path):
+    write_chain(tmp_path, {"up_pos": 180, "up_neg": 102, "down_neg": 102, "down_pos": 154})
+    assert run_post("chain", tmp_path)[1]["error_na"] == pytest.approx(10.3125)
+    write_chain(tmp_path, {"up_pos": 154, "up_neg": 102, "down_neg": 102, "down_pos": 180})
+    assert run_post("chain", tmp_path)[1]["error_na"] == pytest.approx(10.3125)
+
+
+def test_chain_fails_on_dead_class_ab_device_or_missing_data(tmp_path):
+    write_chain(tmp_path, {"up_pos": 154, "up_neg": 102, "down_neg": 103, "down_pos": 153}, iq=5e-9)
+    code, figures, message = run_post("chain", tmp_path)
+    assert code == 1 and "error_na" not in figures and "outside 25 to 100 nA" in message
+    write_chain(tmp_path, {"up_pos": 154, "up_neg": 102, "down_neg": 103, "down_pos": 153})
+    os.remove(tmp_path / "chain.txt")
+    assert run_post("chain", tmp_path)[0] == 1
+
+
+def write_loop(folder, name, gain, pole1, pole2):
+    frequency = np.logspace(0, 8, 801)
+    s = 2j * np.pi * frequency
+    loop = gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+    ratio = 0.3
+    voltage = loop * (1 + ratio) + ratio
+    current = loop * (1 + 1 / ratio) + 1 / ratio
+    with open(folder / f"loop_{name}.txt", "w") as handle:
+        handle.write(" frequency tv_re tv_im ti_re ti_im\n")
+        for row in zip(frequency, voltage.real, voltage.imag, current.real, current.imag):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_loop_reports_the_lowest_margin(tmp_path):
+    write_loop(tmp_path, "rest", 1000.0, 100.0, 1e7)
+    write_loop(tmp_path, "up", 1000.0, 100.0, 1e5)
+    code, figures, _ = run_post("loop", tmp_path)
+    assert code == 0
+    assert figures["margin_rest_deg"] > 85
+    assert 45 < figures["phase_margin_deg"] < 60
+    os.rename(tmp_path / "loop_up.txt", tmp_path / "loop_a.txt")
+    assert 45 < run_post("loop", tmp_path)[1]["phase_margin_deg"] < 60
+
+
+def test_loop_without_data_fails(tmp_path):
+    assert run_post("loop", tmp_path)[0] == 1
+
+
+def test_noise_worst_case_and_bad_contribution(tmp_path):
+    write_values(tmp_path / "iq.txt", {"a": 50e-9})
+    shutil.copy(os.path.join(CASES, "noise_good.raw"), tmp_path / "noise_rest.raw")
+    code, figures, _ = run_post("noise", tmp_path)
+    assert code == 0
+    assert figures["in_rms_pa"] == pytest.approx(70.7036, rel=1e-3)
+    shutil.copy(os.path.join(CASES, "noise_nan.raw"), tmp_path / "noise_up.raw")
+    code, figures, message = run_post("noise", tmp_path)
+    assert code == 1 and "negative or NaN" in message
+
+
+def test_rejection_keeps_the_sign_of_the_worse_window(tmp_path):
+    write_values(tmp_path / "iq.txt", {"a": 50e-9})
+    write_values(tmp_path / "rest.txt", {"i(vsense)": 0.4e-9})
+    write_values(tmp_path / "plan.txt", {"up_open": 250e-6, "up_ideal": 0, "down_open": 700e-6,
+                                         "down_ideal": 0})
+    time = np.linspace(0, 900e-6, 901)
+    current = np.where(time < 500e-6, 1.0e-9, -2.5e-9)
+    with open(tmp_path / "rejection.txt", "w") as handle:
+        handle.write(" time i(vsense)\n")
+        for row in zip(time, current):
+            handle.write(f"{row[0]:.9e} {row[1]:.9e}\n")
+    code, figures, _ = run_post("rejection", tmp_path)
+    assert code == 0
+    assert figures["residual_na"] == pytest.approx(-2.5)
+    assert figures["window_up_na"] == pytest.approx(1.0)
+    assert figures["rest_na"] == pytest.approx(0.4)
