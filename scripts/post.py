@@ -50,11 +50,16 @@ def plan_windows(folder):
     return [(name, values[name + "_open"], values[name + "_ideal"]) for name in names], values
 
 
-def chain(folder):
+def windowed_run(folder, name):
+    """Quiescent check, window plan and waveforms of a run with timed windows."""
     quiescent(folder)
     windows, plan = plan_windows(folder)
-    table = measure.read_table(os.path.join(folder, "chain.txt"))
-    time = measure.column(table, "time")
+    table = measure.read_table(os.path.join(folder, name))
+    return windows, plan, table, measure.column(table, "time")
+
+
+def chain(folder):
+    windows, plan, table, time = windowed_run(folder, "chain.txt")
     clock = measure.column(table, "v(clksrc)")
     bits = measure.column(table, "v(bs)")
     threshold = plan["dvdd"] / 2
@@ -79,10 +84,7 @@ def chain(folder):
 
 
 def rejection(folder):
-    quiescent(folder)
-    windows, _ = plan_windows(folder)
-    table = measure.read_table(os.path.join(folder, "rejection.txt"))
-    time = measure.column(table, "time")
+    windows, _, table, time = windowed_run(folder, "rejection.txt")
     current = measure.column(table, "i(vsense)")
     rest = measure.read_values(os.path.join(folder, "rest.txt"))
     say("rest_na", list(rest.values())[0] * 1e9)

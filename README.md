@@ -17,7 +17,22 @@ A class-AB common-mode rejection amplifier (a folded-cascode differential-differ
 
 ## Results
 
-RESULTS_TABLE
+These figures come from the whole `signoff run signoff/sopfscvfront.toml` of 2026-12-20 (its `spec/table.md`), which also gave the CPU times in `doc/cpu_time.rst`. Every figure is from the schematic with estimated wire loads, at the corners tt, ss_cold and ff_hot. No block is drawn yet. The rejection row is unmet and pending, because the conveyor's mirror mismatch gives a random offset at SUM of about 4 nA sigma. The rows of the error model, the production-test sequencer and its flow are not built yet and stand in `signoff/pending`, as do the layout of the rejection amplifier and the planted faults.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Background residual, matched electrodes, 200 us mid-ramp, both directions (mean and 3 sigma) | at least -3, at most 3 | 13.416 | nA | ss_cold, 3sigma of 20 samples | -13.237 | 13.416 | missed on the schematic |
+| Background residual at 55 dB of rejection (mean and 3 sigma) | at least -0.53, at most 0.53 | 13.416 | nA | ss_cold, 3sigma of 20 samples | -13.237 | 13.416 | missed on the schematic (stretch) |
+| Chain reading of +-10 nA over the 300 nA background, mean of 256 bits, error at typical | at most 1.5 | 0.9375 | nA | tt | 0.9375 | 0.9375 | met on the schematic |
+| Chain reading of +-10 nA over the 300 nA background, mean of 256 bits, error | at most 1.5 | 0.9375 | nA | tt | 0.54688 | 0.9375 | met on the schematic |
+| Power from both supplies with scan and clock running | at most 60 | 27.649 | uW | tt | 27.649 | 27.649 | met on the schematic |
+| Rejection amplifier common-mode loop phase margin, 0.1 to 1 nF per electrode | at least 55 | 59.308 | deg | ff_hot cdl=100p | 59.308 | 73.78 | met on the schematic |
+| Conveyor regulation loop phase margin, 0.1 to 1 nF per electrode | at least 45 | 71.523 | deg | ff_hot cdl=100p | 71.523 | 82.492 | met on the schematic |
+| Integrator OTA loop phase margin | at least 45 | 80.579 | deg | ff_hot | 80.579 | 84.351 | met on the schematic |
+| Class-AB loops and floating sources settled after supply ramps in either order | at most 500 | 441.05 | us | ss_cold lag=-1m tramp=10u | 0 | 441.05 | met on the schematic |
+| Conveyor differential input impedance per input at 5 kHz | at most 10 | 2.4073 | kohm | ff_hot | 1.9948 | 2.4073 | met on the schematic |
+| Input-referred noise, 1 Hz to 5 kHz, 1 nF per input (.noise estimate of the continuous-time path) | at most 300 | 132.94 | pA | ss_cold | 125.13 | 132.94 | met on the schematic |
+| Input-referred noise, stretch | at most 150 | 132.94 | pA | ss_cold | 125.13 | 132.94 | met on the schematic (stretch) |
 
 ## Use
 
