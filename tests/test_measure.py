@@ -154,12 +154,12 @@ def test_read_table_and_values(tmp_path):
 
 
 def test_read_raw():
-    table = measure.read_raw(os.path.join(CASES, "noise_good.raw"))
+    table = measure.read_raw(os.path.join(CASES, "noise_good.raw.txt"))
     assert list(table) == ["frequency", "inoise_spectrum", "onoise.m.xm1"]
     assert table["frequency"][2] == pytest.approx(1e4)
     rms = measure.integrate_noise(table["frequency"], table["inoise_spectrum"], 1.0, 5e3)
     assert rms == pytest.approx(1e-12 * math.sqrt(4999.0), rel=1e-3)
     with pytest.raises(measure.MeasureError):
-        measure.read_raw(os.path.join(CASES, "noise_truncated.raw"))
+        measure.read_raw(os.path.join(CASES, "noise_truncated.raw.txt"))
     with pytest.raises(measure.MeasureError):
         measure.read_raw(os.path.join(CASES, "wrdata_good.txt"))

@@ -119,11 +119,11 @@ def test_loop_without_data_fails(tmp_path):
 
 def test_noise_worst_case_and_bad_contribution(tmp_path):
     write_values(tmp_path / "iq.txt", {"a": 50e-9})
-    shutil.copy(os.path.join(CASES, "noise_good.raw"), tmp_path / "noise_rest.raw")
+    shutil.copy(os.path.join(CASES, "noise_good.raw.txt"), tmp_path / "noise_rest.raw")
     code, figures, _ = run_post("noise", tmp_path)
     assert code == 0
     assert figures["in_rms_pa"] == pytest.approx(70.7036, rel=1e-3)
-    shutil.copy(os.path.join(CASES, "noise_nan.raw"), tmp_path / "noise_up.raw")
+    shutil.copy(os.path.join(CASES, "noise_nan.raw.txt"), tmp_path / "noise_up.raw")
     code, figures, message = run_post("noise", tmp_path)
     assert code == 1 and "negative or NaN" in message
 
