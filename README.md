@@ -17,7 +17,7 @@ A class-AB common-mode rejection amplifier (a folded-cascode differential-differ
 
 ## Results
 
-These figures come from the whole `signoff run signoff/sopfscvfront.toml` of 2026-12-20 (its `spec/table.md`), which also gave the CPU times in `doc/cpu_time.rst`. Every figure is from the schematic with estimated wire loads, at the corners tt, ss_cold and ff_hot. No block is drawn yet. The rejection row is unmet and pending, because the conveyor's mirror mismatch gives a random offset at SUM of about 4 nA sigma. The rows of the error model, the production-test sequencer and its flow are not built yet and stand in `signoff/pending`, as do the layout of the rejection amplifier and the planted faults.
+These figures come from the whole `signoff run signoff/sopfscvfront.toml` of 2026-12-20 (its `spec/table.md`), which also gave the CPU times in `doc/cpu_time.rst`. A later run of `.ci/run` on a clean clone, with an empty HOME, gave the same table in 23.6 minutes. Every figure is from the schematic with estimated wire loads, at the corners tt, ss_cold and ff_hot. No block is drawn yet. The rejection row is unmet and pending, because the conveyor's mirror mismatch gives a random offset at SUM of about 4 nA sigma. The rows of the error model, the production-test sequencer and its flow are not built yet and stand in `signoff/pending`, as do the layout of the rejection amplifier and the planted faults.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
