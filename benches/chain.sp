@@ -54,10 +54,12 @@ echo "vdd = $&vdd_value" >> plan.txt
 echo "dvdd = $&dvdd_value" >> plan.txt
 
 * scan with the clock running
-* kit models report a PMOS drain current as a magnitude, so sink is N less P
 save v(clksrc) v(bs) i(vavdd) i(vdvdd)
 save @m.xdut.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 100n 1801u
+
+* CMR current taken from each WE pin, positive when sinking
+* The kit's PMOS reports a positive drain current when it sources, so the sink is N less P.
 let cmr_out1 = @m.xdut.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xdut.xafe.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id]
 let cmr_out2 = @m.xdut.xafe.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xdut.xafe.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id]
 wrdata chain.txt v(clksrc) v(bs) i(vavdd) i(vdvdd) cmr_out1 cmr_out2

@@ -64,6 +64,8 @@ def chain(folder):
     bits = measure.column(table, "v(bs)")
     threshold = plan["dvdd"] / 2
 
+    supply = -(plan["vdd"] * measure.column(table, "i(vavdd)")
+               + plan["dvdd"] * measure.column(table, "i(vdvdd)"))
     errors = []
     powers = []
     for name, t_open, ideal in windows:
@@ -72,8 +74,6 @@ def chain(folder):
         errors.append(value - ideal)
         say(f"reading_{name}_na", value * 1e9)
         t_stop = edges[-1] + PERIOD / 2
-        supply = -(plan["vdd"] * measure.column(table, "i(vavdd)")
-                   + plan["dvdd"] * measure.column(table, "i(vdvdd)"))
         powers.append(measure.window_mean(time, supply, t_open, t_stop))
         cmr = [measure.window_mean(time, measure.column(table, column_name), t_open, t_stop)
                for column_name in ("cmr_out1", "cmr_out2")]
