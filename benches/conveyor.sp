@@ -1,6 +1,7 @@
 conveyor: differential input impedance of the front end at 5 kHz
 
 .include benches/lib/supplies.inc
+.include benches/lib/dem.inc
 .include benches/lib/ota_fixture.inc
 .include spice/afe.spice
 
@@ -8,7 +9,7 @@ conveyor: differential input impedance of the front end at 5 kHz
 cpad1 WE1 0 2p
 cpad2 WE2 0 2p
 
-xafe AVDD 0 WE1 WE2 VREF IBA ITEST 0 AVDD 0 AVDD SUM afe
+xafe AVDD 0 WE1 WE2 VREF IBA ITEST 0 AVDD 0 AVDD 0 AVDD dem demb SUM afe
 
 * differential test current, +i into WE1 and -i into WE2
 iz1 0 WE1 dc 0 ac 1

@@ -2,11 +2,12 @@ integrator_loop: loop gain of the integrator OTA around Cint, SUM loaded by the 
 
 .param cdl=1n
 .include benches/lib/supplies.inc
+.include benches/lib/dem.inc
 .include benches/lib/electrodes.inc
 .include spice/afe.spice
 
 vscan SCAN 0 {vdd/2}
-xafe AVDD 0 WE1 WE2 VREF IBA ITEST 0 AVDD 0 AVDD SUM afe
+xafe AVDD 0 WE1 WE2 VREF IBA ITEST 0 AVDD 0 AVDD 0 AVDD dem demb SUM afe
 
 * integrator opened between the OTA output and Cint
 xbias DVDD 0 IBD VCM_MOD ib_ota ib_dac bias_mod

@@ -3,6 +3,7 @@ noise: input-referred noise of the continuous-time path, 1 Hz to 5 kHz
 .param cdl=1n
 .csparam background=300e-9
 .include benches/lib/supplies.inc
+.include benches/lib/dem.inc
 .include benches/lib/ota_fixture.inc
 .include spice/afe.spice
 
@@ -15,7 +16,7 @@ cin2 WE2 RE {cdl}
 ibg1 RE WE1 dc 0
 ibg2 RE WE2 dc 0
 
-xafe AVDD 0 WE1 WE2 VREF IBA ITEST 0 AVDD 0 AVDD SUM afe
+xafe AVDD 0 WE1 WE2 VREF IBA ITEST 0 AVDD 0 AVDD 0 AVDD dem demb SUM afe
 * DAC held in one state, sinking from SUM
 xfixdac DVDD 0 ib_dac DVDD 0 SUM VCM_MOD VCM_MOD dac
 

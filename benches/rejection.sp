@@ -4,6 +4,7 @@ rejection: background residual of matched electrodes on both ramps
 .option reltol=1e-4
 .param vstart={vdd/2 - 0.0675}
 .include benches/lib/supplies.inc
+.include benches/lib/dem.inc
 .include benches/lib/electrodes.inc
 .include benches/lib/ota_fixture.inc
 .include spice/afe.spice
@@ -11,7 +12,7 @@ rejection: background residual of matched electrodes on both ramps
 * scan: up at 300 V/s, apex at 450 us, back down
 vscan SCAN 0 pwl(0 {vstart} 450u {vstart + 0.135} 900u {vstart})
 
-xafe AVDD 0 WE1 WE2 VREF IBA ITEST 0 AVDD 0 AVDD SUM afe
+xafe AVDD 0 WE1 WE2 VREF IBA ITEST 0 AVDD 0 AVDD 0 AVDD dem demb SUM afe
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * afe: analog front end on AVDD
 
-.subckt afe AVDD VSS WE1 WE2 VREF IBA ITEST S1 S1B S2 S2B SUM
+.subckt afe AVDD VSS WE1 WE2 VREF IBA ITEST S1 S1B S2 S2B S3 S3B DEM DEMB SUM
 
 * bias and reference
 xbias VSS IBA ib_cmr ib_core ib_amp bias_afe
