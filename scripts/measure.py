@@ -192,3 +192,53 @@ def check_band(values, low, high):
         raise MeasureError("no values to check")
     return sorted(name for name, value in values.items()
                   if not math.isfinite(value) or not low <= abs(value) <= high)
+
+
+def peak_to_peak(time, signal, t_start, t_stop):
+    """Peak-to-peak value of a waveform over [t_start, t_stop]."""
+    if t_stop <= t_start or time[0] > t_start or time[-1] < t_stop:
+        raise MeasureError(f"window {t_start:g} to {t_stop:g} s lies outside the run")
+    inside = (time >= t_start) & (time <= t_stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two points in the window")
+    return float(np.max(signal[inside]) - np.min(signal[inside]))
+
+
+def dac_windows(time, clock, bits, vint, cint, threshold, t_from, count, step, full_scale):
+    """Mean conveyor current over windows of `count` DAC periods, starting every `step` periods.
+
+    Charge balance at the summing node: the reading of the bits in a window, less Cint times
+    the integrator's change across it over its length. Windows run from one falling clock edge
+    (a DAC update) to another, and each bit is the DAC state sampled at the rising edge between.
+    """
+    falling = crossings(time, clock, threshold, rising=False)
+    rising = crossings(time, clock, threshold, rising=True)
+    falling = falling[falling >= t_from]
+    if len(falling) < count + 1:
+        raise MeasureError(f"only {len(falling)} DAC updates after {t_from:g} s, {count + 1} needed")
+    if cint <= 0:
+        raise MeasureError("integrator capacitance must be positive")
+    windows = []
+    for first in range(0, len(falling) - count, step):
+        t_start, t_stop = falling[first], falling[first + count]
+        edges = rising[(rising > t_start) & (rising < t_stop)]
+        if len(edges) != count:
+            raise MeasureError(f"{len(edges)} decisions between {t_start:g} and {t_stop:g} s")
+        ones = int(np.sum(np.interp(edges, time, bits) > threshold))
+        swing = np.interp(t_stop, time, vint) - np.interp(t_start, time, vint)
+        current = reading(ones, count, full_scale) - cint * swing / (t_stop - t_start)
+        windows.append((t_start, t_stop, current))
+    return windows
+
+
+def recovery_time(windows, errors, limit, t_from):
+    """Time from t_from to the start of the first window after which every error is within limit."""
+    if len(windows) != len(errors) or not windows:
+        raise MeasureError("no windows to judge")
+    outside = [index for index, error in enumerate(errors) if not abs(error) <= limit]
+    if not outside:
+        return windows[0][0] - t_from
+    last = outside[-1]
+    if last == len(windows) - 1:
+        raise MeasureError(f"still {errors[-1] * 1e9:.2f} nA off at the end of the run")
+    return windows[last + 1][0] - t_from

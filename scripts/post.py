@@ -14,6 +14,9 @@ QUIESCENT_HIGH = 100e-9
 FULL_SCALE = 50e-9
 PERIOD = 781.25e-9
 WINDOW_BITS = 256
+DEM_BITS = 64
+RECOVERY_LIMIT = 1.5e-9
+RIPPLE_SPAN = 100e-6
 
 
 def say(name, value):
@@ -159,8 +162,44 @@ def startup(folder):
     say("settle_us", settle * 1e6)
 
 
+def overload(folder):
+    quiescent(folder)
+    plan = measure.read_values(os.path.join(folder, "plan.txt"))
+    table = measure.read_table(os.path.join(folder, "overload.txt"))
+    time = measure.column(table, "time")
+    threshold = plan["dvdd"] / 2
+
+    # one DEM period a window, so that the mirrors' exchange cancels in each
+    windows = measure.dac_windows(time, measure.column(table, "v(clksrc)"),
+                                  measure.column(table, "v(bs)"),
+                                  measure.column(table, "v(xdut.xmod.vint)"), plan["cint"],
+                                  threshold, plan["release"], DEM_BITS, DEM_BITS // 8, FULL_SCALE)
+    pin_current = measure.column(table, "i(vmeter1)") - measure.column(table, "i(vmeter2)")
+    errors = [current - measure.window_mean(time, pin_current, t_start, t_stop)
+              for t_start, t_stop, current in windows]
+    say("final_error_na", errors[-1] * 1e9)
+    recovery = measure.recovery_time(windows, errors, RECOVERY_LIMIT, plan["release"])
+    say("recovery_us", recovery * 1e6)
+    ripple(time, table, time[-1] - RIPPLE_SPAN)
+
+
+def ripple(time, table, t_start):
+    offset = measure.column(table, "v(we1)") - measure.column(table, "v(vref)")
+    say("ripple_mv", measure.peak_to_peak(time, offset, t_start, time[-1]) * 1e3)
+
+
+def open_electrode(folder):
+    plan = measure.read_values(os.path.join(folder, "plan.txt"))
+    table = measure.read_table(os.path.join(folder, "open_electrode.txt"))
+    time = measure.column(table, "time")
+    if time[-1] - plan["settled"] < RIPPLE_SPAN * 0.99:
+        raise measure.MeasureError("run too short after settling")
+    ripple(time, table, plan["settled"])
+
+
 BENCHES = {"chain": chain, "rejection": rejection, "loop": loop, "noise": noise,
-           "startup": startup, "quiescent": quiescent}
+           "startup": startup, "quiescent": quiescent, "overload": overload,
+           "open_electrode": open_electrode}
 
 
 def main():

@@ -163,3 +163,48 @@ def test_read_raw():
         measure.read_raw(os.path.join(CASES, "noise_truncated.raw.txt"))
     with pytest.raises(measure.MeasureError):
         measure.read_raw(os.path.join(CASES, "wrdata_good.txt"))
+
+
+def test_peak_to_peak_of_a_sine_and_a_window_outside():
+    time = np.linspace(0, 100e-6, 2001)
+    signal = 1.65 + 2e-3 * np.sin(2 * np.pi * 50e3 * time)
+    assert measure.peak_to_peak(time, signal, 20e-6, 100e-6) == pytest.approx(4e-3, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak(time, signal, 50e-6, 120e-6)
+
+
+def test_dac_windows_charge_balance():
+    time, clock, bits = clocked_stream([0] + [1] * 64 + [0] * 63)
+    vint = 0.9 + 0.04 * time / (64 * PERIOD)
+    windows = measure.dac_windows(time, clock, bits, vint, 1e-12, 0.9, 0.0, 64, 64, 50e-9)
+    assert len(windows) == 1
+    t_start, t_stop, current = windows[0]
+    assert t_stop - t_start == pytest.approx(64 * PERIOD, rel=1e-3)
+    assert current == pytest.approx(50e-9 - 0.8e-9, rel=1e-3)
+    time, clock, bits = clocked_stream([0] * 64 + [0] * 64)
+    _, _, current = measure.dac_windows(time, clock, bits, vint, 1e-12, 0.9, 0.0, 64, 64, 50e-9)[0]
+    assert current == pytest.approx(-50e-9 - 0.8e-9, rel=1e-3)
+
+
+def test_dac_windows_refuse_a_short_run_and_no_capacitance():
+    time, clock, bits = clocked_stream([1] * 40)
+    vint = np.full_like(time, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.dac_windows(time, clock, bits, vint, 1e-12, 0.9, 0.0, 64, 8, 50e-9)
+    time, clock, bits = clocked_stream([1] * 80)
+    vint = np.full_like(time, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.dac_windows(time, clock, bits, vint, 0.0, 0.9, 0.0, 64, 8, 50e-9)
+
+
+def test_recovery_time_in_either_order_and_unrecovered():
+    windows = [(10e-6 * index, 10e-6 * index + 50e-6, 0.0) for index in range(5)]
+    falling = [5e-9, 2e-9, 1e-9, 0.5e-9, 0.2e-9]
+    assert measure.recovery_time(windows, falling, 1.5e-9, 0.0) == pytest.approx(20e-6)
+    late = [0.2e-9, 0.5e-9, -3e-9, 1e-9, 0.1e-9]
+    assert measure.recovery_time(windows, late, 1.5e-9, 0.0) == pytest.approx(30e-6)
+    assert measure.recovery_time(windows, [0.1e-9] * 5, 1.5e-9, 5e-6) == pytest.approx(-5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_time(windows, [0.1e-9, 0.1e-9, 0.1e-9, 0.1e-9, 2e-9], 1.5e-9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_time(windows, [0.1e-9, 0.1e-9, 0.1e-9, 0.1e-9, float("nan")], 1.5e-9, 0.0)

@@ -30,11 +30,15 @@ def write_values(path, values):
             handle.write(f"{name} = {value}\n")
 
 
-def write_chain(folder, ones_per_window, iq=50e-9):
-    """A chain run of four windows with a known count of ones in each."""
-    names = ["down_neg", "down_pos", "up_neg", "up_pos"]
-    ideals = [-10e-9, 10e-9, -10e-9, 10e-9]
-    opens = [1150e-6, 1600e-6, 700e-6, 250e-6]
+FOUR_WINDOWS = {"down_neg": (1150e-6, -10e-9), "down_pos": (1600e-6, 10e-9),
+                "up_neg": (700e-6, -10e-9), "up_pos": (250e-6, 10e-9)}
+
+
+def write_chain(folder, ones_per_window, iq=50e-9, windows=FOUR_WINDOWS):
+    """A chain run with a known count of ones in each window."""
+    names = sorted(windows)
+    opens = [windows[name][0] for name in names]
+    ideals = [windows[name][1] for name in names]
     plan = {"vdd": 3.3, "dvdd": 1.8}
     for name, ideal, t_open in zip(names, ideals, opens):
         plan[name + "_open"] = t_open
@@ -71,6 +75,16 @@ def test_chain_known_windows(tmp_path):
     assert figures["error_na"] == pytest.approx(0.234375)
     assert figures["power_uw"] == pytest.approx(3.3 * 6 + 1.8 * 5, rel=1e-6)
     assert figures["cmr_up_pos_na"] == pytest.approx(300)
+
+
+def test_chain_single_window_of_a_negative_current(tmp_path):
+    write_chain(tmp_path, {"window": 102}, windows={"window": (250e-6, -10e-9)})
+    code, figures, _ = run_post("chain", tmp_path)
+    assert code == 0
+    assert figures["reading_window_na"] == pytest.approx(-10.15625)
+    assert figures["error_na"] == pytest.approx(0.15625)
+    write_chain(tmp_path, {"window": 154}, windows={"window": (250e-6, -10e-9)})
+    assert run_post("chain", tmp_path)[1]["error_na"] == pytest.approx(20.15625)
 
 
 def test_chain_error_picks_worst_in_either_order(tmp_path):
@@ -144,3 +158,60 @@ def test_rejection_keeps_the_sign_of_the_worse_window(tmp_path):
     assert figures["residual_na"] == pytest.approx(-2.5)
     assert figures["window_up_na"] == pytest.approx(1.0)
     assert figures["rest_na"] == pytest.approx(0.4)
+
+
+def write_overload(folder, pin_current=12.5e-9, release=0.0):
+    """An overload run: 64 periods of ones, then 40 ones in every 64 with a flat integrator."""
+    write_values(folder / "plan.txt", {"release": release, "cint": 1e-12, "dvdd": 1.8})
+    write_values(folder / "iq.txt", {"@m.xdut.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id]": 50e-9})
+    pattern = [1] * 64 + [1, 1, 1, 1, 1, 0, 0, 0] * 24
+    points = 20
+    time = np.arange(len(pattern) * points + 1) * PERIOD / points
+    phase = (time % PERIOD) / PERIOD
+    clock = np.where((phase > 0.25) & (phase < 0.75), 1.8, 0.0)
+    index = np.minimum((time / PERIOD + 0.25).astype(int), len(pattern) - 1)
+    bits = np.array(pattern, dtype=float)[index] * 1.8
+    vref = np.full_like(time, 1.65)
+    we1 = vref + 1e-3 * np.sin(2 * np.pi * 100e3 * time)
+    vint = np.full_like(time, 0.9)
+    meter1 = np.full_like(time, pin_current)
+    meter2 = np.zeros_like(time)
+    with open(folder / "overload.txt", "w") as handle:
+        handle.write(" time v(clksrc) v(bs) v(we1) v(vref) v(xdut.xmod.vint) i(vmeter1) i(vmeter2)\n")
+        for row in zip(time, clock, bits, we1, vref, vint, meter1, meter2):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_overload_recovery_and_ripple(tmp_path):
+    write_overload(tmp_path)
+    code, figures, message = run_post("overload", tmp_path)
+    assert code == 0, message
+    assert figures["recovery_us"] == pytest.approx(64.75 * PERIOD * 1e6, rel=1e-3)
+    assert figures["final_error_na"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["ripple_mv"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_overload_fails_when_never_recovered_or_garbled(tmp_path):
+    write_overload(tmp_path, pin_current=-12.5e-9)
+    code, figures, message = run_post("overload", tmp_path)
+    assert code == 1 and "recovery_us" not in figures and "end of the run" in message
+    write_overload(tmp_path)
+    with open(tmp_path / "overload.txt", "a") as handle:
+        handle.write("1e-3 x 0 0 0 0 0 0\n")
+    assert run_post("overload", tmp_path)[0] == 1
+
+
+def test_open_electrode_ripple_and_short_run(tmp_path):
+    time = np.linspace(0, 300e-6, 3001)
+    vref = np.full_like(time, 1.65)
+    we1 = vref + np.where(time > 190e-6, 5e-3 * np.sin(2 * np.pi * 225e3 * time), 0.1)
+    with open(tmp_path / "open_electrode.txt", "w") as handle:
+        handle.write(" time v(we1) v(vref)\n")
+        for row in zip(time, we1, vref):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    write_values(tmp_path / "plan.txt", {"settled": 200e-6})
+    code, figures, message = run_post("open_electrode", tmp_path)
+    assert code == 0, message
+    assert figures["ripple_mv"] == pytest.approx(10.0, rel=0.02)
+    write_values(tmp_path / "plan.txt", {"settled": 250e-6})
+    assert run_post("open_electrode", tmp_path)[0] == 1

@@ -1,0 +1,34 @@
+open_electrode: whole macro on the up-ramp with the replica electrode open
+
+.param cdl=1n
+.param vstart={vdd/2 - 0.07}
+.include benches/lib/supplies.inc
+.include spice/afe.spice
+.include spice/modulator.spice
+.include spice/sopfscvfront.spice
+
+* sensing electrode only, the replica pin left with its pad
+rre SCAN RE 1k
+rs1 RE E1 50k
+cdl1 E1 WE1 {cdl}
+cpad1 WE1 0 2p
+cpad2 WE2 0 2p
+
+* up-ramp from the operating point
+vscan SCAN 0 pwl(0 {vstart} 310u {vstart + 300 * 310u})
+ifar E1 WE1 dc 10n
+
+.include benches/lib/macro.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "settled = 200e-6" > plan.txt
+
+save v(we1) v(vref)
+tran 100n 300u
+wrdata open_electrode.txt v(we1) v(vref)
+.endc
+
+.end

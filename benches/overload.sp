@@ -1,0 +1,53 @@
+overload: whole macro driven beyond full scale both ways, then back to +10 nA
+
+.param cdl=1n
+.csparam release=180e-6
+.csparam stop_time=400e-6
+.param vstart={vdd/2 - 0.07}
+.include benches/lib/supplies.inc
+.include spice/afe.spice
+.include spice/modulator.spice
+.include spice/sopfscvfront.spice
+
+* electrodes, with an ammeter in front of each pin
+rre SCAN RE 1k
+rs1 RE E1 50k
+cdl1 E1 WE1E {cdl}
+cpad1 WE1E 0 2p
+vmeter1 WE1E WE1 0
+rs2 RE E2 50k
+cdl2 E2 WE2E {cdl}
+cpad2 WE2E 0 2p
+vmeter2 WE2E WE2 0
+
+* up-ramp from the operating point
+vscan SCAN 0 pwl(0 {vstart} 410u {vstart + 300 * 410u})
+
+* faradaic current: +10 nA, then +80 nA and -80 nA (1.6 times full scale), then +10 nA again
+ifar E1 WE1E pwl(0 10n 20u 10n 20.1u 80n 100u 80n 100.1u -80n 180u -80n 180.1u 10n)
+
+.include benches/lib/macro.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* quiescent state
+op
+print @m.xdut.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id] > iq.txt
+print @m.xdut.xafe.xcore.xmn11.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmn12.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmp12.msky130_fd_pr__pfet_g5v0d10v5[id] >> iq.txt
+
+* plan: release of the overload, integrator capacitance, supply
+echo "release = $&release" > plan.txt
+let cint_value = @c.xdut.xmod.xcint.c1[capacitance]
+echo "cint = $&cint_value" >> plan.txt
+let dvdd_value = v(dvdd)
+echo "dvdd = $&dvdd_value" >> plan.txt
+
+save v(clksrc) v(bs) v(we1) v(vref) v(xdut.xmod.vint) i(vmeter1) i(vmeter2)
+tran 100n $&stop_time
+wrdata overload.txt v(clksrc) v(bs) v(we1) v(vref) v(xdut.xmod.vint) i(vmeter1) i(vmeter2)
+.endc
+
+.end
