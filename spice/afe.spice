@@ -7,7 +7,7 @@ xbias VSS IBA ib_cmr ib_core ib_amp bias_afe
 xvref AVDD VSS VREF vref_afe
 
 * common-mode rejection, sensing and driving both electrodes
-xcmr AVDD VSS VREF WE1 WE2 WE1 WE2 ib_cmr cmr
+xcmr AVDD VSS VREF WE1 WE2 WE1 WE2 ib_cmr SUM S3 S3B cmr
 
 * regulated current conveyor, difference into SUM
 xcore AVDD VSS VREF WE1 WE2 reg SUM ib_core cc_core

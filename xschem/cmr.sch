@@ -13,6 +13,9 @@ C {devices/ipin.sym} 80 -1540 0 0 {name=p5 lab=IN2}
 C {devices/iopin.sym} 80 -1500 0 0 {name=p6 lab=OUT1}
 C {devices/iopin.sym} 80 -1460 0 0 {name=p7 lab=OUT2}
 C {devices/iopin.sym} 80 -1420 0 0 {name=p8 lab=IB}
+C {devices/iopin.sym} 80 -1380 0 0 {name=p9 lab=OUT3}
+C {devices/ipin.sym} 80 -1340 0 0 {name=p10 lab=S3}
+C {devices/ipin.sym} 80 -1300 0 0 {name=p11 lab=S3B}
 T {cmr, class-AB common-mode rejection amplifier} 300 -1900 0 0 0.6 0.6 {}
 T {Bias from IB, 50 nA units} 260 -1680 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -1580 0 0 {name=MPB0 L=8 W=4 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -21,13 +24,13 @@ C {devices/lab_pin.sym} 280 -1580 0 0 {name=l2 lab=IB}
 C {devices/lab_pin.sym} 320 -1610 0 1 {name=l3 lab=AVDD}
 C {devices/lab_pin.sym} 320 -1580 0 1 {name=l4 lab=AVDD}
 T {IB diode: every current derives from it} 240 -1535 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -1580 0 0 {name=MPT1 L=8 W=4 nf=1 mult=10 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -1580 0 0 {name=MPT1 L=8 W=4 nf=1 mult=20 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -1550 0 1 {name=l5 lab=TAIL1}
 C {devices/lab_pin.sym} 580 -1580 0 0 {name=l6 lab=IB}
 C {devices/lab_pin.sym} 620 -1610 0 1 {name=l7 lab=AVDD}
 C {devices/lab_pin.sym} 620 -1580 0 1 {name=l8 lab=AVDD}
-T {500 nA tails: gm of the pairs sets crossover} 540 -1535 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -1580 0 0 {name=MPT2 L=8 W=4 nf=1 mult=10 model=pfet_g5v0d10v5 spiceprefix=X}
+T {1 uA tails: crossover above the Rs Cdl zero at 100 pF} 540 -1535 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -1580 0 0 {name=MPT2 L=8 W=4 nf=1 mult=20 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -1550 0 1 {name=l9 lab=TAIL2}
 C {devices/lab_pin.sym} 880 -1580 0 0 {name=l10 lab=IB}
 C {devices/lab_pin.sym} 920 -1610 0 1 {name=l11 lab=AVDD}
@@ -52,13 +55,13 @@ C {devices/lab_pin.sym} 2120 -1610 0 1 {name=l25 lab=NBIAS}
 C {devices/lab_pin.sym} 2080 -1580 0 0 {name=l26 lab=NBIAS}
 C {devices/lab_pin.sym} 2120 -1550 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 2120 -1580 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -1580 0 0 {name=MNB1 L=8 W=4 nf=1 mult=12 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -1580 0 0 {name=MNB1 L=8 W=4 nf=1 mult=22 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -1610 0 1 {name=l29 lab=FOLDL}
 C {devices/lab_pin.sym} 2380 -1580 0 0 {name=l30 lab=NBIAS}
 C {devices/lab_pin.sym} 2420 -1550 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 2420 -1580 0 1 {name=l32 lab=VSS}
 T {tail plus about 140 nA of cascode current} 2340 -1535 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -1340 0 0 {name=MNB2 L=8 W=4 nf=1 mult=12 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -1340 0 0 {name=MNB2 L=8 W=4 nf=1 mult=22 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -1370 0 1 {name=l33 lab=FOLDR}
 C {devices/lab_pin.sym} 280 -1340 0 0 {name=l34 lab=NBIAS}
 C {devices/lab_pin.sym} 320 -1310 0 1 {name=l35 lab=VSS}
@@ -103,21 +106,21 @@ C {devices/lab_pin.sym} 280 -460 0 0 {name=l62 lab=VBN}
 C {devices/lab_pin.sym} 320 -430 0 1 {name=l63 lab=NS1}
 C {devices/lab_pin.sym} 320 -460 0 1 {name=l64 lab=VSS}
 T {copy of MN8} 240 -415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -460 0 0 {name=MNOR L=10 W=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -460 0 0 {name=MNOR L=12.5 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -490 0 1 {name=l65 lab=NS1}
 C {devices/lab_pin.sym} 580 -460 0 0 {name=l66 lab=NS1}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l67 lab=NS2}
 C {devices/lab_pin.sym} 620 -460 0 1 {name=l68 lab=VSS}
 T {copy of MNO1 with its resistor} 540 -415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -460 0 0 {name=RNR W=1 L=3000 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 -460 0 0 {name=RNR W=1.41 L=4232 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -490 0 1 {name=l69 lab=NS2}
 C {devices/lab_pin.sym} 900 -430 0 1 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 880 -460 0 0 {name=l71 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 -460 0 0 {name=RPR W=1 L=3000 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -460 0 0 {name=RPR W=1.41 L=4232 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -490 0 1 {name=l72 lab=AVDD}
 C {devices/lab_pin.sym} 1200 -430 0 1 {name=l73 lab=PS2}
 C {devices/lab_pin.sym} 1180 -460 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -460 0 0 {name=MPOR L=14 W=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -460 0 0 {name=MPOR L=17.5 W=25 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -430 0 1 {name=l75 lab=PS1}
 C {devices/lab_pin.sym} 1480 -460 0 0 {name=l76 lab=PS1}
 C {devices/lab_pin.sym} 1520 -490 0 1 {name=l77 lab=PS2}
@@ -205,42 +208,42 @@ C {devices/lab_pin.sym} 1180 860 0 0 {name=l136 lab=VBN}
 C {devices/lab_pin.sym} 1220 890 0 1 {name=l137 lab=VN}
 C {devices/lab_pin.sym} 1220 860 0 1 {name=l138 lab=VSS}
 T {Matched push-pull outputs} 260 1200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1300 0 0 {name=MNO1 L=10 W=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1300 0 0 {name=MNO1 L=12.5 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1270 0 1 {name=l139 lab=OUT1}
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l140 lab=VN}
 C {devices/lab_pin.sym} 320 1330 0 1 {name=l141 lab=SN1}
 C {devices/lab_pin.sym} 320 1300 0 1 {name=l142 lab=VSS}
-T {80 um2 and 1 Mohm: split sigma near 0.1%} 240 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1300 0 0 {name=MNO2 L=10 W=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {125 um2 each: rest split under 0.4 nA sigma} 240 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1300 0 0 {name=MNO2 L=12.5 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1270 0 1 {name=l143 lab=OUT2}
 C {devices/lab_pin.sym} 580 1300 0 0 {name=l144 lab=VN}
 C {devices/lab_pin.sym} 620 1330 0 1 {name=l145 lab=SN2}
 C {devices/lab_pin.sym} 620 1300 0 1 {name=l146 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 900 1300 0 0 {name=RN1 W=1 L=3000 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 1300 0 0 {name=RN1 W=1.41 L=4232 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1270 0 1 {name=l147 lab=SN1}
 C {devices/lab_pin.sym} 900 1330 0 1 {name=l148 lab=VSS}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l149 lab=VSS}
-T {1 Mohm: flat gm from rest to 300 nA} 840 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1300 0 0 {name=RN2 W=1 L=3000 model=res_high_po spiceprefix=X mult=1}
+T {1 Mohm: flat gm from rest to 300 nA, 1.41 um wide for matching} 840 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1300 0 0 {name=RN2 W=1.41 L=4232 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1270 0 1 {name=l150 lab=SN2}
 C {devices/lab_pin.sym} 1200 1330 0 1 {name=l151 lab=VSS}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l152 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1300 0 0 {name=MPO1 L=14 W=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1300 0 0 {name=MPO1 L=17.5 W=25 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1330 0 1 {name=l153 lab=OUT1}
 C {devices/lab_pin.sym} 1480 1300 0 0 {name=l154 lab=VP}
 C {devices/lab_pin.sym} 1520 1270 0 1 {name=l155 lab=SP1}
 C {devices/lab_pin.sym} 1520 1300 0 1 {name=l156 lab=AVDD}
-T {larger than MNO1: PMOS Avt is 1.5 times} 1440 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1300 0 0 {name=MPO2 L=14 W=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {437.5 um2: PMOS Avt is 1.5 times and sets the down-ramp split} 1440 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1300 0 0 {name=MPO2 L=17.5 W=25 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1330 0 1 {name=l157 lab=OUT2}
 C {devices/lab_pin.sym} 1780 1300 0 0 {name=l158 lab=VP}
 C {devices/lab_pin.sym} 1820 1270 0 1 {name=l159 lab=SP2}
 C {devices/lab_pin.sym} 1820 1300 0 1 {name=l160 lab=AVDD}
-C {sky130_fd_pr/res_high_po.sym} 2100 1300 0 0 {name=RP1 W=1 L=3000 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1300 0 0 {name=RP1 W=1.41 L=4232 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 1270 0 1 {name=l161 lab=AVDD}
 C {devices/lab_pin.sym} 2100 1330 0 1 {name=l162 lab=SP1}
 C {devices/lab_pin.sym} 2080 1300 0 0 {name=l163 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2400 1300 0 0 {name=RP2 W=1 L=3000 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 1300 0 0 {name=RP2 W=1.41 L=4232 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2400 1270 0 1 {name=l164 lab=AVDD}
 C {devices/lab_pin.sym} 2400 1330 0 1 {name=l165 lab=SP2}
 C {devices/lab_pin.sym} 2380 1300 0 0 {name=l166 lab=VSS}
@@ -259,11 +262,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1520 0 0 {name=CC4 model=cap_mim_m3_1 W=5
 C {devices/lab_pin.sym} 1200 1490 0 1 {name=l173 lab=TPR}
 C {devices/lab_pin.sym} 1200 1550 0 1 {name=l174 lab=OUT2}
 T {Wire loads} 260 1860 0 0 0.4 0.4 {}
-C {devices/capa.sym} 300 1960 0 0 {name=Cw_VN m=1 value=3f}
+C {devices/capa.sym} 300 1960 0 0 {name=Cw_VN m=1 value=5f}
 C {devices/lab_pin.sym} 300 1930 0 1 {name=l175 lab=VN}
 C {devices/lab_pin.sym} 300 1990 0 1 {name=l176 lab=VSS}
 T {wire load estimate} 310 2005 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1960 0 0 {name=Cw_VP m=1 value=3f}
+C {devices/capa.sym} 600 1960 0 0 {name=Cw_VP m=1 value=5f}
 C {devices/lab_pin.sym} 600 1930 0 1 {name=l177 lab=VP}
 C {devices/lab_pin.sym} 600 1990 0 1 {name=l178 lab=VSS}
 T {wire load estimate} 610 2005 0 0 0.2 0.2 {}
@@ -283,3 +286,51 @@ C {devices/capa.sym} 1800 1960 0 0 {name=Cw_TPR m=1 value=3f}
 C {devices/lab_pin.sym} 1800 1930 0 1 {name=l185 lab=TPR}
 C {devices/lab_pin.sym} 1800 1990 0 1 {name=l186 lab=VSS}
 T {wire load estimate} 1810 2005 0 0 0.2 0.2 {}
+T {Test branch, a matched copy steered to OUT3} 260 2200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2300 0 0 {name=MNO3 L=12.5 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2270 0 1 {name=lMNO3d lab=O3}
+C {devices/lab_pin.sym} 280 2300 0 0 {name=lMNO3g lab=VN}
+C {devices/lab_pin.sym} 320 2330 0 1 {name=lMNO3s lab=SN3}
+C {devices/lab_pin.sym} 320 2300 0 1 {name=lMNO3b lab=VSS}
+T {same as MNO1 and MNO2} 240 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 2300 0 0 {name=RN3 W=1.41 L=4232 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 2270 0 1 {name=lRN3p lab=SN3}
+C {devices/lab_pin.sym} 600 2330 0 1 {name=lRN3m lab=EN3}
+C {devices/lab_pin.sym} 580 2300 0 0 {name=lRN3b lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2300 0 0 {name=MNEN3 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2270 0 1 {name=lMNEN3d lab=EN3}
+C {devices/lab_pin.sym} 880 2300 0 0 {name=lMNEN3g lab=S3}
+C {devices/lab_pin.sym} 920 2330 0 1 {name=lMNEN3s lab=VSS}
+C {devices/lab_pin.sym} 920 2300 0 1 {name=lMNEN3b lab=VSS}
+T {cuts the branch off, Ron under 0.5% of RN3} 840 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2300 0 0 {name=MPO3 L=17.5 W=25 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2330 0 1 {name=lMPO3d lab=O3}
+C {devices/lab_pin.sym} 1180 2300 0 0 {name=lMPO3g lab=VP}
+C {devices/lab_pin.sym} 1220 2270 0 1 {name=lMPO3s lab=SP3}
+C {devices/lab_pin.sym} 1220 2300 0 1 {name=lMPO3b lab=AVDD}
+T {same as MPO1 and MPO2} 1140 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 2300 0 0 {name=RP3 W=1.41 L=4232 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 2270 0 1 {name=lRP3p lab=EP3}
+C {devices/lab_pin.sym} 1500 2330 0 1 {name=lRP3m lab=SP3}
+C {devices/lab_pin.sym} 1480 2300 0 0 {name=lRP3b lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2300 0 0 {name=MPEN3 L=0.5 W=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2330 0 1 {name=lMPEN3d lab=EP3}
+C {devices/lab_pin.sym} 1780 2300 0 0 {name=lMPEN3g lab=S3B}
+C {devices/lab_pin.sym} 1820 2270 0 1 {name=lMPEN3s lab=AVDD}
+C {devices/lab_pin.sym} 1820 2300 0 1 {name=lMPEN3b lab=AVDD}
+T {wider for the same Ron as MNEN3} 1740 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2600 0 0 {name=MNSW3 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2570 0 1 {name=lMNSW3d lab=O3}
+C {devices/lab_pin.sym} 280 2600 0 0 {name=lMNSW3g lab=S3}
+C {devices/lab_pin.sym} 320 2630 0 1 {name=lMNSW3s lab=OUT3}
+C {devices/lab_pin.sym} 320 2600 0 1 {name=lMNSW3b lab=VSS}
+T {series switch to OUT3} 240 2645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2600 0 0 {name=MPSW3 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2630 0 1 {name=lMPSW3d lab=O3}
+C {devices/lab_pin.sym} 580 2600 0 0 {name=lMPSW3g lab=S3B}
+C {devices/lab_pin.sym} 620 2570 0 1 {name=lMPSW3s lab=OUT3}
+C {devices/lab_pin.sym} 620 2600 0 1 {name=lMPSW3b lab=AVDD}
+C {devices/capa.sym} 900 2600 0 0 {name=Cw_O3 m=1 value=3f}
+C {devices/lab_pin.sym} 900 2570 0 1 {name=lCw_O3p lab=O3}
+C {devices/lab_pin.sym} 900 2630 0 1 {name=lCw_O3m lab=VSS}
+T {wire load estimate} 910 2645 0 0 0.2 0.2 {}
