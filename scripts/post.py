@@ -136,6 +136,22 @@ def noise(folder):
     say("in_rms_pa", max(totals) * 1e12)
 
 
+def single_value(path):
+    values = measure.read_values(path)
+    if len(values) != 1:
+        raise measure.MeasureError(f"{path} holds {len(values)} values, one expected")
+    return next(iter(values.values()))
+
+
+def cmr_test(folder):
+    quiescent(folder)
+    reference = single_value(os.path.join(folder, "reference.txt"))
+    common_mode = single_value(os.path.join(folder, "common_mode.txt"))
+    say("reference_na", reference * 1e9)
+    say("common_mode_na", common_mode * 1e9)
+    say("cm_difference_na", (common_mode - reference) * 1e9)
+
+
 def startup(folder):
     values = measure.read_values(os.path.join(folder, "plan.txt"))
     table = measure.read_table(os.path.join(folder, "startup.txt"))
@@ -160,7 +176,7 @@ def startup(folder):
 
 
 BENCHES = {"chain": chain, "rejection": rejection, "loop": loop, "noise": noise,
-           "startup": startup, "quiescent": quiescent}
+           "startup": startup, "quiescent": quiescent, "cmr_test": cmr_test}
 
 
 def main():

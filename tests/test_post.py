@@ -144,3 +144,47 @@ def test_rejection_keeps_the_sign_of_the_worse_window(tmp_path):
     assert figures["residual_na"] == pytest.approx(-2.5)
     assert figures["window_up_na"] == pytest.approx(1.0)
     assert figures["rest_na"] == pytest.approx(0.4)
+
+
+def stage_cmr_test(folder, **names):
+    """Copy the cmr_test case files into a run folder, each under the name the deck writes."""
+    files = {"iq.txt": "iq.txt", "reference.txt": "reference.txt",
+             "common_mode.txt": "common_mode.txt"}
+    files.update({key + ".txt": value for key, value in names.items()})
+    for target, source in files.items():
+        if source is not None:
+            shutil.copy(os.path.join(CASES, "cmr_test", source), folder / target)
+
+
+def test_cmr_test_window_less_reference(tmp_path):
+    stage_cmr_test(tmp_path)
+    code, figures, _ = run_post("cmr_test", tmp_path)
+    assert code == 0
+    assert figures["reference_na"] == pytest.approx(1.5)
+    assert figures["common_mode_na"] == pytest.approx(-21.5)
+    assert figures["cm_difference_na"] == pytest.approx(-23.0)
+    assert figures["iq_cmr_mno3_na"] == pytest.approx(43.998)
+
+
+def test_cmr_test_subtracts_in_the_right_order(tmp_path):
+    stage_cmr_test(tmp_path, reference="common_mode.txt", common_mode="reference.txt")
+    assert run_post("cmr_test", tmp_path)[1]["cm_difference_na"] == pytest.approx(23.0)
+
+
+def test_cmr_test_fails_on_dead_test_branch(tmp_path):
+    stage_cmr_test(tmp_path, iq="iq_dead_branch.txt")
+    code, figures, message = run_post("cmr_test", tmp_path)
+    assert code == 1 and "cm_difference_na" not in figures
+    assert "cmr_mno3" in message
+
+
+def test_cmr_test_fails_on_missing_or_garbled_window(tmp_path):
+    stage_cmr_test(tmp_path, common_mode=None)
+    code, figures, _ = run_post("cmr_test", tmp_path)
+    assert code == 1 and "cm_difference_na" not in figures
+    stage_cmr_test(tmp_path, common_mode="common_mode_garbled.txt")
+    code, figures, message = run_post("cmr_test", tmp_path)
+    assert code == 1 and "cm_difference_na" not in figures and "cannot parse" in message
+    stage_cmr_test(tmp_path, reference="reference_two_values.txt")
+    code, figures, message = run_post("cmr_test", tmp_path)
+    assert code == 1 and "one expected" in message
