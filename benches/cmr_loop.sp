@@ -3,6 +3,7 @@ cmr_loop: common-mode loop gain of the rejection amplifier at rest and on both r
 .param cdl=1n
 .csparam cdl_value={cdl}
 .include benches/lib/supplies.inc
+.include benches/lib/dem.inc
 .include benches/lib/electrodes.inc
 .include benches/lib/ota_fixture.inc
 
@@ -12,7 +13,7 @@ vscan SCAN 0 {vdd/2}
 xbias 0 IBA ib_cmr ib_core ib_amp bias_afe
 xvref AVDD 0 VREF vref_afe
 xcmr AVDD 0 VREF WE1 WE2 out1 out2 ib_cmr cmr
-xcore AVDD 0 VREF WE1 WE2 reg SUM ib_core cc_core
+xcore AVDD 0 VREF WE1 WE2 reg SUM ib_core dem demb cc_core
 xamp AVDD 0 VREF WE1 WE2 reg ib_amp cc_amp
 xinject AVDD 0 ITEST WE1 WE2 0 AVDD 0 AVDD inject
 

@@ -2,6 +2,7 @@ conveyor_loop: regulation loop gain of the current conveyor
 
 .param cdl=1n
 .include benches/lib/supplies.inc
+.include benches/lib/dem.inc
 .include benches/lib/electrodes.inc
 .include benches/lib/ota_fixture.inc
 
@@ -11,7 +12,7 @@ vscan SCAN 0 {vdd/2}
 xbias 0 IBA ib_cmr ib_core ib_amp bias_afe
 xvref AVDD 0 VREF vref_afe
 xcmr AVDD 0 VREF WE1 WE2 WE1 WE2 ib_cmr cmr
-xcore AVDD 0 VREF WE1 WE2 reg_core SUM ib_core cc_core
+xcore AVDD 0 VREF WE1 WE2 reg_core SUM ib_core dem demb cc_core
 xamp AVDD 0 VREF WE1 WE2 reg_amp ib_amp cc_amp
 xinject AVDD 0 ITEST WE1 WE2 0 AVDD 0 AVDD inject
 

@@ -10,7 +10,7 @@ xvref AVDD VSS VREF vref_afe
 xcmr AVDD VSS VREF WE1 WE2 WE1 WE2 ib_cmr cmr
 
 * regulated current conveyor, difference into SUM
-xcore AVDD VSS VREF WE1 WE2 reg SUM ib_core cc_core
+xcore AVDD VSS VREF WE1 WE2 reg SUM ib_core DEM DEMB cc_core
 xamp AVDD VSS VREF WE1 WE2 reg ib_amp cc_amp
 
 * production-test current

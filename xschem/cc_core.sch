@@ -13,6 +13,8 @@ C {devices/iopin.sym} 40 240 0 0 {name=p5 lab=X2}
 C {devices/ipin.sym} 40 270 0 0 {name=p6 lab=REG}
 C {devices/opin.sym} 40 300 0 0 {name=p7 lab=SUM}
 C {devices/iopin.sym} 40 330 0 0 {name=p8 lab=IB}
+C {devices/ipin.sym} 40 360 0 0 {name=p9 lab=DEM}
+C {devices/ipin.sym} 40 390 0 0 {name=p10 lab=DEMB}
 T {bias from IB} 200 430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 500 0 0 {name=MPIB L=20 W=1 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l1 lab=pib}
@@ -134,7 +136,7 @@ C {devices/lab_pin.sym} 660 1510 0 1 {name=l87 lab=X2}
 C {devices/lab_pin.sym} 660 1540 0 1 {name=l88 lab=X2}
 T {follower mirror inputs} 200 1730 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1800 0 0 {name=MPD1 L=20 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1830 0 1 {name=l89 lab=pd1}
+C {devices/lab_pin.sym} 320 1830 0 1 {name=l89 lab=pd1_low}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l90 lab=DN1}
 C {devices/lab_pin.sym} 320 1770 0 1 {name=l91 lab=AVDD}
 C {devices/lab_pin.sym} 320 1800 0 1 {name=l92 lab=AVDD}
@@ -145,7 +147,7 @@ C {devices/lab_pin.sym} 620 1800 0 0 {name=l94 lab=DN1}
 C {devices/lab_pin.sym} 660 1770 0 1 {name=l95 lab=pd1}
 C {devices/lab_pin.sym} 660 1800 0 1 {name=l96 lab=pd1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 1800 0 0 {name=MND1 L=20 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1770 0 1 {name=l97 lab=nd1}
+C {devices/lab_pin.sym} 1000 1770 0 1 {name=l97 lab=nd1_low}
 C {devices/lab_pin.sym} 960 1800 0 0 {name=l98 lab=DP1}
 C {devices/lab_pin.sym} 1000 1830 0 1 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 1000 1800 0 1 {name=l100 lab=VSS}
@@ -155,7 +157,7 @@ C {devices/lab_pin.sym} 1300 1800 0 0 {name=l102 lab=DP1}
 C {devices/lab_pin.sym} 1340 1830 0 1 {name=l103 lab=nd1}
 C {devices/lab_pin.sym} 1340 1800 0 1 {name=l104 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 1800 0 0 {name=MPD2 L=20 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 1830 0 1 {name=l105 lab=pd2}
+C {devices/lab_pin.sym} 1680 1830 0 1 {name=l105 lab=pd2_low}
 C {devices/lab_pin.sym} 1640 1800 0 0 {name=l106 lab=DN2}
 C {devices/lab_pin.sym} 1680 1770 0 1 {name=l107 lab=AVDD}
 C {devices/lab_pin.sym} 1680 1800 0 1 {name=l108 lab=AVDD}
@@ -165,7 +167,7 @@ C {devices/lab_pin.sym} 1980 1800 0 0 {name=l110 lab=DN2}
 C {devices/lab_pin.sym} 2020 1770 0 1 {name=l111 lab=pd2}
 C {devices/lab_pin.sym} 2020 1800 0 1 {name=l112 lab=pd2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2060 0 0 {name=MND2 L=20 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 2030 0 1 {name=l113 lab=nd2}
+C {devices/lab_pin.sym} 320 2030 0 1 {name=l113 lab=nd2_low}
 C {devices/lab_pin.sym} 280 2060 0 0 {name=l114 lab=DP2}
 C {devices/lab_pin.sym} 320 2090 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 320 2060 0 1 {name=l116 lab=VSS}
@@ -176,7 +178,7 @@ C {devices/lab_pin.sym} 660 2090 0 1 {name=l119 lab=nd2}
 C {devices/lab_pin.sym} 660 2060 0 1 {name=l120 lab=VSS}
 T {X1 second stage} 200 2250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2320 0 0 {name=MPS1 L=20 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 2350 0 1 {name=l121 lab=ps1}
+C {devices/lab_pin.sym} 320 2350 0 1 {name=l121 lab=ps1_low}
 C {devices/lab_pin.sym} 280 2320 0 0 {name=l122 lab=DN1}
 C {devices/lab_pin.sym} 320 2290 0 1 {name=l123 lab=AVDD}
 C {devices/lab_pin.sym} 320 2320 0 1 {name=l124 lab=AVDD}
@@ -187,7 +189,7 @@ C {devices/lab_pin.sym} 620 2320 0 0 {name=l126 lab=DN1}
 C {devices/lab_pin.sym} 660 2290 0 1 {name=l127 lab=ps1}
 C {devices/lab_pin.sym} 660 2320 0 1 {name=l128 lab=ps1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 2320 0 0 {name=MNE1 L=20 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 2290 0 1 {name=l129 lab=ne1}
+C {devices/lab_pin.sym} 1000 2290 0 1 {name=l129 lab=ne1_low}
 C {devices/lab_pin.sym} 960 2320 0 0 {name=l130 lab=EN1}
 C {devices/lab_pin.sym} 1000 2350 0 1 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} 1000 2320 0 1 {name=l132 lab=VSS}
@@ -197,7 +199,7 @@ C {devices/lab_pin.sym} 1300 2320 0 0 {name=l134 lab=EN1}
 C {devices/lab_pin.sym} 1340 2350 0 1 {name=l135 lab=ne1}
 C {devices/lab_pin.sym} 1340 2320 0 1 {name=l136 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 2320 0 0 {name=MNS1 L=20 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 2290 0 1 {name=l137 lab=ns1}
+C {devices/lab_pin.sym} 1680 2290 0 1 {name=l137 lab=ns1_low}
 C {devices/lab_pin.sym} 1640 2320 0 0 {name=l138 lab=DP1}
 C {devices/lab_pin.sym} 1680 2350 0 1 {name=l139 lab=VSS}
 C {devices/lab_pin.sym} 1680 2320 0 1 {name=l140 lab=VSS}
@@ -207,7 +209,7 @@ C {devices/lab_pin.sym} 1980 2320 0 0 {name=l142 lab=DP1}
 C {devices/lab_pin.sym} 2020 2350 0 1 {name=l143 lab=ns1}
 C {devices/lab_pin.sym} 2020 2320 0 1 {name=l144 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2580 0 0 {name=MPE1 L=20 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 2610 0 1 {name=l145 lab=pe1}
+C {devices/lab_pin.sym} 320 2610 0 1 {name=l145 lab=pe1_low}
 C {devices/lab_pin.sym} 280 2580 0 0 {name=l146 lab=EP1}
 C {devices/lab_pin.sym} 320 2550 0 1 {name=l147 lab=AVDD}
 C {devices/lab_pin.sym} 320 2580 0 1 {name=l148 lab=AVDD}
@@ -218,7 +220,7 @@ C {devices/lab_pin.sym} 660 2550 0 1 {name=l151 lab=pe1}
 C {devices/lab_pin.sym} 660 2580 0 1 {name=l152 lab=pe1}
 T {outputs to SUM} 200 2770 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2840 0 0 {name=MPO1 L=20 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 2870 0 1 {name=l153 lab=po1}
+C {devices/lab_pin.sym} 320 2870 0 1 {name=l153 lab=po1_low}
 C {devices/lab_pin.sym} 280 2840 0 0 {name=l154 lab=EP1}
 C {devices/lab_pin.sym} 320 2810 0 1 {name=l155 lab=AVDD}
 C {devices/lab_pin.sym} 320 2840 0 1 {name=l156 lab=AVDD}
@@ -228,7 +230,7 @@ C {devices/lab_pin.sym} 620 2840 0 0 {name=l158 lab=EP1}
 C {devices/lab_pin.sym} 660 2810 0 1 {name=l159 lab=po1}
 C {devices/lab_pin.sym} 660 2840 0 1 {name=l160 lab=po1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 2840 0 0 {name=MNO1 L=20 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 2810 0 1 {name=l161 lab=no1}
+C {devices/lab_pin.sym} 1000 2810 0 1 {name=l161 lab=no1_low}
 C {devices/lab_pin.sym} 960 2840 0 0 {name=l162 lab=EN1}
 C {devices/lab_pin.sym} 1000 2870 0 1 {name=l163 lab=VSS}
 C {devices/lab_pin.sym} 1000 2840 0 1 {name=l164 lab=VSS}
@@ -238,7 +240,7 @@ C {devices/lab_pin.sym} 1300 2840 0 0 {name=l166 lab=EN1}
 C {devices/lab_pin.sym} 1340 2870 0 1 {name=l167 lab=no1}
 C {devices/lab_pin.sym} 1340 2840 0 1 {name=l168 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 2840 0 0 {name=MPO2 L=20 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 2870 0 1 {name=l169 lab=po2}
+C {devices/lab_pin.sym} 1680 2870 0 1 {name=l169 lab=po2_low}
 C {devices/lab_pin.sym} 1640 2840 0 0 {name=l170 lab=DN2}
 C {devices/lab_pin.sym} 1680 2810 0 1 {name=l171 lab=AVDD}
 C {devices/lab_pin.sym} 1680 2840 0 1 {name=l172 lab=AVDD}
@@ -248,7 +250,7 @@ C {devices/lab_pin.sym} 1980 2840 0 0 {name=l174 lab=DN2}
 C {devices/lab_pin.sym} 2020 2810 0 1 {name=l175 lab=po2}
 C {devices/lab_pin.sym} 2020 2840 0 1 {name=l176 lab=po2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 3100 0 0 {name=MNO2 L=20 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 3070 0 1 {name=l177 lab=no2}
+C {devices/lab_pin.sym} 320 3070 0 1 {name=l177 lab=no2_low}
 C {devices/lab_pin.sym} 280 3100 0 0 {name=l178 lab=DP2}
 C {devices/lab_pin.sym} 320 3130 0 1 {name=l179 lab=VSS}
 C {devices/lab_pin.sym} 320 3100 0 1 {name=l180 lab=VSS}
@@ -293,3 +295,176 @@ C {devices/lab_pin.sym} 2300 3370 0 1 {name=l205 lab=REG}
 C {devices/lab_pin.sym} 2300 3430 0 1 {name=l206 lab=VSS}
 T {Each mirror device sits under a wide cascode on its own gate, so main drains match without a cascode bias line.} 200 380 0 0 0.25 0.25 {}
 T {Follower 1 takes its level shift from REG and follower 2 from VREF.} 200 410 0 0 0.25 0.25 {}
+T {DEM switches} 200 3530 0 0 0.3 0.3 {}
+T {Each lower device feeds its own side's intermediate node through an S switch and the other side's through an X switch.} 200 3560 0 0 0.2 0.2 {}
+T {Both intermediate nodes sit within a few mV of each other, so moving a drain between them carries almost no charge.} 200 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 3660 0 0 {name=MPD1S L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 320 3690 0 1 {name=l207 lab=pd1_low}
+C {devices/lab_pin.sym} 280 3660 0 0 {name=l208 lab=DEM}
+C {devices/lab_pin.sym} 320 3630 0 1 {name=l209 lab=pd1}
+C {devices/lab_pin.sym} 320 3660 0 1 {name=l210 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 3660 0 0 {name=MPD1X L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 660 3690 0 1 {name=l211 lab=pd1_low}
+C {devices/lab_pin.sym} 620 3660 0 0 {name=l212 lab=DEMB}
+C {devices/lab_pin.sym} 660 3630 0 1 {name=l213 lab=ps1}
+C {devices/lab_pin.sym} 660 3660 0 1 {name=l214 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 3660 0 0 {name=MPS1S L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 3690 0 1 {name=l215 lab=ps1_low}
+C {devices/lab_pin.sym} 960 3660 0 0 {name=l216 lab=DEM}
+C {devices/lab_pin.sym} 1000 3630 0 1 {name=l217 lab=ps1}
+C {devices/lab_pin.sym} 1000 3660 0 1 {name=l218 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 3660 0 0 {name=MPS1X L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 3690 0 1 {name=l219 lab=ps1_low}
+C {devices/lab_pin.sym} 1300 3660 0 0 {name=l220 lab=DEMB}
+C {devices/lab_pin.sym} 1340 3630 0 1 {name=l221 lab=pd1}
+C {devices/lab_pin.sym} 1340 3660 0 1 {name=l222 lab=AVDD}
+T {minimum size: 1 mV drop at 50 nA, least channel charge} 260 3705 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 3860 0 0 {name=MND1S L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 320 3890 0 1 {name=l223 lab=nd1}
+C {devices/lab_pin.sym} 280 3860 0 0 {name=l224 lab=DEMB}
+C {devices/lab_pin.sym} 320 3830 0 1 {name=l225 lab=nd1_low}
+C {devices/lab_pin.sym} 320 3860 0 1 {name=l226 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 3860 0 0 {name=MND1X L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 660 3890 0 1 {name=l227 lab=ns1}
+C {devices/lab_pin.sym} 620 3860 0 0 {name=l228 lab=DEM}
+C {devices/lab_pin.sym} 660 3830 0 1 {name=l229 lab=nd1_low}
+C {devices/lab_pin.sym} 660 3860 0 1 {name=l230 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 3860 0 0 {name=MNS1S L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 3890 0 1 {name=l231 lab=ns1}
+C {devices/lab_pin.sym} 960 3860 0 0 {name=l232 lab=DEMB}
+C {devices/lab_pin.sym} 1000 3830 0 1 {name=l233 lab=ns1_low}
+C {devices/lab_pin.sym} 1000 3860 0 1 {name=l234 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 3860 0 0 {name=MNS1X L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 3890 0 1 {name=l235 lab=nd1}
+C {devices/lab_pin.sym} 1300 3860 0 0 {name=l236 lab=DEM}
+C {devices/lab_pin.sym} 1340 3830 0 1 {name=l237 lab=ns1_low}
+C {devices/lab_pin.sym} 1340 3860 0 1 {name=l238 lab=VSS}
+T {L=2: at L under 1.5 the kit's model gives a fully-on switch negative thermal noise (NaN in .noise)} 260 3905 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 4060 0 0 {name=MNE1S L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 320 4090 0 1 {name=l239 lab=ne1}
+C {devices/lab_pin.sym} 280 4060 0 0 {name=l240 lab=DEMB}
+C {devices/lab_pin.sym} 320 4030 0 1 {name=l241 lab=ne1_low}
+C {devices/lab_pin.sym} 320 4060 0 1 {name=l242 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 4060 0 0 {name=MNE1X L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 660 4090 0 1 {name=l243 lab=no1}
+C {devices/lab_pin.sym} 620 4060 0 0 {name=l244 lab=DEM}
+C {devices/lab_pin.sym} 660 4030 0 1 {name=l245 lab=ne1_low}
+C {devices/lab_pin.sym} 660 4060 0 1 {name=l246 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 4060 0 0 {name=MNO1S L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 4090 0 1 {name=l247 lab=no1}
+C {devices/lab_pin.sym} 960 4060 0 0 {name=l248 lab=DEMB}
+C {devices/lab_pin.sym} 1000 4030 0 1 {name=l249 lab=no1_low}
+C {devices/lab_pin.sym} 1000 4060 0 1 {name=l250 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 4060 0 0 {name=MNO1X L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 4090 0 1 {name=l251 lab=ne1}
+C {devices/lab_pin.sym} 1300 4060 0 0 {name=l252 lab=DEM}
+C {devices/lab_pin.sym} 1340 4030 0 1 {name=l253 lab=no1_low}
+C {devices/lab_pin.sym} 1340 4060 0 1 {name=l254 lab=VSS}
+T {L=2: at L under 1.5 the kit's model gives a fully-on switch negative thermal noise (NaN in .noise)} 260 4105 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 4260 0 0 {name=MPE1S L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 320 4290 0 1 {name=l255 lab=pe1_low}
+C {devices/lab_pin.sym} 280 4260 0 0 {name=l256 lab=DEM}
+C {devices/lab_pin.sym} 320 4230 0 1 {name=l257 lab=pe1}
+C {devices/lab_pin.sym} 320 4260 0 1 {name=l258 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 4260 0 0 {name=MPE1X L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 660 4290 0 1 {name=l259 lab=pe1_low}
+C {devices/lab_pin.sym} 620 4260 0 0 {name=l260 lab=DEMB}
+C {devices/lab_pin.sym} 660 4230 0 1 {name=l261 lab=po1}
+C {devices/lab_pin.sym} 660 4260 0 1 {name=l262 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 4260 0 0 {name=MPO1S L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 4290 0 1 {name=l263 lab=po1_low}
+C {devices/lab_pin.sym} 960 4260 0 0 {name=l264 lab=DEM}
+C {devices/lab_pin.sym} 1000 4230 0 1 {name=l265 lab=po1}
+C {devices/lab_pin.sym} 1000 4260 0 1 {name=l266 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 4260 0 0 {name=MPO1X L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 4290 0 1 {name=l267 lab=po1_low}
+C {devices/lab_pin.sym} 1300 4260 0 0 {name=l268 lab=DEMB}
+C {devices/lab_pin.sym} 1340 4230 0 1 {name=l269 lab=pe1}
+C {devices/lab_pin.sym} 1340 4260 0 1 {name=l270 lab=AVDD}
+T {minimum size: 1 mV drop at 50 nA, least channel charge} 260 4305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 4460 0 0 {name=MPD2S L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 320 4490 0 1 {name=l271 lab=pd2_low}
+C {devices/lab_pin.sym} 280 4460 0 0 {name=l272 lab=DEM}
+C {devices/lab_pin.sym} 320 4430 0 1 {name=l273 lab=pd2}
+C {devices/lab_pin.sym} 320 4460 0 1 {name=l274 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 4460 0 0 {name=MPD2X L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 660 4490 0 1 {name=l275 lab=pd2_low}
+C {devices/lab_pin.sym} 620 4460 0 0 {name=l276 lab=DEMB}
+C {devices/lab_pin.sym} 660 4430 0 1 {name=l277 lab=po2}
+C {devices/lab_pin.sym} 660 4460 0 1 {name=l278 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 4460 0 0 {name=MPO2S L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 4490 0 1 {name=l279 lab=po2_low}
+C {devices/lab_pin.sym} 960 4460 0 0 {name=l280 lab=DEM}
+C {devices/lab_pin.sym} 1000 4430 0 1 {name=l281 lab=po2}
+C {devices/lab_pin.sym} 1000 4460 0 1 {name=l282 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 4460 0 0 {name=MPO2X L=0.5 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 4490 0 1 {name=l283 lab=po2_low}
+C {devices/lab_pin.sym} 1300 4460 0 0 {name=l284 lab=DEMB}
+C {devices/lab_pin.sym} 1340 4430 0 1 {name=l285 lab=pd2}
+C {devices/lab_pin.sym} 1340 4460 0 1 {name=l286 lab=AVDD}
+T {minimum size: 1 mV drop at 50 nA, least channel charge} 260 4505 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 4660 0 0 {name=MND2S L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 320 4690 0 1 {name=l287 lab=nd2}
+C {devices/lab_pin.sym} 280 4660 0 0 {name=l288 lab=DEMB}
+C {devices/lab_pin.sym} 320 4630 0 1 {name=l289 lab=nd2_low}
+C {devices/lab_pin.sym} 320 4660 0 1 {name=l290 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 4660 0 0 {name=MND2X L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 660 4690 0 1 {name=l291 lab=no2}
+C {devices/lab_pin.sym} 620 4660 0 0 {name=l292 lab=DEM}
+C {devices/lab_pin.sym} 660 4630 0 1 {name=l293 lab=nd2_low}
+C {devices/lab_pin.sym} 660 4660 0 1 {name=l294 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 4660 0 0 {name=MNO2S L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 4690 0 1 {name=l295 lab=no2}
+C {devices/lab_pin.sym} 960 4660 0 0 {name=l296 lab=DEMB}
+C {devices/lab_pin.sym} 1000 4630 0 1 {name=l297 lab=no2_low}
+C {devices/lab_pin.sym} 1000 4660 0 1 {name=l298 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 4660 0 0 {name=MNO2X L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 4690 0 1 {name=l299 lab=nd2}
+C {devices/lab_pin.sym} 1300 4660 0 0 {name=l300 lab=DEM}
+C {devices/lab_pin.sym} 1340 4630 0 1 {name=l301 lab=no2_low}
+C {devices/lab_pin.sym} 1340 4660 0 1 {name=l302 lab=VSS}
+T {L=2: at L under 1.5 the kit's model gives a fully-on switch negative thermal noise (NaN in .noise)} 260 4705 0 0 0.15 0.15 {}
+T {DEM wire load estimate} 200 4850 0 0 0.3 0.3 {}
+C {devices/capa.sym} 300 4920 0 0 {name=Cw_pd1_low value=2f}
+C {devices/lab_pin.sym} 300 4890 0 1 {name=l303 lab=pd1_low}
+C {devices/lab_pin.sym} 300 4950 0 1 {name=l304 lab=VSS}
+C {devices/capa.sym} 500 4920 0 0 {name=Cw_ps1_low value=2f}
+C {devices/lab_pin.sym} 500 4890 0 1 {name=l305 lab=ps1_low}
+C {devices/lab_pin.sym} 500 4950 0 1 {name=l306 lab=VSS}
+C {devices/capa.sym} 700 4920 0 0 {name=Cw_nd1_low value=2f}
+C {devices/lab_pin.sym} 700 4890 0 1 {name=l307 lab=nd1_low}
+C {devices/lab_pin.sym} 700 4950 0 1 {name=l308 lab=VSS}
+C {devices/capa.sym} 900 4920 0 0 {name=Cw_ns1_low value=2f}
+C {devices/lab_pin.sym} 900 4890 0 1 {name=l309 lab=ns1_low}
+C {devices/lab_pin.sym} 900 4950 0 1 {name=l310 lab=VSS}
+C {devices/capa.sym} 1100 4920 0 0 {name=Cw_ne1_low value=2f}
+C {devices/lab_pin.sym} 1100 4890 0 1 {name=l311 lab=ne1_low}
+C {devices/lab_pin.sym} 1100 4950 0 1 {name=l312 lab=VSS}
+C {devices/capa.sym} 1300 4920 0 0 {name=Cw_no1_low value=2f}
+C {devices/lab_pin.sym} 1300 4890 0 1 {name=l313 lab=no1_low}
+C {devices/lab_pin.sym} 1300 4950 0 1 {name=l314 lab=VSS}
+C {devices/capa.sym} 1500 4920 0 0 {name=Cw_pe1_low value=2f}
+C {devices/lab_pin.sym} 1500 4890 0 1 {name=l315 lab=pe1_low}
+C {devices/lab_pin.sym} 1500 4950 0 1 {name=l316 lab=VSS}
+C {devices/capa.sym} 300 5080 0 0 {name=Cw_po1_low value=2f}
+C {devices/lab_pin.sym} 300 5050 0 1 {name=l317 lab=po1_low}
+C {devices/lab_pin.sym} 300 5110 0 1 {name=l318 lab=VSS}
+C {devices/capa.sym} 500 5080 0 0 {name=Cw_pd2_low value=2f}
+C {devices/lab_pin.sym} 500 5050 0 1 {name=l319 lab=pd2_low}
+C {devices/lab_pin.sym} 500 5110 0 1 {name=l320 lab=VSS}
+C {devices/capa.sym} 700 5080 0 0 {name=Cw_po2_low value=2f}
+C {devices/lab_pin.sym} 700 5050 0 1 {name=l321 lab=po2_low}
+C {devices/lab_pin.sym} 700 5110 0 1 {name=l322 lab=VSS}
+C {devices/capa.sym} 900 5080 0 0 {name=Cw_nd2_low value=2f}
+C {devices/lab_pin.sym} 900 5050 0 1 {name=l323 lab=nd2_low}
+C {devices/lab_pin.sym} 900 5110 0 1 {name=l324 lab=VSS}
+C {devices/capa.sym} 1100 5080 0 0 {name=Cw_no2_low value=2f}
+C {devices/lab_pin.sym} 1100 5050 0 1 {name=l325 lab=no2_low}
+C {devices/lab_pin.sym} 1100 5110 0 1 {name=l326 lab=VSS}
+C {devices/capa.sym} 1300 5080 0 0 {name=Cw_DEM value=10f}
+C {devices/lab_pin.sym} 1300 5050 0 1 {name=l327 lab=DEM}
+C {devices/lab_pin.sym} 1300 5110 0 1 {name=l328 lab=VSS}
+C {devices/capa.sym} 1500 5080 0 0 {name=Cw_DEMB value=10f}
+C {devices/lab_pin.sym} 1500 5050 0 1 {name=l329 lab=DEMB}
+C {devices/lab_pin.sym} 1500 5110 0 1 {name=l330 lab=VSS}
+T {DEM lines run past all 24 switch gates} 200 5210 0 0 0.15 0.15 {}
