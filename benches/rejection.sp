@@ -9,8 +9,13 @@ rejection: background residual of matched electrodes on both ramps
 .include benches/lib/ota_fixture.inc
 .include spice/afe.spice
 
-* scan: up at 300 V/s, apex at 450 us, back down
-vscan SCAN 0 pwl(0 {vstart} 450u {vstart + 0.135} 900u {vstart})
+.param trest=25u
+.param tramp={trest + 200u}
+.csparam trest={trest}
+.csparam tramp={tramp}
+
+* scan: flat for the rest window, up at 300 V/s for 450 us, back down
+vscan SCAN 0 pwl(0 {vstart} {tramp} {vstart} {tramp + 450u} {vstart + 0.135} {tramp + 900u} {vstart})
 
 xafe AVDD 0 WE1 WE2 VREF IBA ITEST 0 AVDD 0 AVDD 0 AVDD dem demb SUM afe
 
@@ -19,20 +24,25 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* rest reading and quiescent state
+* quiescent state
 op
-print i(vsense) > rest.txt
 print @m.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xafe.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id] > iq.txt
 print @m.xafe.xcore.xmn11.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcore.xmn12.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcore.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xafe.xcore.xmp12.msky130_fd_pr__pfet_g5v0d10v5[id] >> iq.txt
 
 * window plan
-echo "up_open = 250e-6" > plan.txt
+* The rest reading is a transient mean, because the operating point holds DEM in one phase.
+let rest_start = trest
+let up_open = tramp + 250e-6
+let down_open = tramp + 700e-6
+let run_stop = tramp + 901e-6
+echo "rest_start = $&rest_start" > plan.txt
+echo "up_open = $&up_open" >> plan.txt
 echo "up_ideal = 0" >> plan.txt
-echo "down_open = 700e-6" >> plan.txt
+echo "down_open = $&down_open" >> plan.txt
 echo "down_ideal = 0" >> plan.txt
 
 save i(vsense)
-tran 100n 901u
+tran 250n $&run_stop
 wrdata rejection.txt i(vsense)
 .endc
 

@@ -14,6 +14,8 @@ QUIESCENT_HIGH = 100e-9
 FULL_SCALE = 50e-9
 PERIOD = 781.25e-9
 WINDOW_BITS = 256
+REJECTION_WINDOW = 200e-6
+REST_WINDOW = 200e-6
 
 
 def say(name, value):
@@ -84,14 +86,16 @@ def chain(folder):
 
 
 def rejection(folder):
-    windows, _, table, time = windowed_run(folder, "rejection.txt")
+    windows, plan, table, time = windowed_run(folder, "rejection.txt")
     current = measure.column(table, "i(vsense)")
-    rest = measure.read_values(os.path.join(folder, "rest.txt"))
-    say("rest_na", list(rest.values())[0] * 1e9)
+
+    # rest mean over whole DEM periods, never from the operating point
+    rest_start = plan["rest_start"]
+    say("rest_na", measure.window_mean(time, current, rest_start, rest_start + REST_WINDOW) * 1e9)
 
     means = []
     for name, t_open, _ in windows:
-        mean = measure.window_mean(time, current, t_open, t_open + 200e-6)
+        mean = measure.window_mean(time, current, t_open, t_open + REJECTION_WINDOW)
         means.append(mean)
         say(f"window_{name}_na", mean * 1e9)
     say("residual_na", measure.worst_abs(means) * 1e9)

@@ -128,19 +128,63 @@ def test_noise_worst_case_and_bad_contribution(tmp_path):
     assert code == 1 and "negative or NaN" in message
 
 
-def test_rejection_keeps_the_sign_of_the_worse_window(tmp_path):
-    write_values(tmp_path / "iq.txt", {"a": 50e-9})
-    write_values(tmp_path / "rest.txt", {"i(vsense)": 0.4e-9})
-    write_values(tmp_path / "plan.txt", {"up_open": 250e-6, "up_ideal": 0, "down_open": 700e-6,
-                                         "down_ideal": 0})
-    time = np.linspace(0, 900e-6, 901)
-    current = np.where(time < 500e-6, 1.0e-9, -2.5e-9)
-    with open(tmp_path / "rejection.txt", "w") as handle:
+def write_rejection(folder, up, down, rest_static=1e-9, rest_square=4e-9, plan=None):
+    """A rejection run: 20 kHz DEM square wave at rest, then one level in each window."""
+    write_values(folder / "iq.txt", {"a": 50e-9})
+    if plan is None:
+        plan = {"rest_start": 25e-6, "up_open": 475e-6, "up_ideal": 0, "down_open": 925e-6,
+                "down_ideal": 0}
+    write_values(folder / "plan.txt", plan)
+    edges = np.arange(0, 1127e-6, 25e-6)
+    time = np.unique(np.concatenate([np.linspace(0, 1126e-6, 2253), edges[1:] - 1e-12,
+                                     edges[1:] + 1e-12]))
+    phase = np.floor(time / 25e-6 + 1e-9) % 2
+    current = np.where(time < 225e-6, rest_static + np.where(phase == 0, rest_square, -rest_square),
+                       np.where(time < 700e-6, up, down))
+    with open(folder / "rejection.txt", "w") as handle:
         handle.write(" time i(vsense)\n")
         for row in zip(time, current):
-            handle.write(f"{row[0]:.9e} {row[1]:.9e}\n")
+            handle.write(f"{row[0]:.12e} {row[1]:.9e}\n")
+
+
+def test_rejection_rest_is_the_mean_over_dem_periods(tmp_path):
+    write_rejection(tmp_path, 1.0e-9, -2.5e-9)
+    # an operating-point reading left in the folder must not be used
+    write_values(tmp_path / "rest.txt", {"i(vsense)": 5e-9})
     code, figures, _ = run_post("rejection", tmp_path)
     assert code == 0
-    assert figures["residual_na"] == pytest.approx(-2.5)
+    assert figures["rest_na"] == pytest.approx(1.0, abs=1e-3)
+    write_rejection(tmp_path, 1.0e-9, -2.5e-9, rest_static=-1e-9)
+    assert run_post("rejection", tmp_path)[1]["rest_na"] == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_rejection_keeps_the_sign_of_the_worse_window(tmp_path):
+    write_rejection(tmp_path, 1.0e-9, -2.5e-9)
+    code, figures, _ = run_post("rejection", tmp_path)
+    assert code == 0
     assert figures["window_up_na"] == pytest.approx(1.0)
-    assert figures["rest_na"] == pytest.approx(0.4)
+    assert figures["window_down_na"] == pytest.approx(-2.5)
+    assert figures["residual_na"] == pytest.approx(-2.5)
+    write_rejection(tmp_path, -2.5e-9, 1.0e-9)
+    assert run_post("rejection", tmp_path)[1]["residual_na"] == pytest.approx(-2.5)
+    write_rejection(tmp_path, 2.5e-9, -1.0e-9)
+    assert run_post("rejection", tmp_path)[1]["residual_na"] == pytest.approx(2.5)
+    write_rejection(tmp_path, -1.0e-9, 2.5e-9)
+    assert run_post("rejection", tmp_path)[1]["residual_na"] == pytest.approx(2.5)
+
+
+def test_rejection_fails_without_rest_window_or_data(tmp_path):
+    write_rejection(tmp_path, 1.0e-9, -2.5e-9, plan={"up_open": 475e-6, "up_ideal": 0,
+                                                       "down_open": 925e-6, "down_ideal": 0})
+    code, figures, _ = run_post("rejection", tmp_path)
+    assert code == 1 and "residual_na" not in figures
+    write_rejection(tmp_path, 1.0e-9, -2.5e-9, plan={"rest_start": 1000e-6, "up_open": 475e-6,
+                                                       "up_ideal": 0, "down_open": 925e-6,
+                                                       "down_ideal": 0})
+    code, _, message = run_post("rejection", tmp_path)
+    assert code == 1 and "outside the run" in message
+    write_rejection(tmp_path, 1.0e-9, -2.5e-9)
+    shutil.copy(os.path.join(CASES, "wrdata_garbled.txt"), tmp_path / "rejection.txt")
+    assert run_post("rejection", tmp_path)[0] == 1
+    os.remove(tmp_path / "rejection.txt")
+    assert run_post("rejection", tmp_path)[0] == 1
