@@ -17,6 +17,8 @@ WINDOW_BITS = 256
 DEM_BITS = 64
 RECOVERY_LIMIT = 1.5e-9
 RIPPLE_SPAN = 100e-6
+REJECTION_WINDOW = 200e-6
+REST_WINDOW = 200e-6
 
 
 def say(name, value):
@@ -87,14 +89,16 @@ def chain(folder):
 
 
 def rejection(folder):
-    windows, _, table, time = windowed_run(folder, "rejection.txt")
+    windows, plan, table, time = windowed_run(folder, "rejection.txt")
     current = measure.column(table, "i(vsense)")
-    rest = measure.read_values(os.path.join(folder, "rest.txt"))
-    say("rest_na", list(rest.values())[0] * 1e9)
+
+    # rest mean over whole DEM periods, never from the operating point
+    rest_start = plan["rest_start"]
+    say("rest_na", measure.window_mean(time, current, rest_start, rest_start + REST_WINDOW) * 1e9)
 
     means = []
     for name, t_open, _ in windows:
-        mean = measure.window_mean(time, current, t_open, t_open + 200e-6)
+        mean = measure.window_mean(time, current, t_open, t_open + REJECTION_WINDOW)
         means.append(mean)
         say(f"window_{name}_na", mean * 1e9)
     say("residual_na", measure.worst_abs(means) * 1e9)
