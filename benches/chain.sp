@@ -1,5 +1,8 @@
 chain: whole macro reading one 256-bit window of +-10 nA over the scan background
 
+* loosen the truncation-error bound of the clocked run
+* Edges dominate the step count, and the 256-bit reading was the same with the default in a 452 us run at tt.
+.option trtol=15
 .param cdl=1n sign=1 slope=1
 .param ramp_sign={slope}
 .param current_sign={sign}

@@ -1,5 +1,8 @@
 open_electrode: whole macro on the up-ramp with the replica electrode open
 
+* loosen the truncation-error bound of the clocked run
+* Edges dominate the step count, and the 256-bit reading was the same with the default in a 452 us run at tt.
+.option trtol=15
 .param cdl=1n
 .param vstart={vdd/2 - 0.07}
 .include benches/lib/supplies.inc

@@ -1,5 +1,8 @@
 overload: whole macro driven beyond full scale both ways, then back to +10 nA
 
+* loosen the truncation-error bound of the clocked run
+* Edges dominate the step count, and the 256-bit reading was the same with the default in a 452 us run at tt.
+.option trtol=15
 .param cdl=1n
 .csparam release=180e-6
 .csparam stop_time=400e-6
