@@ -10,7 +10,25 @@ Conveyor regulation unstable with bare pads
    In block-level double-injection runs of the conveyor alone (an ideal common-mode holder standing in for the CMR), with the 1 pF compensation capacitor of ``cc_amp`` from REG to VSS, the regulation loop had 0 to 1 degree of margin when the electrodes were removed (pads only). The capacitor was moved from REG to X1, which gives 65 degrees with bare pads and 72 degrees or more with 0.1 to 1 nF.
 
 Conveyor random offset dominates the rejection figure
-   In block-level DC runs of the conveyor alone, its offset at SUM is 0.08 nA with nominal devices. In ``signoff sim signoff/sopfscvfront.toml rejection --corner tt`` (20 mismatch samples), the rest reading has a sigma of 4.2 nA from its self-cascode mirrors (20 um2 main devices). The rejection figure, which subtracts nothing, reads 13 nA at 3 sigma against 3 nA. Not fixed yet: the mirrors need about 30 times the area or dynamic element matching, and the row stays pending.
+   In block-level DC runs of the conveyor alone, its offset at SUM is 0.08 nA with nominal devices. In ``signoff sim signoff/sopfscvfront.toml rejection --corner tt`` (20 mismatch samples), the rest reading had a sigma of 4.2 nA from the six self-cascode mirrors (20 um2 main devices), and the rejection figure, which subtracts nothing, read 13 nA at 3 sigma against 3 nA. Area alone would need about 30 times more. Fixed with dynamic element matching: the lower devices of every 1:1 mirror exchange roles at CLK/64 through switches at their intermediate nodes, which sit within a few mV of each other in both roles. In the same 20-sample run the residual fell to 0.93 nA sigma (2.8 nA at 3 sigma), and a conveyor-only run with the CMR removed gave 0.13 nA sigma at tt and 0.12 nA at ff_hot.
+
+NaN noise from the DEM switches
+   With the first cut of the DEM switches (nfet_g5v0d10v5, W=0.42 L=0.5, fully on with about 0.3 mV across them), ``signoff sim signoff/sopfscvfront.toml noise --corner tt`` failed, because the kit's model gave NaN thermal noise on every conducting NMOS switch. A single switch at 50 nA gave NaN at L up to 0.6 um at every corner, and up to 1 um at tt and ff at 0 C and 3.6 V, but positive values from L = 1.5 um. The NMOS switches are now L = 2 um. The PMOS switches gave positive noise at L = 0.5 um and stay there.
+
+Rejection at ff_hot just over the limit after DEM
+   After DEM, the 20-sample rejection run at ff_hot read -3.05 nA against -3 nA, with the CMR's ramp split (0.93 nA sigma in the down-ramp window) and rest split (about 0.5 nA sigma) as the remaining terms. The CMR output branches were enlarged 1.56 times in area, with their degeneration resistors at twice the area for the same 1 Mohm.
+
+CMR margin lost to the larger output devices
+   In ``signoff sim signoff/sopfscvfront.toml cmr_loop --corner ff_hot``, the larger output devices and the third (test) branch cut the margin at 100 pF from 59.3 to 46.4 degrees. Their gate capacitance is the integrating capacitance at VN and VP, so the loop gain fell by about 5 dB and the crossover moved into the phase dip below the Rs Cdl zero (32 kHz at 100 pF). Changing the cascode compensation capacitors did not help. The input-pair tails were raised from 500 nA to 1 uA (folding sinks to match), which gives 56.8 degrees.
+
+Test window spread by the injector
+   In ``signoff sim signoff/sopfscvfront.toml cmr_test --corner tt --samples 20``, one sample read -30.09 nA against the -30 nA floor (and -30.46 nA at ff_hot). The test branch copies the main branches to 0.25% sigma, but the injector's outputs were 23.5 nA instead of 20 nA and their difference had 2.5 nA sigma, which the conveyor passes to SUM.
+
+Unbiased CMR still sinks current
+   With the CMR's bias input tied off at tt, the common-mode window less its reference read -12.0 nA instead of about 0, because VN and VP float and the output NMOS devices still sink part of the injected current. A production test must see an unbiased CMR as dead.
+
+Replica electrode open oscillates
+   ``signoff sim signoff/sopfscvfront.toml open_electrode --corner tt`` (WE2 left with its 2 pF pad) oscillated at about 225 kHz with 132 mV peak to peak on WE1, growing from the start of the run. In AC with WE2 open, the CMR's common-mode loop had -12 to +2 degrees of margin and the conveyor's regulation loop 11 degrees.
 
 Chain bench too slow for CI
    The first chain deck ran with ``reltol=1e-4`` and a 10 ns print step, which ngspice also takes as its largest internal step. One corner had not finished after 21 CPU minutes. In copies of the tt deck cut to 40 us, the default ``reltol`` and a 100 ns step cut the transient from 27 s to 7 s.
