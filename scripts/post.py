@@ -14,6 +14,8 @@ QUIESCENT_HIGH = 100e-9
 FULL_SCALE = 50e-9
 PERIOD = 781.25e-9
 WINDOW_BITS = 256
+KCL_TOLERANCE = 1e-3
+SUM_TOLERANCE = 20e-3
 
 
 def say(name, value):
@@ -159,7 +161,33 @@ def startup(folder):
     say("settle_us", settle * 1e6)
 
 
-BENCHES = {"chain": chain, "rejection": rejection, "loop": loop, "noise": noise,
+def dac_state(folder, state, sign):
+    """SUM current of one DAC state, after checking that its operating point holds."""
+    values = measure.read_values(os.path.join(folder, f"op_{state}.txt"))
+    current = values["i(vsense)"]
+    # a transient operating point that stopped short leaves Cint charging
+    if abs(values["i(vdac)"] - current) > KCL_TOLERANCE * abs(current):
+        raise measure.MeasureError(f"{state}: DAC gives {values['i(vdac)']:.4g} A and the "
+                                   f"fixture takes {current:.4g} A, no DC solution")
+    if abs(values["v(sum)"] - values["v(vcm_mod)"]) > SUM_TOLERANCE:
+        raise measure.MeasureError(f"{state}: SUM at {values['v(sum)']:.4f} V, "
+                                   f"VCM_MOD at {values['v(vcm_mod)']:.4f} V")
+    if sign * current <= 0:
+        raise measure.MeasureError(f"{state}: {current:.4g} A has the wrong sign")
+    return abs(current), values["i(vdac_supply)"]
+
+
+def dac(folder):
+    source, source_supply = dac_state(folder, "source", 1)
+    sink, sink_supply = dac_state(folder, "sink", -1)
+    say("dac_source_na", source * 1e9)
+    say("dac_sink_na", sink * 1e9)
+    say("dac_supply_na", max(source_supply, sink_supply) * 1e9)
+    # positive when the source is the stronger, which reads high
+    say("dac_offset_na", (source - sink) / 2 * 1e9)
+
+
+BENCHES = {"dac": dac, "chain": chain, "rejection": rejection, "loop": loop, "noise": noise,
            "startup": startup, "quiescent": quiescent}
 
 

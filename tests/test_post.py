@@ -144,3 +144,42 @@ def test_rejection_keeps_the_sign_of_the_worse_window(tmp_path):
     assert figures["residual_na"] == pytest.approx(-2.5)
     assert figures["window_up_na"] == pytest.approx(1.0)
     assert figures["rest_na"] == pytest.approx(0.4)
+
+
+def place_dac(folder, source, sink):
+    shutil.copy(os.path.join(CASES, source), folder / "op_source.txt")
+    shutil.copy(os.path.join(CASES, sink), folder / "op_sink.txt")
+
+
+def test_dac_offset_sign_in_either_order(tmp_path):
+    place_dac(tmp_path, "dac_source_strong.txt", "dac_sink.txt")
+    code, figures, _ = run_post("dac", tmp_path)
+    assert code == 0
+    assert figures["dac_source_na"] == pytest.approx(50.6)
+    assert figures["dac_sink_na"] == pytest.approx(50.2)
+    assert figures["dac_offset_na"] == pytest.approx(0.2)
+    assert figures["dac_supply_na"] == pytest.approx(152)
+    place_dac(tmp_path, "dac_source_weak.txt", "dac_sink.txt")
+    code, figures, _ = run_post("dac", tmp_path)
+    assert code == 0
+    assert figures["dac_offset_na"] == pytest.approx(-0.2)
+    assert figures["dac_supply_na"] == pytest.approx(150)
+
+
+@pytest.mark.parametrize("sink, message", [
+    ("dac_sink_unsettled.txt", "no DC solution"),
+    ("dac_sink_sum_at_rail.txt", "SUM at"),
+    ("dac_sink_wrong_sign.txt", "wrong sign"),
+    ("dac_sink_garbled.txt", "cannot parse"),
+])
+def test_dac_fails_on_a_bad_operating_point(tmp_path, sink, message):
+    place_dac(tmp_path, "dac_source_strong.txt", sink)
+    code, figures, stderr = run_post("dac", tmp_path)
+    assert code == 1 and "dac_offset_na" not in figures and message in stderr
+
+
+def test_dac_fails_without_a_state(tmp_path):
+    place_dac(tmp_path, "dac_source_strong.txt", "dac_sink.txt")
+    os.remove(tmp_path / "op_sink.txt")
+    code, figures, _ = run_post("dac", tmp_path)
+    assert code == 1 and "dac_offset_na" not in figures
