@@ -19,6 +19,8 @@ RECOVERY_LIMIT = 1.5e-9
 RIPPLE_SPAN = 100e-6
 REJECTION_WINDOW = 200e-6
 REST_WINDOW = 200e-6
+KCL_TOLERANCE = 1e-3
+SUM_TOLERANCE = 20e-3
 
 
 def say(name, value):
@@ -217,9 +219,35 @@ def open_electrode(folder):
     ripple(time, table, plan["settled"])
 
 
+def dac_state(folder, state, sign):
+    """SUM current of one DAC state, after checking that its operating point holds."""
+    values = measure.read_values(os.path.join(folder, f"op_{state}.txt"))
+    current = values["i(vsense)"]
+    # a transient operating point that stopped short leaves Cint charging
+    if abs(values["i(vdac)"] - current) > KCL_TOLERANCE * abs(current):
+        raise measure.MeasureError(f"{state}: DAC gives {values['i(vdac)']:.4g} A and the "
+                                   f"fixture takes {current:.4g} A, no DC solution")
+    if abs(values["v(sum)"] - values["v(vcm_mod)"]) > SUM_TOLERANCE:
+        raise measure.MeasureError(f"{state}: SUM at {values['v(sum)']:.4f} V, "
+                                   f"VCM_MOD at {values['v(vcm_mod)']:.4f} V")
+    if sign * current <= 0:
+        raise measure.MeasureError(f"{state}: {current:.4g} A has the wrong sign")
+    return abs(current), values["i(vdac_supply)"]
+
+
+def dac(folder):
+    source, source_supply = dac_state(folder, "source", 1)
+    sink, sink_supply = dac_state(folder, "sink", -1)
+    say("dac_source_na", source * 1e9)
+    say("dac_sink_na", sink * 1e9)
+    say("dac_supply_na", max(source_supply, sink_supply) * 1e9)
+    # positive when the source is the stronger, which reads high
+    say("dac_offset_na", (source - sink) / 2 * 1e9)
+
+
 BENCHES = {"chain": chain, "rejection": rejection, "loop": loop, "noise": noise,
            "startup": startup, "quiescent": quiescent, "overload": overload,
-           "open_electrode": open_electrode, "cmr_test": cmr_test}
+           "open_electrode": open_electrode, "cmr_test": cmr_test, "dac": dac}
 
 
 def main():
