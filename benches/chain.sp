@@ -43,9 +43,11 @@ let vdd_value = v(avdd)
 let dvdd_value = v(dvdd)
 echo "vdd = $&vdd_value" >> plan.txt
 echo "dvdd = $&dvdd_value" >> plan.txt
+let cint_value = @c.xdut.xmod.xcint.c1[capacitance]
+echo "cint = $&cint_value" >> plan.txt
 
 * scan with the clock running
-save v(clksrc) v(bs) i(vavdd) i(vdvdd)
+save v(clksrc) v(bs) v(xdut.xmod.vint) i(vavdd) i(vdvdd)
 save @m.xdut.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 100n $&stop_time
 rusage time
@@ -54,7 +56,7 @@ rusage time
 * The kit's PMOS reports a positive drain current when it sources, so the sink is N less P.
 let cmr_out1 = @m.xdut.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xdut.xafe.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id]
 let cmr_out2 = @m.xdut.xafe.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xdut.xafe.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id]
-wrdata chain.txt v(clksrc) v(bs) i(vavdd) i(vdvdd) cmr_out1 cmr_out2
+wrdata chain.txt v(clksrc) v(bs) v(xdut.xmod.vint) i(vavdd) i(vdvdd) cmr_out1 cmr_out2
 .endc
 
 .end

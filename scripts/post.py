@@ -86,6 +86,13 @@ def chain(folder):
                for column_name in ("cmr_out1", "cmr_out2")]
         say(f"cmr_{name}_na", 1e9 * (cmr[0] + cmr[1]) / 2)
 
+        # conveyor output by charge balance, free of the window's quantization
+        vint = measure.column(table, "v(xdut.xmod.vint)")
+        _, _, current = measure.dac_windows(time, clock, bits, vint, plan["cint"], threshold,
+                                            edges[0] - PERIOD, WINDOW_BITS, WINDOW_BITS,
+                                            FULL_SCALE)[0]
+        say(f"input_{name}_na", current * 1e9)
+
     say("error_na", abs(measure.worst_abs(errors)) * 1e9)
     say("power_uw", float(np.mean(powers)) * 1e6)
 

@@ -39,7 +39,7 @@ def write_chain(folder, ones_per_window, iq=50e-9, windows=FOUR_WINDOWS):
     names = sorted(windows)
     opens = [windows[name][0] for name in names]
     ideals = [windows[name][1] for name in names]
-    plan = {"vdd": 3.3, "dvdd": 1.8}
+    plan = {"vdd": 3.3, "dvdd": 1.8, "cint": 1e-12}
     for name, ideal, t_open in zip(names, ideals, opens):
         plan[name + "_open"] = t_open
         plan[name + "_ideal"] = ideal
@@ -59,9 +59,10 @@ def write_chain(folder, ones_per_window, iq=50e-9, windows=FOUR_WINDOWS):
     supply_avdd = np.full_like(time, -6e-6)
     supply_dvdd = np.full_like(time, -5e-6)
     cmr = np.full_like(time, 300e-9)
+    vint = 0.9 + 0.01 * time / 1e-3
     with open(folder / "chain.txt", "w") as handle:
-        handle.write(" time v(clksrc) v(bs) i(vavdd) i(vdvdd) cmr_out1 cmr_out2\n")
-        for row in zip(time, clock, level, supply_avdd, supply_dvdd, cmr, cmr):
+        handle.write(" time v(clksrc) v(bs) v(xdut.xmod.vint) i(vavdd) i(vdvdd) cmr_out1 cmr_out2\n")
+        for row in zip(time, clock, level, vint, supply_avdd, supply_dvdd, cmr, cmr):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
@@ -75,6 +76,7 @@ def test_chain_known_windows(tmp_path):
     assert figures["error_na"] == pytest.approx(0.234375)
     assert figures["power_uw"] == pytest.approx(3.3 * 6 + 1.8 * 5, rel=1e-6)
     assert figures["cmr_up_pos_na"] == pytest.approx(300)
+    assert figures["input_up_pos_na"] == pytest.approx(10.15625 - 0.01, abs=1e-4)
 
 
 def test_chain_single_window_of_a_negative_current(tmp_path):
