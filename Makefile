@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists test chain signoff check clean
+.PHONY: all netlists test chain signoff check crossings rejection200 dem_pump clean
 
 all: netlists
 
@@ -32,6 +32,26 @@ signoff: netlists
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# crossings of the specification's ranges, outside CI (recorded in doc/crossings.rst)
+CROSSINGS := slow_cold_nominal_passives,fast_hot_low_supply,slow_devices_low_passives,fast_devices_high_passives
+crossings: netlists
+	@mkdir -p build
+	signoff sim crossings/crossings.toml cmr_loop conveyor_loop integrator_loop conveyor noise \
+	  cmr_test dac startup rejection --corner $(CROSSINGS) -j 4 --out build/crossings \
+	  | tee build/crossings.log
+	signoff sim crossings/crossings.toml chain --corner $(CROSSINGS) --at sign=1 --at slope=1 \
+	  -j 4 --out build/crossings_chain | tee build/crossings_chain.log
+
+# DEM charge pump on the nominal chain at ff_hot, running against frozen, outside CI
+dem_pump: netlists
+	bash scripts/dem_pump.sh ff_hot
+
+# rejection over 200 mismatch samples at tt, outside CI
+rejection200: netlists
+	@mkdir -p build
+	signoff sim signoff/sopfscvfront.toml rejection --corner tt --samples 200 -j 4 \
+	  --out build/rejection200 | tee build/rejection200.log
 
 clean:
 	rm -rf build spec

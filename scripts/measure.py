@@ -242,3 +242,16 @@ def recovery_time(windows, errors, limit, t_from):
     if last == len(windows) - 1:
         raise MeasureError(f"still {errors[-1] * 1e9:.2f} nA off at the end of the run")
     return windows[last + 1][0] - t_from
+
+
+def mid_period_toggles(time, clock, bits, threshold, guard):
+    """Count bitstream changes that fall more than `guard` after the last falling clock edge."""
+    falling = crossings(time, clock, threshold, rising=False)
+    if len(falling) == 0:
+        raise MeasureError("no falling clock edge")
+    changes = np.concatenate((crossings(time, bits, threshold, rising=True),
+                              crossings(time, bits, threshold, rising=False)))
+    changes = changes[changes > falling[0]]
+    # a change within a quarter of the guard before an edge belongs to that edge
+    last = falling[np.searchsorted(falling, changes + guard / 4, side="right") - 1]
+    return int(np.count_nonzero(changes - last > guard))

@@ -15,6 +15,7 @@ FULL_SCALE = 50e-9
 PERIOD = 781.25e-9
 WINDOW_BITS = 256
 DEM_BITS = 64
+GLITCH_GUARD = 50e-9
 RECOVERY_LIMIT = 1.5e-9
 RIPPLE_SPAN = 100e-6
 REJECTION_WINDOW = 200e-6
@@ -93,6 +94,7 @@ def chain(folder):
                                             FULL_SCALE)[0]
         say(f"input_{name}_na", current * 1e9)
 
+    say("bs_glitches", measure.mid_period_toggles(time, clock, bits, threshold, GLITCH_GUARD))
     say("error_na", abs(measure.worst_abs(errors)) * 1e9)
     say("power_uw", float(np.mean(powers)) * 1e6)
 

@@ -208,3 +208,14 @@ def test_recovery_time_in_either_order_and_unrecovered():
         measure.recovery_time(windows, [0.1e-9, 0.1e-9, 0.1e-9, 0.1e-9, 2e-9], 1.5e-9, 0.0)
     with pytest.raises(measure.MeasureError):
         measure.recovery_time(windows, [0.1e-9, 0.1e-9, 0.1e-9, 0.1e-9, float("nan")], 1.5e-9, 0.0)
+
+
+def test_mid_period_toggles_counts_only_changes_away_from_the_update():
+    pattern = [1, 0, 1, 1, 0, 0, 1, 0] * 8
+    time, clock, bits = clocked_stream(pattern, points=400)
+    assert measure.mid_period_toggles(time, clock, bits, 0.9, 20e-9) == 0
+    glitch = (time > 10.2 * PERIOD) & (time < 10.4 * PERIOD)
+    bits = np.where(glitch, 1.8 - bits, bits)
+    assert measure.mid_period_toggles(time, clock, bits, 0.9, 20e-9) == 2
+    with pytest.raises(measure.MeasureError):
+        measure.mid_period_toggles(time, np.zeros_like(time), bits, 0.9, 20e-9)
