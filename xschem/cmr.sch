@@ -334,3 +334,74 @@ C {devices/capa.sym} 900 2600 0 0 {name=Cw_O3 m=1 value=3f}
 C {devices/lab_pin.sym} 900 2570 0 1 {name=lCw_O3p lab=O3}
 C {devices/lab_pin.sym} 900 2630 0 1 {name=lCw_O3m lab=VSS}
 T {wire load estimate} 910 2645 0 0 0.2 0.2 {}
+T {Output clamp on loss of bias} 260 2800 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2900 0 0 {name=MNLOSS L=8 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2870 0 1 {name=lLOSS1 lab=LOSSN}
+C {devices/lab_pin.sym} 280 2900 0 0 {name=lLOSS2 lab=NBIAS}
+C {devices/lab_pin.sym} 320 2930 0 1 {name=lLOSS3 lab=VSS}
+C {devices/lab_pin.sym} 320 2900 0 1 {name=lLOSS4 lab=VSS}
+T {copy of MNB0: sinks 200 nA, over four times the weak stack} 240 2945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2900 0 0 {name=MPWK1 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2870 0 1 {name=lLOSS5 lab=AVDD}
+C {devices/lab_pin.sym} 580 2900 0 0 {name=lLOSS6 lab=VREF}
+C {devices/lab_pin.sym} 620 2930 0 1 {name=lLOSS7 lab=WK1}
+C {devices/lab_pin.sym} 620 2900 0 1 {name=lLOSS8 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 3000 0 0 {name=MPWK2 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2970 0 1 {name=lLOSS9 lab=WK1}
+C {devices/lab_pin.sym} 580 3000 0 0 {name=lLOSS10 lab=VREF}
+C {devices/lab_pin.sym} 620 3030 0 1 {name=lLOSS11 lab=WK2}
+C {devices/lab_pin.sym} 620 3000 0 1 {name=lLOSS12 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 3100 0 0 {name=MPWK3 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3070 0 1 {name=lLOSS13 lab=WK2}
+C {devices/lab_pin.sym} 580 3100 0 0 {name=lLOSS14 lab=VREF}
+C {devices/lab_pin.sym} 620 3130 0 1 {name=lLOSS15 lab=WK3}
+C {devices/lab_pin.sym} 620 3100 0 1 {name=lLOSS16 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 3200 0 0 {name=MPWK4 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3170 0 1 {name=lLOSS17 lab=WK3}
+C {devices/lab_pin.sym} 580 3200 0 0 {name=lLOSS18 lab=VREF}
+C {devices/lab_pin.sym} 620 3230 0 1 {name=lLOSS19 lab=WK4}
+C {devices/lab_pin.sym} 620 3200 0 1 {name=lLOSS20 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 3300 0 0 {name=MPWK5 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3270 0 1 {name=lLOSS21 lab=WK4}
+C {devices/lab_pin.sym} 580 3300 0 0 {name=lLOSS22 lab=VREF}
+C {devices/lab_pin.sym} 620 3330 0 1 {name=lLOSS23 lab=WK5}
+C {devices/lab_pin.sym} 620 3300 0 1 {name=lLOSS24 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 3400 0 0 {name=MPWK6 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3370 0 1 {name=lLOSS25 lab=WK5}
+C {devices/lab_pin.sym} 580 3400 0 0 {name=lLOSS26 lab=VREF}
+C {devices/lab_pin.sym} 620 3430 0 1 {name=lLOSS27 lab=LOSSN}
+C {devices/lab_pin.sym} 620 3400 0 1 {name=lLOSS28 lab=AVDD}
+T {weak stack, 120 um long on VREF: 13 to 47 nA} 540 3500 0 0 0.2 0.2 {}
+T {lifts LOSSN to AVDD only when NBIAS carries nothing} 540 3520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 2900 0 0 {name=MPLOSS L=8 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2870 0 1 {name=lLOSS29 lab=AVDD}
+C {devices/lab_pin.sym} 880 2900 0 0 {name=lLOSS30 lab=IB}
+C {devices/lab_pin.sym} 920 2930 0 1 {name=lLOSS31 lab=LOSSP}
+C {devices/lab_pin.sym} 920 2900 0 1 {name=lLOSS32 lab=AVDD}
+T {copy of one IB unit: holds LOSSP at AVDD, no current} 840 2945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2900 0 0 {name=MNLOSSI L=2 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2870 0 1 {name=lLOSS33 lab=LOSSP}
+C {devices/lab_pin.sym} 1180 2900 0 0 {name=lLOSS34 lab=LOSSN}
+C {devices/lab_pin.sym} 1220 2930 0 1 {name=lLOSS35 lab=VSS}
+C {devices/lab_pin.sym} 1220 2900 0 1 {name=lLOSS36 lab=VSS}
+T {pulls LOSSP low when LOSSN is high} 1140 2945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 2900 0 0 {name=MNCLAMP L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2870 0 1 {name=lLOSS37 lab=VN}
+C {devices/lab_pin.sym} 1480 2900 0 0 {name=lLOSS38 lab=LOSSN}
+C {devices/lab_pin.sym} 1520 2930 0 1 {name=lLOSS39 lab=VSS}
+C {devices/lab_pin.sym} 1520 2900 0 1 {name=lLOSS40 lab=VSS}
+T {small: adds under 1 fF to VN} 1440 2945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2900 0 0 {name=MPCLAMP L=2 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2870 0 1 {name=lLOSS41 lab=AVDD}
+C {devices/lab_pin.sym} 1780 2900 0 0 {name=lLOSS42 lab=LOSSP}
+C {devices/lab_pin.sym} 1820 2930 0 1 {name=lLOSS43 lab=VP}
+C {devices/lab_pin.sym} 1820 2900 0 1 {name=lLOSS44 lab=AVDD}
+T {small: adds under 1 fF to VP} 1740 2945 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 3200 0 0 {name=Cw_LOSSN m=1 value=3f}
+C {devices/lab_pin.sym} 1500 3170 0 1 {name=lLOSS45 lab=LOSSN}
+C {devices/lab_pin.sym} 1500 3230 0 1 {name=lLOSS46 lab=VSS}
+T {wire load estimate} 1510 3245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 3200 0 0 {name=Cw_LOSSP m=1 value=3f}
+C {devices/lab_pin.sym} 1800 3170 0 1 {name=lLOSS47 lab=LOSSP}
+C {devices/lab_pin.sym} 1800 3230 0 1 {name=lLOSS48 lab=VSS}
+T {wire load estimate} 1810 3245 0 0 0.2 0.2 {}
