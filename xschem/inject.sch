@@ -77,8 +77,8 @@ C {devices/lab_pin.sym} 280 440 0 0 {name=l46 lab=ITEST}
 C {devices/lab_pin.sym} 320 470 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 320 440 0 1 {name=l48 lab=VSS}
 T {two units: 40 nA into the PMOS diode} 340 -100 0 0 0.2 0.2 {}
-T {every unit is six 1 x 20 um in series (the models stop at L = 20): 120 um} -300 560 0 0 0.2 0.2 {}
-T {puts 20 nA in strong inversion and holds the output within 0.5%/V of WE} -300 580 0 0 0.2 0.2 {}
+T {every unit is six 1 x 20 um devices in series, because the models stop at L = 20} -300 560 0 0 0.2 0.2 {}
+T {keeps 20 nA near strong inversion, and each output moves under 0.5% per volt of WE} -300 580 0 0 0.2 0.2 {}
 T {PMOS stage sources the test current into WE} -300 700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 780 0 0 {name=MP0_1 L=20 W=1 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l49 lab=AVDD}
