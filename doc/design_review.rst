@@ -111,8 +111,8 @@ Second reading
    * - S3
      - A chip whose CMR has no output current passes the production test, because the followers carry the test currents alone.
      - serious
-     - A third matched CMR branch steered to SUM in the common-mode window is planned with the sequencer.
-     - open: listed in ``signoff/pending``
+     - A third matched CMR branch on the same gates reaches SUM through a series switch in the common-mode windows.
+     - ``cmr_test_window`` row; open: bist rows
    * - S4
      - At power-up the 3.3 V conveyor can drive SUM to about 2.5 V, past the 1.8 V devices' rating.
      - serious
@@ -128,3 +128,89 @@ Second reading
      - serious
      - ``cmr_loop`` runs at rest and with the background of each ramp for its Cdl, and reports the lowest margin. The 25 to 100 nA rule applies only at rest.
      - cmr_stability row
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The rejection figure read 13.4 nA against 3 nA. The conveyor's six 1:1 output mirrors gave 4.1 nA sigma at SUM, and area alone would need about 100 times more.
+     - serious
+     - Dynamic element matching in every conveyor mirror at CLK/64 (20 kHz): the lower devices of each self-cascode mirror exchange roles through switches at their intermediate nodes. The CMR output branches grew 1.56 times in area with degeneration resistors of twice the area.
+     - rejection row at every corner (20 samples), with ``rest_na`` and both window means printed per sample, and the 200-sample run of ``make rejection200``
+   * - N2
+     - The DAC's source and sink came from separate 4 um2 mirrors, so half their difference (2.6 nA sigma as measured) offset every reading, and no row saw it.
+     - serious
+     - Both sides from one reference, PMOS units of 800 um2 and NMOS stacks of ten 1 x 20 um devices.
+     - ``dac_offset`` row (own, 20 samples at every corner), and the planted fault ``dac_sink_short_unit``
+   * - N3
+     - Once the CMR is extracted its devices are renumbered, so the device probes of the quiescent guards stop working.
+     - serious
+     - The degeneration nodes SN1, SN2, SP1 and SP2 are named in the schematic, to be labelled in the drawn top cell and read through a bench replica of the resistor.
+     - open: with the drawn CMR (``cmr_layout`` in ``signoff/pending``)
+   * - N4
+     - The test branch of S3 was planned after the CMR layout, so the common-centroid core would have been drawn twice.
+     - serious
+     - The third push-pull branch is in ``cmr`` now, matched to the other two, with a series switch to SUM under S3 and its own pin TEST_CMR until the sequencer drives it.
+     - ``cmr_test_window`` row (own, 20 samples at every corner)
+   * - N5
+     - The modulator's DFF changed state in mid-period once in 1,000 to 2,700 decisions.
+     - minor
+     - See the failure note "Bitstream change at the inactive clock edge".
+     - ``bs_glitches`` printed by every chain run
+   * - N6
+     - The chain bench timed out on a slower machine, at 0.71 s of CPU per clock period.
+     - serious
+     - One 256-bit window per run (four runs a corner), a looser truncation-error bound, and ``minutes`` set from a whole CI run.
+     - CI on a clean clone, ``doc/cpu_time.rst``
+   * - N7
+     - With the replica electrode open, the front end oscillated at 225 kHz with 130 mV peak to peak on WE1.
+     - serious
+     - See the failure note "Replica electrode open oscillates".
+     - ``open_electrode_ripple``, ``overload_recovery`` and ``overload_ripple`` rows (own, every corner)
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A rest reading taken at the operating point freezes DEM in one phase, and subtracting it brings back 4.1 nA sigma.
+     - fatal
+     - Nothing is subtracted. ``rest_na`` is a 200 us transient mean at rest with the DEM phases running, printed as a diagnostic.
+     - rejection row, and the measurement test that reads a 20 kHz square wave of 4 nA on 1 nA as 1.0 nA
+   * - D2
+     - A DEM exchange that moves a drain between a diode node and SUM pumps about 0.4 nA into SUM per PMOS output.
+     - serious
+     - The exchange happens only at the self-cascode mirrors' intermediate nodes, which sit within a few mV of each other in both roles.
+     - chain row, and the recorded run of ``make dem_pump`` (nominal chain at ff_hot, DEM running and frozen in either phase)
+   * - D3
+     - The test branch copies each branch's standing current, set by the offset between the two loops' common-mode set points, so a good chip can read like a dead one.
+     - serious
+     - The test branch has its own control. The common-mode window is read less a common-mode reference window (test branch on SUM, no injection). An unbiased CMR clamps its output gates off, so its test window reads about 0 nA.
+     - ``cmr_test_window`` row (own, 20 samples at every corner); open: the bist run with the output stage disabled
+   * - D4
+     - CMR terms of 0.45 nA sigma left a 20-sample estimate above 3 nA for about one seed in eight.
+     - serious
+     - CMR output branches 1.56 times larger (0.39 nA sigma rest split and 0.33 nA sigma down-ramp split at tt).
+     - rejection row, and the 200-sample run of ``make rejection200``
+   * - D5
+     - The extra mirror stage was placed on X2 in the chain budget and on X1 in the blocks table.
+     - minor
+     - X1 in both, as built.
+     - chain row
