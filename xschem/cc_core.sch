@@ -468,3 +468,36 @@ C {devices/capa.sym} 1500 5080 0 0 {name=Cw_DEMB value=10f}
 C {devices/lab_pin.sym} 1500 5050 0 1 {name=l329 lab=DEMB}
 C {devices/lab_pin.sym} 1500 5110 0 1 {name=l330 lab=VSS}
 T {DEM lines run past all 24 switch gates} 200 5210 0 0 0.15 0.15 {}
+T {input termination} 200 5350 0 0 0.3 0.3 {}
+T {An open electrode leaves its pin with only the follower's 1/gm and the pad, and both loops then lose their margin. Each pin is therefore terminated in 200 kohm, in series with 87 pF split between AVDD and VSS so that the network rests at mid-supply through power-up.} 200 5380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 5480 0 0 {name=RT1 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 5450 0 1 {name=l331 lab=X1}
+C {devices/lab_pin.sym} 300 5510 0 1 {name=l332 lab=T1}
+C {devices/lab_pin.sym} 280 5480 0 0 {name=l333 lab=VSS}
+T {200 kohm: resistive above 15 kHz, light on Rs} 260 5525 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 5480 0 0 {name=CT1L model=cap_mim_m3_1 W=30 L=30 MF=24 spiceprefix=X}
+C {devices/lab_pin.sym} 640 5450 0 1 {name=l334 lab=T1}
+C {devices/lab_pin.sym} 640 5510 0 1 {name=l335 lab=VSS}
+T {44 pF, stacked under CT1H} 600 5525 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 980 5480 0 0 {name=CT1H model=cap_mim_m3_2 W=30 L=30 MF=24 spiceprefix=X}
+C {devices/lab_pin.sym} 980 5450 0 1 {name=l336 lab=AVDD}
+C {devices/lab_pin.sym} 980 5510 0 1 {name=l337 lab=T1}
+T {44 pF, shares met4 with CT1L} 940 5525 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1320 5480 0 0 {name=RT2 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1320 5450 0 1 {name=l338 lab=X2}
+C {devices/lab_pin.sym} 1320 5510 0 1 {name=l339 lab=T2}
+C {devices/lab_pin.sym} 1300 5480 0 0 {name=l340 lab=VSS}
+T {same as RT1} 1280 5525 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 5480 0 0 {name=CT2L model=cap_mim_m3_1 W=30 L=30 MF=24 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 5450 0 1 {name=l341 lab=T2}
+C {devices/lab_pin.sym} 1660 5510 0 1 {name=l342 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2000 5480 0 0 {name=CT2H model=cap_mim_m3_2 W=30 L=30 MF=24 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 5450 0 1 {name=l343 lab=AVDD}
+C {devices/lab_pin.sym} 2000 5510 0 1 {name=l344 lab=T2}
+C {devices/capa.sym} 300 5640 0 0 {name=Cw_T1 value=5f}
+C {devices/lab_pin.sym} 300 5610 0 1 {name=l345 lab=T1}
+C {devices/lab_pin.sym} 300 5670 0 1 {name=l346 lab=VSS}
+C {devices/capa.sym} 500 5640 0 0 {name=Cw_T2 value=5f}
+C {devices/lab_pin.sym} 500 5610 0 1 {name=l347 lab=T2}
+C {devices/lab_pin.sym} 500 5670 0 1 {name=l348 lab=VSS}
+T {wire load estimate} 260 5685 0 0 0.15 0.15 {}
