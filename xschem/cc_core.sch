@@ -469,12 +469,12 @@ C {devices/lab_pin.sym} 1500 5050 0 1 {name=l329 lab=DEMB}
 C {devices/lab_pin.sym} 1500 5110 0 1 {name=l330 lab=VSS}
 T {DEM lines run past all 24 switch gates} 200 5210 0 0 0.15 0.15 {}
 T {input termination} 200 5350 0 0 0.3 0.3 {}
-T {An open electrode leaves its pin with only the follower's 1/gm and the pad, and both loops then lose their margin. Each pin is therefore terminated in 200 kohm, in series with 87 pF split between AVDD and VSS so that the network rests at mid-supply through power-up.} 200 5380 0 0 0.2 0.2 {}
+T {Each pin is terminated in 200 kohm and 87 pF, because an open electrode leaves its pin with only the follower's 1/gm and the pad, and both loops then lose their margin. The capacitance is split between AVDD and VSS so that the network rests at mid-supply through power-up.} 200 5380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 5480 0 0 {name=RT1 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 5450 0 1 {name=l331 lab=X1}
 C {devices/lab_pin.sym} 300 5510 0 1 {name=l332 lab=T1}
 C {devices/lab_pin.sym} 280 5480 0 0 {name=l333 lab=VSS}
-T {200 kohm: resistive above 15 kHz, light on Rs} 260 5525 0 0 0.15 0.15 {}
+T {200 kohm: resistive above 10 kHz, light beside Rs} 260 5525 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 5480 0 0 {name=CT1L model=cap_mim_m3_1 W=30 L=30 MF=24 spiceprefix=X}
 C {devices/lab_pin.sym} 640 5450 0 1 {name=l334 lab=T1}
 C {devices/lab_pin.sym} 640 5510 0 1 {name=l335 lab=VSS}
