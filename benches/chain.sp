@@ -1,8 +1,9 @@
 chain: whole macro reading one 256-bit window of +-10 nA over the scan background
 
-* loosen the truncation-error bound of the clocked run
-* Edges dominate the step count, and the 256-bit reading was the same with the default in a 452 us run at tt.
-.option trtol=15
+* integrate with gear and a looser truncation-error bound
+* Trapezoidal steps that span a decision ring on the clock and latch nodes and flipped the bitstream
+* flop in mid-period; gear removed it. The conveyor current of a 452 us tt window moved by 0.05 nA.
+.option method=gear trtol=15
 .param cdl=1n sign=1 slope=1
 .param ramp_sign={slope}
 .param current_sign={sign}

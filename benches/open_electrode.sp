@@ -1,8 +1,9 @@
 open_electrode: whole macro on the up-ramp with the replica electrode open
 
-* loosen the truncation-error bound of the clocked run
-* Edges dominate the step count, and the 256-bit reading was the same with the default in a 452 us run at tt.
-.option trtol=15
+* integrate with gear and a looser truncation-error bound
+* Trapezoidal steps that span a decision ring on the clock and latch nodes and flipped the bitstream
+* flop in mid-period; gear removed it. The conveyor current of a 452 us tt window moved by 0.05 nA.
+.option method=gear trtol=15
 .param cdl=1n
 .param vstart={vdd/2 - 0.07}
 .include benches/lib/supplies.inc
@@ -18,7 +19,7 @@ cpad1 WE1 0 2p
 cpad2 WE2 0 2p
 
 * up-ramp from the operating point
-vscan SCAN 0 pwl(0 {vstart} 310u {vstart + 300 * 310u})
+vscan SCAN 0 pwl(0 {vstart} 260u {vstart + 300 * 260u})
 ifar E1 WE1 dc 10n
 
 .include benches/lib/macro.inc
@@ -27,10 +28,10 @@ ifar E1 WE1 dc 10n
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-echo "settled = 200e-6" > plan.txt
+echo "settled = 150e-6" > plan.txt
 
 save v(we1) v(vref)
-tran 100n 300u
+tran 100n 250u
 wrdata open_electrode.txt v(we1) v(vref)
 .endc
 

@@ -22,13 +22,16 @@ CMR margin lost to the larger output devices
    In ``signoff sim signoff/sopfscvfront.toml cmr_loop --corner ff_hot``, the larger output devices and the third (test) branch cut the margin at 100 pF from 59.3 to 46.4 degrees. Their gate capacitance is the integrating capacitance at VN and VP, so the loop gain fell by about 5 dB and the crossover moved into the phase dip below the Rs Cdl zero (32 kHz at 100 pF). Changing the cascode compensation capacitors did not help. The input-pair tails were raised from 500 nA to 1 uA (folding sinks to match), which gives 56.8 degrees.
 
 Test window spread by the injector
-   In ``signoff sim signoff/sopfscvfront.toml cmr_test --corner tt --samples 20``, one sample read -30.09 nA against the -30 nA floor (and -30.46 nA at ff_hot). The test branch copies the main branches to 0.25% sigma, but the injector's outputs were 23.5 nA instead of 20 nA and their difference had 2.5 nA sigma, which the conveyor passes to SUM.
+   In ``signoff sim signoff/sopfscvfront.toml cmr_test --corner tt --samples 20``, one sample read -30.09 nA against the -30 nA floor (and -30.46 nA at ff_hot). The test branch copies the main branches to 0.25% sigma, but the injector's outputs were 23.5 nA instead of 20 nA and their difference had 2.5 nA sigma, which the conveyor passes to SUM. The injector's 8 um2 mirrors ran in weak inversion with unequal drain voltages, for +5% of systematic error and 1.5 nA sigma per output. Every mirror unit is now six 1 x 20 um devices in series, with 10:2 NMOS and 2:1:1 PMOS ratios, which gives 20.06 nA nominal at tt with 0.14 nA sigma, and 0.18 nA sigma between the two outputs. The test window then reads -22.3 nA with 0.36 nA sigma at tt. Its mean is above 20 nA because the bench's 100 Mohm across the ITEST source adds (AVDD - V(ITEST)) / 100 Mohm to the pin current, about 22 nA at tt.
 
 Unbiased CMR still sinks current
-   With the CMR's bias input tied off at tt, the common-mode window less its reference read -12.0 nA instead of about 0, because VN and VP float and the output NMOS devices still sink part of the injected current. A production test must see an unbiased CMR as dead.
+   With the CMR's bias input tied off at tt, the common-mode window less its reference read -12.0 nA instead of about 0, because VN and VP float and the output NMOS devices still sink part of the injected current. A production test must see an unbiased CMR as dead. The CMR now detects a missing bias current: with NBIAS dead, a weak pull-up raises LOSSN, which pulls VN to VSS and VP to AVDD through small clamps. With the bias present LOSSN sits at 3 to 11 mV and the clamps are off, and VN and VP were unchanged to five digits at every corner. With the bias input tied off at tt the test window now reads +0.015 nA.
+
+DAC source and sink offset
+   In ``signoff sim signoff/sopfscvfront.toml dac --corner tt --samples 20``, the first-cut DAC (separate 4 um2 mirrors for source and sink) gave an offset of 2.6 nA sigma. A first resize (PMOS W = L = 20 um, NMOS five W = 0.5 L = 20 um in series) gave 0.29 nA sigma and missed the 0.9 nA (3 sigma) row at tt and ss_cold, because the kit raises the NMOS threshold mismatch by 1.46 times at W = 0.5 um. PMOS units stacked in series were no better than one unit of the same area, since the PMOS runs in moderate inversion. The mirrors are now two W = L = 20 um PMOS units in parallel per device and ten W = 1 L = 20 um NMOS units in series, for 0.16 to 0.18 nA sigma at every corner.
 
 Replica electrode open oscillates
-   ``signoff sim signoff/sopfscvfront.toml open_electrode --corner tt`` (WE2 left with its 2 pF pad) oscillated at about 225 kHz with 132 mV peak to peak on WE1, growing from the start of the run. In AC with WE2 open, the CMR's common-mode loop had -12 to +2 degrees of margin and the conveyor's regulation loop 11 degrees.
+   ``signoff sim signoff/sopfscvfront.toml open_electrode --corner tt`` (WE2 left with its 2 pF pad) oscillated at about 225 kHz with 132 mV peak to peak on WE1, growing from the start of the run. In AC copies of ``cmr_loop`` and ``conveyor_loop`` with electrode 2 replaced by its pad, the CMR loop had -12 to +2 degrees at tt (-16 at ff_hot) and the conveyor loop 11 degrees (-28 at ff_hot). The open pin sees only the X2 follower (about 360 kohm) and 2.3 pF, a pole near 190 kHz inside the CMR's bandwidth, and the conveyor, which makes X2 follow X1, hands that node to the CMR as its whole load. A series RC between WE1 and WE2 did not help, because the conveyor holds both ends at the same voltage. Each conveyor input in ``cc_core`` now has 200 kohm in series with 87 pF, split between AVDD and VSS so that the network sits at mid-supply during power-up. With either electrode open the loops keep at least 47 degrees at every corner, and ``ripple_mv`` is 0.41 mV at tt and 0.44 mV at ff_hot.
 
 Chain bench too slow for CI
    The first chain deck ran with ``reltol=1e-4`` and a 10 ns print step, which ngspice also takes as its largest internal step. One corner had not finished after 21 CPU minutes. In copies of the tt deck cut to 40 us, the default ``reltol`` and a 100 ns step cut the transient from 27 s to 7 s.

@@ -4,6 +4,8 @@ sopfscvfront is a hard-macro current front end on SKY130 for an implantable dopa
 
 A class-AB common-mode rejection amplifier (a folded-cascode differential-difference amplifier with floating current sources and cascode compensation) holds both working electrodes at VREF and supplies their shared background push-pull. Only the difference reaches a translinear class-AB current conveyor, which regulates the differential voltage X1 - X2 and copies I_X1 - I_X2 into the summing node of a first-order current-mode modulator (two-stage Miller integrator, StrongARM comparator, +-50 nA single-bit DAC). The design follows Ying et al., "A 26.5 pArms Neurotransmitter Front-End With Class-AB Background Subtraction", Sections II and III.
 
+Every 1:1 mirror of the conveyor uses dynamic element matching: a divide-by-64 of kit flip-flops in the modulator swaps the two lower devices of each self-cascode mirror at 20 kHz, at intermediate nodes that sit at the same voltage in either role, so each mirror's error alternates in sign and cancels over every 256-bit window (four DEM periods). Each conveyor input carries a 200 kohm, 87 pF damping network, which keeps both loops stable when an electrode is open. A third push-pull branch of the CMR, matched to the two that drive the electrodes, reaches SUM through a switch during production test, so that a test can see the CMR's own output current.
+
 ```
  RE --Rs--Cdl-- WE1 --+-- cmr OUT1          cmr: senses (WE1+WE2)/2 - VREF,
                       +-- cc_core X1 --+         drives both outputs alike
@@ -50,6 +52,14 @@ Build everything and pass the tests (the measurement tests, then `signoff run` o
 make check
 ```
 
+Three longer records run outside CI, and their results are kept in `doc/`:
+
+| Target | What it runs |
+|---|---|
+| `make rejection200` | the rejection bench over 200 mismatch samples at tt |
+| `make crossings` | each block's shortest bench, and one chain window, at the corners where the specification's ranges cross (`doc/crossings.rst`) |
+| `make dem_pump` | the nominal chain at ff_hot with DEM running and frozen in either phase |
+
 ## Pins
 
 | Pin | Type | Function |
@@ -63,6 +73,7 @@ make check
 | IBD | bias input | 1 uA into the pin |
 | ITEST | bias input | 200 nA into the pin |
 | TEST_DIFF, TEST_CM | digital input | 20 nA into WE1, or 20 nA into each WE pin |
+| TEST_CMR | digital input | connects the CMR's test branch to SUM |
 | CLK | digital input | 1.28 MHz |
 | BS | digital output | bitstream, valid from the falling edge of CLK to the next |
 
@@ -77,5 +88,6 @@ The input current is the current into WE1 from its electrode less the current in
 | `benches/` | ngspice decks, one for each bench of the specification |
 | `scripts/` | measurement of the files that the decks write |
 | `signoff/` | the configuration, the locked limits and the pending list |
+| `crossings/` | the corners where the specification's ranges cross, for `make crossings` |
 | `doc/` | design review, design failures, CPU time |
-| `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/` |
+| `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
