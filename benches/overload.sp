@@ -2,7 +2,8 @@ overload: whole macro driven beyond full scale both ways, then back to +10 nA
 
 * integrate with gear and a looser truncation-error bound
 * Trapezoidal steps that span a decision ring on the clock and latch nodes and flipped the bitstream
-* flop in mid-period; gear removed it. The conveyor current of a 452 us tt window moved by 0.05 nA.
+* flop in mid-period; gear removed it, and moved the conveyor current of a 452 us window at tt
+* by 0.05 nA from a trapezoidal run with the default bound.
 .option method=gear trtol=15
 .param cdl=1n
 .csparam release=180e-6
