@@ -1,10 +1,9 @@
 overload: whole macro driven beyond full scale both ways, then back to +10 nA
 
-* integrate with gear and a looser truncation-error bound
-* Trapezoidal steps that span a decision ring on the clock and latch nodes and flipped the bitstream
-* flop in mid-period; gear removed it, and moved the conveyor current of a 452 us window at tt
-* by 0.05 nA from a trapezoidal run with the default bound.
-.option method=gear trtol=15
+* loosen the truncation-error bound of the clocked run
+* Edges set the step count. In a 452 us window at tt the conveyor current moved by 0.05 nA
+* from the default bound, for two thirds of the time points and iterations.
+.option trtol=15
 .param cdl=1n
 .csparam release=180e-6
 .csparam stop_time=400e-6

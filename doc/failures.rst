@@ -33,8 +33,11 @@ DAC source and sink offset
 Replica electrode open oscillates
    ``signoff sim signoff/sopfscvfront.toml open_electrode --corner tt`` (WE2 left with its 2 pF pad) oscillated at about 225 kHz with 132 mV peak to peak on WE1, growing from the start of the run. In AC copies of ``cmr_loop`` and ``conveyor_loop`` with electrode 2 replaced by its pad, the CMR loop had -12 to +2 degrees at tt (-16 at ff_hot) and the conveyor loop 11 degrees (-28 at ff_hot). The open pin sees only the X2 follower (about 360 kohm) and 2.3 pF, a pole near 190 kHz inside the CMR's bandwidth, and the conveyor, which makes X2 follow X1, hands that node to the CMR as its whole load. A series RC between WE1 and WE2 did not help, because the conveyor holds both ends at the same voltage. Each conveyor input in ``cc_core`` now has 200 kohm in series with 87 pF, split between AVDD and VSS so that the network sits at mid-supply during power-up. With either electrode open the loops keep at least 47 degrees at every corner, and ``ripple_mv`` is 0.41 mV at tt and 0.44 mV at ff_hot.
 
+Bitstream change in mid-period
+   In ``signoff sim signoff/sopfscvfront.toml chain --corner tt`` (trapezoidal integration, ``trtol=15``), the run with sign -1 and slope -1 changed BS once in mid-period (``bs_glitches = 1``), at 57.13 us, 0.3 ns after the delayed comparator clock rose and 2.5 ns after the flop's inactive edge. The same deck cut to 57.3 us flipped at the same point. With time points forced every 20 ps across that decision it did not flip, with trapezoidal or gear integration, and the bits before it were the same. The flop's slave had closed 2.5 ns before DEC moved, and the clock and latch nodes rang from one time point to the next by up to 0.4 V after each edge, so that flip was a step spanning the decision and not a race in the circuit. Gear integration at the same bound removed it over the whole tt run, at about 1.5 times the iterations, but in ``make crossings`` the slow corners still flipped 7 and 11 times in 579 periods with gear. There the simulator stepped over the clock source's 1 ns rising edge in one 7.6 ns step, so every event of the edge fell into one step. ``xmu=0.4`` flipped six times and moved the conveyor current by 0.22 nA. Not fixed: the clocked benches stay trapezoidal with ``trtol=15``, and every chain run prints ``bs_glitches``. A flip changes one bit of a window (0.39 nA of a 256-bit reading), and the chain's ``input_*_na`` (charge balance on the actual bits and the integrator) is not affected by it.
+
 Chain bench too slow for CI
-   The first chain deck ran with ``reltol=1e-4`` and a 10 ns print step, which ngspice also takes as its largest internal step. One corner had not finished after 21 CPU minutes. In copies of the tt deck cut to 40 us, the default ``reltol`` and a 100 ns step cut the transient from 27 s to 7 s.
+   The first chain deck ran with ``reltol=1e-4`` and a 10 ns print step, which ngspice also takes as its largest internal step. One corner had not finished after 21 CPU minutes. In copies of the tt deck cut to 40 us, the default ``reltol`` and a 100 ns step cut the transient from 27 s to 7 s. The next clean-clone CI, on a 2.0 GHz machine, timed out again: one 1.8 ms run of four windows cost 0.71 s of CPU a clock period, about 27 minutes. The chain now runs one 256-bit window a run (four runs a corner, about 579 periods each) with a looser truncation-error bound (``doc/cpu_time.rst``).
 
 Noise sweep short of the band
    ``noise ... dec 20 1 5k`` ends at 4467 Hz, the last whole point of the decade grid, and the integration refused the short spectrum. The sweep now runs to 10 kHz and the integration stops at 5 kHz.
