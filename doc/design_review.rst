@@ -214,3 +214,28 @@ Review of the revised plan
      - minor
      - X1 in both, as built.
      - chain row
+
+Rows of the project's own
+-------------------------
+
+These rows are not in the specification. Each holds a case of the reviews above, at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Row
+     - Limit
+     - Reason
+   * - ``dac_offset``
+     - 0.9 nA, mean and 3 sigma
+     - Half the DAC's source less sink offsets every reading untrimmed (N2). At 0.3 nA sigma it takes a fifth of the chain's 1.5 nA.
+   * - ``cmr_test_window``
+     - -30 to -10 nA, every sample
+     - A working CMR reads about -20 nA in the common-mode window less its reference and a dead one about 0 nA (D3). Each sample must stay at least 10 nA from a dead CMR's reading and within 10 nA of the nominal.
+   * - ``overload_recovery``
+     - 150 us
+     - After +-80 nA (1.6 times full scale) the reading must be back within 1.5 nA of the pin current, the chain's own limit, within 150 us, under 2% of a 9.33 ms scan cycle (N7).
+   * - ``overload_ripple``, ``open_electrode_ripple``
+     - 5 mV peak to peak
+     - The electrode potential must stay steady after an overload and with either electrode open, a common failure of a chronic implant (N7). 5 mV is under 0.4% of the 1.4 V scan, and 26 times below the 130 mV oscillation that an open electrode caused before the fix.
