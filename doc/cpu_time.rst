@@ -1,45 +1,44 @@
 CPU time
 ========
 
-Every ngspice run uses one thread, so the wall time of a run is its CPU time. The figures below are the times of each run in one whole ``signoff run signoff/sopfscvfront.toml`` on an 8-core machine on 2026-12-20, read from the run folders under ``build/signoff/sopfscvfront/spec``. That run took 24.6 minutes of wall time and 82 CPU minutes.
+Every ngspice run uses one thread, so the wall time of a run is its CPU time. The chain sets the length of CI: it runs four windows at each corner, one for each sign of the input current and of the scan, and each run simulates about 579 clock periods.
+
+Cost of a clock period
+----------------------
+
+Time points and Newton iterations are counts, so they do not depend on the load of the machine. They were read with ``rusage all`` from copies of the tt chain deck cut to 40 us (51 periods), on the final netlist, with the kit's start-up file of a signoff run folder. The first line is the figure of the earlier landing (a 1.8 ms run of four windows), from its review.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Runs at each corner
-     - tt
-     - ss_cold
-     - ff_hot
-   * - chain
-     - 1
-     - 20.2 min
-     - 21.2 min
-     - 23.5 min
-   * - rejection
-     - 20 samples
-     - 7 to 11 s each
-     - 7 to 11 s each
-     - 7 to 10 s each
-   * - startup
-     - 4
-     - 29 to 48 s each
-     - 30 to 47 s each
-     - 30 to 45 s each
-   * - cmr_loop
-     - 3
-     - 4 to 5 s each
-     - 4 to 5 s each
-     - 4 to 5 s each
-   * - conveyor_loop
-     - 3
-     - 2 s each
-     - 2 s each
-     - 2 s each
-   * - integrator_loop, conveyor, noise
-     - 1 each
-     - 2 to 5 s
-     - 1 to 5 s
-     - 1 to 4 s
+   * - Deck
+     - Integration
+     - Time points a period
+     - Iterations a period
+   * - earlier landing, 1.8 ms
+     - trapezoidal, default bound
+     - 95
+     - 520
+   * - one window a run
+     - trapezoidal, default bound
+     - 95
+     - 544
+   * - one window a run
+     - gear, ``trtol=15``
+     - 94
+     - 583
+   * - one window a run
+     - gear, ``trtol=30``
+     - 62
+     - 406
+   * - one window a run (as built)
+     - trapezoidal, ``trtol=15``
+     - 60
+     - 378
 
-The chain runs 2,300 clock periods (1.8 ms) at about 0.5 s a period, and sets the length of CI. Its ``minutes`` is 40, about 1.7 times the slowest corner. The rejection bench's ``minutes`` is 2, about 11 times its slowest sample. On a 2-core machine the three chain corners cannot all run at once, and a whole run takes about 45 minutes.
+The looser bound cuts the iterations of a period by 31%. Over a whole 452 us window at tt it moved the conveyor current (by charge balance) by 0.05 nA. The one-window runs carry more devices than the earlier landing (24 DEM switches, a divide-by-64 of six flip-flops, the test branch), which the counts above include. Gear integration was tried against the mid-period flips of the bitstream and not kept (``doc/failures.rst``).
+
+Runs in CI
+----------
+
+CI_TABLE

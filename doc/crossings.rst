@@ -121,8 +121,8 @@ Each cell gives the worst figure of the row at that corner. Rows with mismatch g
      - 0.16
      - 0.23
      - 0.16
-     - CHAIN_FDHP
+     - 0.16
 
 Every row is met at every crossing. The start-up at ff devices with high passives (DVDD first, 10 us ramp) is the closest, 496.9 us against 500 us. There the CMR's PMOS output devices are the last to enter the 25 to 100 nA band, 250 us after the NMOS devices and 350 us after the electrodes have settled within 5 mV of VREF.
 
-The chain windows at the crossings were run with gear integration at ``trtol=15``, before the clocked benches went back to trapezoidal integration (see the failure note "Bitstream change in mid-period"). Their conveyor currents by charge balance were 9.98, 9.96, 9.97 and CHAIN_INPUT nA for the +10 nA input, and the bitstream changed in mid-period 7, 0, 11 and CHAIN_GLITCH times.
+The chain windows at the crossings were run with gear integration at ``trtol=15``, before the clocked benches went back to trapezoidal integration (see the failure note "Bitstream change in mid-period"). Their conveyor currents by charge balance were 9.98, 9.96, 9.97 and 9.97 nA for the +10 nA input, and the bitstream changed in mid-period 7, 0, 11 and 1 times.

@@ -164,8 +164,8 @@ Review of the first landing
    * - N5
      - The modulator's DFF changed state in mid-period once in 1,000 to 2,700 decisions.
      - minor
-     - Not a race in the circuit: with time points forced every 20 ps across a failing decision it did not flip. The flips come from steps that span a decision or the clock's rising edge (failure note "Bitstream change in mid-period"). Not fixed in the benches.
-     - ``bs_glitches`` printed by every chain run; ``input_*_na`` of the chain is free of it
+     - Not fixed. Reruns of failing periods show the flop's Q following a late comparator decision while its clock input is low, and once changing before D, at ss_cold with forced 20 ps steps and with gear integration too (failure note "Bitstream change in mid-period"). The chain row holds with them (0.625 nA worst).
+     - ``bs_glitches`` printed by every chain run
    * - N6
      - The chain bench timed out on a slower machine, at 0.71 s of CPU per clock period.
      - serious
