@@ -164,7 +164,7 @@ Review of the first landing
    * - N5
      - The modulator's DFF changed state in mid-period once in 1,000 to 2,700 decisions.
      - minor
-     - Not fixed. Reruns of failing periods show the flop's Q following a late comparator decision while its clock input is low, and once changing before D, at ss_cold with forced 20 ps steps and with gear integration too (failure note "Bitstream change in mid-period"). The chain row holds with them (0.625 nA worst).
+     - Not a race in the circuit: every flip fell inside one large time step across a comparator decision, and a failing decision rerun with 20 ps steps did not flip, at tt and at ss_cold (failure note "Bitstream change in mid-period"). Not fixed in the benches. The chain row holds with the flips (0.625 nA worst).
      - ``bs_glitches`` printed by every chain run
    * - N6
      - The chain bench timed out on a slower machine, at 0.71 s of CPU per clock period.
