@@ -34,7 +34,7 @@ Replica electrode open oscillates
    ``signoff sim signoff/sopfscvfront.toml open_electrode --corner tt`` (WE2 left with its 2 pF pad) oscillated at about 225 kHz with 132 mV peak to peak on WE1, growing from the start of the run. In AC copies of ``cmr_loop`` and ``conveyor_loop`` with electrode 2 replaced by its pad, the CMR loop had -12 to +2 degrees at tt (-16 at ff_hot) and the conveyor loop 11 degrees (-28 at ff_hot). The open pin sees only the X2 follower (about 360 kohm) and 2.3 pF, a pole near 190 kHz inside the CMR's bandwidth, and the conveyor, which makes X2 follow X1, hands that node to the CMR as its whole load. A series RC between WE1 and WE2 did not help, because the conveyor holds both ends at the same voltage. Each conveyor input in ``cc_core`` now has 200 kohm in series with 87 pF, split between AVDD and VSS so that the network sits at mid-supply during power-up. With either electrode open the loops keep at least 47 degrees at every corner, and ``ripple_mv`` is 0.41 mV at tt and 0.44 mV at ff_hot.
 
 Bitstream change in mid-period
-   Every chain run prints ``bs_glitches``, the changes of BS that come more than 50 ns after a DAC update. In the whole sign-off run of 2026-12-21 at 00:00 they numbered 0 to 1 at ff_hot, 0 to 4 at tt and 1 to 7 at ss_cold in 579 periods, and they set the worst chain errors (0.625 nA at tt and ss_cold, against 0.16 to 0.23 nA without them). A flip holds the wrong DAC state for the rest of its period, which moves a 256-bit window by up to 0.39 nA, in the reading and in ``input_*_na`` alike. Failing periods were rerun from the sign-off decks with the flop's nodes saved. Every flip fell inside one time step of 0.5 to 10 ns that spanned a comparator decision: in some, Q fell while D (the comparator's DEC) had not yet moved, and in the others the comparator decided late (5 to 30 ns after the clock edge) and Q followed DEC although the flop's clock input had been low for several ns, once settling near 0.7 V for 30 ns, which a static CMOS output cannot do. With time points forced every 20 ps across a failing decision, that decision did not flip, at tt (57.13 us, sign -1, slope -1) and at ss_cold (164.17 us, sign 1, slope -1). The flips are therefore the solver settling the flop's latches in the wrong state within a large step, not a race in the circuit. Gear integration at the same bound gave no flip over a whole tt run, at 1.5 times the iterations, but still flipped at ss_cold, and ``xmu=0.4`` flipped six times and moved the conveyor current by 0.22 nA. Not fixed: forcing small steps across every decision would cost about two thirds more time points, so the clocked benches stay trapezoidal with ``trtol=15`` and print the count.
+   Every chain run prints ``bs_glitches``, the changes of BS that come more than 50 ns after a DAC update. In the clean-clone CI run of commit f614e10 (2026-12-20) they numbered 0 to 1 at ff_hot, 0 to 4 at tt and 1 to 7 at ss_cold in 579 periods, and they set the worst chain errors (0.625 nA at tt and ss_cold, against 0.16 to 0.23 nA without them). A flip holds the wrong DAC state for the rest of its period, which moves a 256-bit window by up to 0.39 nA, in the reading and in ``input_*_na`` alike. Failing periods were rerun from the sign-off decks with the flop's nodes saved. Every flip fell inside one time step of 0.5 to 10 ns that spanned a comparator decision: in some, Q fell while D (the comparator's DEC) had not yet moved, and in the others the comparator decided late (5 to 30 ns after the clock edge) and Q followed DEC although the flop's clock input had been low for several ns, once settling near 0.7 V for 30 ns, which a static CMOS output cannot do. With time points forced every 20 ps across a failing decision, that decision did not flip, at tt (57.13 us, sign -1, slope -1) and at ss_cold (164.17 us, sign 1, slope -1). The flips are therefore the solver settling the flop's latches in the wrong state within a large step, not a race in the circuit. Gear integration at the same bound gave no flip over a whole tt run, at 1.5 times the iterations, but still flipped at ss_cold, and ``xmu=0.4`` flipped six times and moved the conveyor current by 0.22 nA. Not fixed: forcing small steps across every decision would cost about two thirds more time points, so the clocked benches stay trapezoidal with ``trtol=15`` and print the count.
 
 Chain bench too slow for CI
    The first chain deck ran with ``reltol=1e-4`` and a 10 ns print step, which ngspice also takes as its largest internal step. One corner had not finished after 21 CPU minutes. In copies of the tt deck cut to 40 us, the default ``reltol`` and a 100 ns step cut the transient from 27 s to 7 s. The next clean-clone CI, on a 2.0 GHz machine, timed out again: one 1.8 ms run of four windows cost 0.71 s of CPU a clock period, about 27 minutes. The chain now runs one 256-bit window a run (four runs a corner, about 579 periods each) with a looser truncation-error bound (``doc/cpu_time.rst``).
