@@ -19,22 +19,29 @@ Every 1:1 mirror of the conveyor uses dynamic element matching: a divide-by-64 o
 
 ## Results
 
-These figures come from the whole `signoff run signoff/sopfscvfront.toml` of 2026-12-20 (its `spec/table.md`), which also gave the CPU times in `doc/cpu_time.rst`. A later run of `.ci/run` on a clean clone, with an empty HOME, gave the same table in 23.6 minutes. Every figure is from the schematic with estimated wire loads, at the corners tt, ss_cold and ff_hot. No block is drawn yet. The rejection row is unmet and pending, because the conveyor's mirror mismatch gives a random offset at SUM of about 4 nA sigma. The rows of the error model, the production-test sequencer and its flow are not built yet and stand in `signoff/pending`, as do the layout of the rejection amplifier and the planted faults.
+These figures come from `.ci/run` on a clean clone of commit 10f9794 with an empty HOME, on 2026-12-21 (28.1 minutes on 8 cores, its `build/signoff/sopfscvfront/spec/table.md`). The run before it, on commit f614e10, gave the same figures for every row but the two own mismatch rows, which it ran at tt alone. Every figure is from the schematic with estimated wire loads, at the corners tt, ss_cold and ff_hot. No block is drawn yet, so the rejection row is met on the schematic and not yet with the rejection amplifier extracted. The last five rows are the project's own (`doc/design_review.rst` gives their reasons). The rows of the error model, the production-test sequencer and its flow are not built yet and stand in `signoff/pending`, as do the layout of the rejection amplifier and the planted faults of the model, the layout and the logic. Sign-off ends SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Background residual, matched electrodes, 200 us mid-ramp, both directions (mean and 3 sigma) | at least -3, at most 3 | 13.416 | nA | ss_cold, 3sigma of 20 samples | -13.237 | 13.416 | missed on the schematic |
-| Background residual at 55 dB of rejection (mean and 3 sigma) | at least -0.53, at most 0.53 | 13.416 | nA | ss_cold, 3sigma of 20 samples | -13.237 | 13.416 | missed on the schematic (stretch) |
-| Chain reading of +-10 nA over the 300 nA background, mean of 256 bits, error at typical | at most 1.5 | 0.9375 | nA | tt | 0.9375 | 0.9375 | met on the schematic |
-| Chain reading of +-10 nA over the 300 nA background, mean of 256 bits, error | at most 1.5 | 0.9375 | nA | tt | 0.54688 | 0.9375 | met on the schematic |
-| Power from both supplies with scan and clock running | at most 60 | 27.649 | uW | tt | 27.649 | 27.649 | met on the schematic |
-| Rejection amplifier common-mode loop phase margin, 0.1 to 1 nF per electrode | at least 55 | 59.308 | deg | ff_hot cdl=100p | 59.308 | 73.78 | met on the schematic |
-| Conveyor regulation loop phase margin, 0.1 to 1 nF per electrode | at least 45 | 71.523 | deg | ff_hot cdl=100p | 71.523 | 82.492 | met on the schematic |
-| Integrator OTA loop phase margin | at least 45 | 80.579 | deg | ff_hot | 80.579 | 84.351 | met on the schematic |
-| Class-AB loops and floating sources settled after supply ramps in either order | at most 500 | 441.05 | us | ss_cold lag=-1m tramp=10u | 0 | 441.05 | met on the schematic |
-| Conveyor differential input impedance per input at 5 kHz | at most 10 | 2.4073 | kohm | ff_hot | 1.9948 | 2.4073 | met on the schematic |
-| Input-referred noise, 1 Hz to 5 kHz, 1 nF per input (.noise estimate of the continuous-time path) | at most 300 | 132.94 | pA | ss_cold | 125.13 | 132.94 | met on the schematic |
-| Input-referred noise, stretch | at most 150 | 132.94 | pA | ss_cold | 125.13 | 132.94 | met on the schematic (stretch) |
+| Background residual, matched electrodes, 200 us mid-ramp, both directions (mean and 3 sigma) | at least -3, at most 3 | 2.6086 | nA | ff_hot, 3sigma of 20 samples | -2.5317 | 2.6086 | met on the schematic |
+| Background residual at 55 dB of rejection (mean and 3 sigma) | at least -0.53, at most 0.53 | 2.6086 | nA | ff_hot, 3sigma of 20 samples | -2.5317 | 2.6086 | missed on the schematic (stretch) |
+| Chain reading of +-10 nA over the 300 nA background, mean of 256 bits, error at typical | at most 1.5 | 0.625 | nA | tt sign=-1 slope=1 | 0.23438 | 0.625 | met on the schematic |
+| Chain reading of +-10 nA over the 300 nA background, mean of 256 bits, error | at most 1.5 | 0.625 | nA | tt sign=-1 slope=1 | 0.15625 | 0.625 | met on the schematic |
+| Power from both supplies with scan and clock running | at most 60 | 31.753 | uW | tt sign=1 slope=-1 | 29.806 | 31.753 | met on the schematic |
+| Rejection amplifier common-mode loop phase margin, 0.1 to 1 nF per electrode | at least 55 | 57.67 | deg | ff_hot cdl=100p | 57.67 | 79.045 | met on the schematic |
+| Conveyor regulation loop phase margin, 0.1 to 1 nF per electrode | at least 45 | 72.52 | deg | ff_hot cdl=100p | 72.52 | 83.139 | met on the schematic |
+| Integrator OTA loop phase margin | at least 45 | 80.513 | deg | ff_hot | 80.513 | 84.306 | met on the schematic |
+| Class-AB loops and floating sources settled after supply ramps in either order | at most 500 | 439.58 | us | ss_cold lag=-1m tramp=10u | 0 | 439.58 | met on the schematic |
+| Conveyor differential input impedance per input at 5 kHz | at most 10 | 2.4128 | kohm | ff_hot | 1.9983 | 2.4128 | met on the schematic |
+| Input-referred noise, 1 Hz to 5 kHz, 1 nF per input (.noise estimate of the continuous-time path) | at most 300 | 109.78 | pA | ss_cold | 107.7 | 109.78 | met on the schematic |
+| Input-referred noise, stretch | at most 150 | 109.78 | pA | ss_cold | 107.7 | 109.78 | met on the schematic (stretch) |
+| CMR test branch, common-mode window less its reference | at least -30, at most -10 | -23.418 | nA | ff_hot sample 14 | -23.418 | -21.319 | met on the schematic |
+| DAC source less sink, halved (3 sigma) | at least -0.9, at most 0.9 | -0.55015 | nA | ss_cold, 3sigma of 20 samples | -0.55015 | 0.54771 | met on the schematic |
+| Reading back within 1.5 nA of the pin current after +-80 nA (1.6 times full scale), 64-bit windows | at most 150 | 37.679 | us | tt | 31.429 | 37.679 | met on the schematic |
+| WE1 ripple after an overload, peak to peak over 100 us | at most 5 | 0.42782 | mV | ss_cold | 0.4029 | 0.42782 | met on the schematic |
+| WE1 ripple with the replica electrode open, peak to peak over 100 us | at most 5 | 0.44066 | mV | ff_hot | 0.37878 | 0.44066 | met on the schematic |
+
+The chain's worst readings (0.625 nA) come from changes of the bitstream in mid-period that the simulator makes within large time steps (`doc/failures.rst`). The crossings of the specification's ranges are in `doc/crossings.rst`, and a 200-sample rejection run at tt (`make rejection200`) gave 2.58 nA for mean and 3 sigma, with 0.85 nA sigma.
 
 ## Use
 
