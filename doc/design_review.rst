@@ -198,7 +198,7 @@ Review of the revised plan
      - A DEM exchange that moves a drain between a diode node and SUM pumps about 0.4 nA into SUM per PMOS output.
      - serious
      - The exchange happens only at the self-cascode mirrors' intermediate nodes, which sit within a few mV of each other in both roles.
-     - chain row, and ``make dem_pump`` (nominal chain at ff_hot, +10 nA on the up-ramp): on 2026-12-20 the conveyor current by charge balance read 9.879 nA with DEM running and 9.948 nA frozen in either phase, a pump of -0.07 nA against the 0.2 nA budget
+     - chain row, and ``make dem_pump`` (nominal chain at ff_hot, +10 nA on the up-ramp): on 2026-12-20, before the damping network on the conveyor inputs was added, the conveyor current by charge balance read 9.879 nA with DEM running and 9.948 nA frozen in either phase, a pump of -0.07 nA against the 0.2 nA budget
    * - D3
      - The test branch copies each branch's standing current, set by the offset between the two loops' common-mode set points, so a good chip can read like a dead one.
      - serious
