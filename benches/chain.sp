@@ -23,6 +23,8 @@ vscan SCAN 0 pwl(0 {vstart} 460u {vstart + ramp_sign * 300 * 460u})
 * faradaic current across the sensing double layer
 ifar E1 WE1 dc {10n * current_sign}
 
+* clock, 1 ns edges
+vclk clksrc 0 pulse(0 {dvdd} 100n 1n 1n 389.625n 781.25n)
 .include benches/lib/macro.inc
 
 .control

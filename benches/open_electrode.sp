@@ -22,6 +22,8 @@ cpad2 WE2 0 2p
 vscan SCAN 0 pwl(0 {vstart} 260u {vstart + 300 * 260u})
 ifar E1 WE1 dc 10n
 
+* clock, 1 ns edges
+vclk clksrc 0 pulse(0 {dvdd} 100n 1n 1n 389.625n 781.25n)
 .include benches/lib/macro.inc
 
 .control

@@ -30,6 +30,8 @@ vscan SCAN 0 pwl(0 {vstart} 410u {vstart + 300 * 410u})
 * faradaic current: +10 nA, then +80 nA and -80 nA (1.6 times full scale), then +10 nA again
 ifar E1 WE1E pwl(0 10n 20u 10n 20.1u 80n 100u 80n 100.1u -80n 180u -80n 180.1u 10n)
 
+* clock, 1 ns edges
+vclk clksrc 0 pulse(0 {dvdd} 100n 1n 1n 389.625n 781.25n)
 .include benches/lib/macro.inc
 
 .control

@@ -26,13 +26,7 @@ escan SCAN 0 AVDD 0 0.5
 
 * clock held low
 vclk clksrc 0 0
-xclkbuf clksrc 0 0 DVDD DVDD CLK sky130_fd_sc_hd__buf_2
-rtdiff TEST_DIFF 0 1k
-rtcm TEST_CM 0 1k
-rtcmr TEST_CMR 0 1k
-
-xdut AVDD DVDD 0 WE1 WE2 VREF IBA IBD ITEST TEST_DIFF TEST_CM TEST_CMR CLK BS sopfscvfront
-xbsload BS 0 0 DVDD DVDD bsload sky130_fd_sc_hd__buf_1
+.include benches/lib/macro.inc
 
 .include spice/afe.spice
 .include spice/modulator.spice

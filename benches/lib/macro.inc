@@ -1,7 +1,7 @@
-* whole macro with its clock, test inputs and bitstream load
+* whole macro with its clock buffer, test inputs and bitstream load
+* The deck drives clksrc.
 
-* clock through a kit buffer, 1 ns edges
-vclk clksrc 0 pulse(0 {dvdd} 100n 1n 1n 389.625n 781.25n)
+* clock through a kit buffer
 xclkbuf clksrc 0 0 DVDD DVDD CLK sky130_fd_sc_hd__buf_2
 
 * test inputs held low through their source impedance
