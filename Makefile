@@ -5,9 +5,20 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists test chain signoff check crossings rejection200 dem_pump clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlists
+.PHONY: all netlists layout test chain signoff check crossings rejection200 dem_pump clean
+
+all: netlists layout
+
+layout: build/layout/cmr.gds
+
+# draw the rejection amplifier core
+build/layout/cmr.gds: layout/cmr.tcl layout/cmr_resistors.tcl
+	@rm -rf $(dir $@) && mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/cmr.tcl) > magic.log 2>&1
+	@grep -q '^cmr: DRC 0$$' $(dir $@)magic.log || { tail -20 $(dir $@)magic.log; rm -f $@; exit 1; }
+	@grep '^cmr:' $(dir $@)magic.log
 
 netlists: $(NETLISTS)
 
@@ -18,13 +29,13 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $< >/dev/null
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "netlist of $* failed"; rm -f $@; exit 1; }
 
-test: netlists
+test: netlists layout
 	python3 -m pytest -q tests
 
 chain: netlists
 	signoff sim signoff/sopfscvfront.toml chain --corner tt
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \

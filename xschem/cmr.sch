@@ -24,13 +24,13 @@ C {devices/lab_pin.sym} 280 -1580 0 0 {name=l2 lab=IB}
 C {devices/lab_pin.sym} 320 -1610 0 1 {name=l3 lab=AVDD}
 C {devices/lab_pin.sym} 320 -1580 0 1 {name=l4 lab=AVDD}
 T {IB diode: every current derives from it} 240 -1535 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -1580 0 0 {name=MPT1 L=8 W=4 nf=1 mult=20 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -1580 0 0 {name=MPT1 L=8 W=4 nf=1 mult=21 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -1550 0 1 {name=l5 lab=TAIL1}
 C {devices/lab_pin.sym} 580 -1580 0 0 {name=l6 lab=IB}
 C {devices/lab_pin.sym} 620 -1610 0 1 {name=l7 lab=AVDD}
 C {devices/lab_pin.sym} 620 -1580 0 1 {name=l8 lab=AVDD}
 T {1 uA tails: crossover above the Rs Cdl zero at 100 pF} 540 -1535 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -1580 0 0 {name=MPT2 L=8 W=4 nf=1 mult=20 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -1580 0 0 {name=MPT2 L=8 W=4 nf=1 mult=21 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -1550 0 1 {name=l9 lab=TAIL2}
 C {devices/lab_pin.sym} 880 -1580 0 0 {name=l10 lab=IB}
 C {devices/lab_pin.sym} 920 -1610 0 1 {name=l11 lab=AVDD}
@@ -261,31 +261,6 @@ C {devices/lab_pin.sym} 900 1550 0 1 {name=l172 lab=OUT1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1520 0 0 {name=CC4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1490 0 1 {name=l173 lab=TPR}
 C {devices/lab_pin.sym} 1200 1550 0 1 {name=l174 lab=OUT2}
-T {Wire loads} 260 1860 0 0 0.4 0.4 {}
-C {devices/capa.sym} 300 1960 0 0 {name=Cw_VN m=1 value=5f}
-C {devices/lab_pin.sym} 300 1930 0 1 {name=l175 lab=VN}
-C {devices/lab_pin.sym} 300 1990 0 1 {name=l176 lab=VSS}
-T {wire load estimate} 310 2005 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1960 0 0 {name=Cw_VP m=1 value=5f}
-C {devices/lab_pin.sym} 600 1930 0 1 {name=l177 lab=VP}
-C {devices/lab_pin.sym} 600 1990 0 1 {name=l178 lab=VSS}
-T {wire load estimate} 610 2005 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1960 0 0 {name=Cw_NA m=1 value=3f}
-C {devices/lab_pin.sym} 900 1930 0 1 {name=l179 lab=NA}
-C {devices/lab_pin.sym} 900 1990 0 1 {name=l180 lab=VSS}
-T {wire load estimate} 910 2005 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1960 0 0 {name=Cw_NB m=1 value=3f}
-C {devices/lab_pin.sym} 1200 1930 0 1 {name=l181 lab=NB}
-C {devices/lab_pin.sym} 1200 1990 0 1 {name=l182 lab=VSS}
-T {wire load estimate} 1210 2005 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1960 0 0 {name=Cw_FOLDR m=1 value=3f}
-C {devices/lab_pin.sym} 1500 1930 0 1 {name=l183 lab=FOLDR}
-C {devices/lab_pin.sym} 1500 1990 0 1 {name=l184 lab=VSS}
-T {wire load estimate} 1510 2005 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1960 0 0 {name=Cw_TPR m=1 value=3f}
-C {devices/lab_pin.sym} 1800 1930 0 1 {name=l185 lab=TPR}
-C {devices/lab_pin.sym} 1800 1990 0 1 {name=l186 lab=VSS}
-T {wire load estimate} 1810 2005 0 0 0.2 0.2 {}
 T {Test branch, a matched copy steered to OUT3} 260 2200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2300 0 0 {name=MNO3 L=12.5 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2270 0 1 {name=lMNO3d lab=O3}
@@ -330,10 +305,6 @@ C {devices/lab_pin.sym} 620 2630 0 1 {name=lMPSW3d lab=O3}
 C {devices/lab_pin.sym} 580 2600 0 0 {name=lMPSW3g lab=S3B}
 C {devices/lab_pin.sym} 620 2570 0 1 {name=lMPSW3s lab=OUT3}
 C {devices/lab_pin.sym} 620 2600 0 1 {name=lMPSW3b lab=AVDD}
-C {devices/capa.sym} 900 2600 0 0 {name=Cw_O3 m=1 value=3f}
-C {devices/lab_pin.sym} 900 2570 0 1 {name=lCw_O3p lab=O3}
-C {devices/lab_pin.sym} 900 2630 0 1 {name=lCw_O3m lab=VSS}
-T {wire load estimate} 910 2645 0 0 0.2 0.2 {}
 T {Output clamp on loss of bias} 260 2800 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2900 0 0 {name=MNLOSS L=8 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2870 0 1 {name=lLOSS1 lab=LOSSN}
@@ -397,11 +368,3 @@ C {devices/lab_pin.sym} 1780 2900 0 0 {name=lLOSS42 lab=LOSSP}
 C {devices/lab_pin.sym} 1820 2930 0 1 {name=lLOSS43 lab=VP}
 C {devices/lab_pin.sym} 1820 2900 0 1 {name=lLOSS44 lab=AVDD}
 T {small: adds under 1 fF to VP} 1740 2945 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 3200 0 0 {name=Cw_LOSSN m=1 value=3f}
-C {devices/lab_pin.sym} 1500 3170 0 1 {name=lLOSS45 lab=LOSSN}
-C {devices/lab_pin.sym} 1500 3230 0 1 {name=lLOSS46 lab=VSS}
-T {wire load estimate} 1510 3245 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 3200 0 0 {name=Cw_LOSSP m=1 value=3f}
-C {devices/lab_pin.sym} 1800 3170 0 1 {name=lLOSS47 lab=LOSSP}
-C {devices/lab_pin.sym} 1800 3230 0 1 {name=lLOSS48 lab=VSS}
-T {wire load estimate} 1810 3245 0 0 0.2 0.2 {}
