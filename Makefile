@@ -6,12 +6,17 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout test chain signoff check crossings rejection200 dem_pump clean
+.PHONY: all netlists layout plots test chain signoff check crossings rejection200 dem_pump clean
 
 all: netlists layout
 
 layout: build/layout/cmr.gds
+
+# layout picture for the README, committed
+plots: build/layout/cmr.gds
+	$(PYTHON_EXE) scripts/layout_plot.py build/layout/cmr.gds doc/cmr_layout.png
 
 # draw the rejection amplifier core
 build/layout/cmr.gds: layout/cmr.tcl layout/cmr_resistors.tcl
