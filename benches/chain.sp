@@ -27,6 +27,10 @@ ifar E1 WE1 dc {10n * current_sign}
 vclk clksrc 0 pulse(0 {dvdd} 100n 1n 1n 389.625n 781.25n)
 .include benches/lib/macro.inc
 
+* degeneration replica, 50 nA into one CMR degeneration resistor
+irrep 0 RREP 50n
+xrrep RREP 0 0 sky130_fd_pr__res_high_po W=1.41 L=4232
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -36,7 +40,14 @@ set wr_vecnames
 op
 let itest_v = v(itest)
 echo "itest_v = $&itest_v"
-print @m.xdut.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id] > iq.txt
+
+* CMR output currents from the degeneration nodes over the replica resistance
+let rrep_ohm = v(rrep) / 50n
+let iq_cmr_no1 = v(xdut.xafe.xcmr.sn1) / rrep_ohm
+let iq_cmr_no2 = v(xdut.xafe.xcmr.sn2) / rrep_ohm
+let iq_cmr_po1 = (v(avdd) - v(xdut.xafe.xcmr.sp1)) / rrep_ohm
+let iq_cmr_po2 = (v(avdd) - v(xdut.xafe.xcmr.sp2)) / rrep_ohm
+print iq_cmr_no1 iq_cmr_no2 iq_cmr_po1 iq_cmr_po2 > iq.txt
 print @m.xdut.xafe.xcore.xmn11.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmn12.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmp12.msky130_fd_pr__pfet_g5v0d10v5[id] >> iq.txt
 
 * window plan: opening time and ideal reading
@@ -51,14 +62,14 @@ echo "cint = $&cint_value" >> plan.txt
 
 * scan with the clock running
 save v(clksrc) v(bs) v(xdut.xmod.vint) i(vavdd) i(vdvdd)
-save @m.xdut.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(rrep) v(avdd) v(xdut.xafe.xcmr.sn1) v(xdut.xafe.xcmr.sn2) v(xdut.xafe.xcmr.sp1) v(xdut.xafe.xcmr.sp2)
 tran 100n $&stop_time
 rusage time
 
 * CMR current taken from each WE pin, positive when sinking
-* The kit's PMOS reports a positive drain current when it sources, so the sink is N less P.
-let cmr_out1 = @m.xdut.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xdut.xafe.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id]
-let cmr_out2 = @m.xdut.xafe.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xdut.xafe.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id]
+let rrep_ohm = v(rrep) / 50n
+let cmr_out1 = (v(xdut.xafe.xcmr.sn1) - (v(avdd) - v(xdut.xafe.xcmr.sp1))) / rrep_ohm
+let cmr_out2 = (v(xdut.xafe.xcmr.sn2) - (v(avdd) - v(xdut.xafe.xcmr.sp2))) / rrep_ohm
 wrdata chain.txt v(clksrc) v(bs) v(xdut.xmod.vint) i(vavdd) i(vdvdd) cmr_out1 cmr_out2
 .endc
 

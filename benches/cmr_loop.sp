@@ -27,6 +27,10 @@ iinj2 0 WE2 dc 0 ac 0
 ibg1 E1 WE1 dc 0
 ibg2 E2 WE2 dc 0
 
+* degeneration replica, 50 nA into one CMR degeneration resistor
+irrep 0 RREP 50n
+xrrep RREP 0 0 sky130_fd_pr__res_high_po W=1.41 L=4232
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -50,7 +54,13 @@ foreach case rest up down
   op
   strcmp isrest $case rest
   if $isrest = 0
-    print @m.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id] > iq.txt
+    * CMR output currents from the degeneration nodes over the replica resistance
+    let rrep_ohm = v(rrep) / 50n
+    let iq_cmr_no1 = v(xcmr.sn1) / rrep_ohm
+    let iq_cmr_no2 = v(xcmr.sn2) / rrep_ohm
+    let iq_cmr_po1 = (v(avdd) - v(xcmr.sp1)) / rrep_ohm
+    let iq_cmr_po2 = (v(avdd) - v(xcmr.sp2)) / rrep_ohm
+    print iq_cmr_no1 iq_cmr_no2 iq_cmr_po1 iq_cmr_po2 > iq.txt
     print @m.xcore.xmn11.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xcore.xmn12.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xcore.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcore.xmp12.msky130_fd_pr__pfet_g5v0d10v5[id] >> iq.txt
   end
 

@@ -23,6 +23,10 @@ xfixdac DVDD 0 ib_dac DVDD 0 SUM VCM_MOD VCM_MOD dac
 * noise input: current into WE1
 iin 0 WE1 dc 0 ac 1
 
+* degeneration replica, 50 nA into one CMR degeneration resistor
+irrep 0 RREP 50n
+xrrep RREP 0 0 sky130_fd_pr__res_high_po W=1.41 L=4232
+
 .control
 set num_threads=1
 set filetype=ascii
@@ -43,7 +47,13 @@ foreach case rest up down
   op
   strcmp isrest $case rest
   if $isrest = 0
-    print @m.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xafe.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id] > iq.txt
+    * CMR output currents from the degeneration nodes over the replica resistance
+    let rrep_ohm = v(rrep) / 50n
+    let iq_cmr_no1 = v(xafe.xcmr.sn1) / rrep_ohm
+    let iq_cmr_no2 = v(xafe.xcmr.sn2) / rrep_ohm
+    let iq_cmr_po1 = (v(avdd) - v(xafe.xcmr.sp1)) / rrep_ohm
+    let iq_cmr_po2 = (v(avdd) - v(xafe.xcmr.sp2)) / rrep_ohm
+    print iq_cmr_no1 iq_cmr_no2 iq_cmr_po1 iq_cmr_po2 > iq.txt
     print @m.xafe.xcore.xmn11.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcore.xmn12.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xafe.xcore.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xafe.xcore.xmp12.msky130_fd_pr__pfet_g5v0d10v5[id] >> iq.txt
   end
   noise v(vint) iin dec 20 1 10k 1

@@ -34,6 +34,10 @@ ifar E1 WE1E pwl(0 10n 20u 10n 20.1u 80n 100u 80n 100.1u -80n 180u -80n 180.1u 1
 vclk clksrc 0 pulse(0 {dvdd} 100n 1n 1n 389.625n 781.25n)
 .include benches/lib/macro.inc
 
+* degeneration replica, 50 nA into one CMR degeneration resistor
+irrep 0 RREP 50n
+xrrep RREP 0 0 sky130_fd_pr__res_high_po W=1.41 L=4232
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -41,7 +45,13 @@ set wr_vecnames
 
 * quiescent state
 op
-print @m.xdut.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id] > iq.txt
+* CMR output currents from the degeneration nodes over the replica resistance
+let rrep_ohm = v(rrep) / 50n
+let iq_cmr_no1 = v(xdut.xafe.xcmr.sn1) / rrep_ohm
+let iq_cmr_no2 = v(xdut.xafe.xcmr.sn2) / rrep_ohm
+let iq_cmr_po1 = (v(avdd) - v(xdut.xafe.xcmr.sp1)) / rrep_ohm
+let iq_cmr_po2 = (v(avdd) - v(xdut.xafe.xcmr.sp2)) / rrep_ohm
+print iq_cmr_no1 iq_cmr_no2 iq_cmr_po1 iq_cmr_po2 > iq.txt
 print @m.xdut.xafe.xcore.xmn11.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmn12.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmp12.msky130_fd_pr__pfet_g5v0d10v5[id] >> iq.txt
 
 * plan: release of the overload, integrator capacitance, supply

@@ -32,6 +32,10 @@ vclk clksrc 0 0
 .include spice/modulator.spice
 .include spice/sopfscvfront.spice
 
+* degeneration replica, 50 nA into one CMR degeneration resistor
+irrep 0 RREP 50n
+xrrep RREP 0 0 sky130_fd_pr__res_high_po W=1.41 L=4232
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -39,12 +43,20 @@ set wr_vecnames
 echo "supplies_up = $&supplies_up" > plan.txt
 echo "sum_limit = 1.98" >> plan.txt
 
-save v(we1) v(we2) v(vref) v(xdut.sum) @m.xdut.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xafe.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmn11.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmn12.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmp12.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(we1) v(we2) v(vref) v(xdut.sum) v(avdd) v(rrep) v(xdut.xafe.xcmr.sn1) v(xdut.xafe.xcmr.sn2) v(xdut.xafe.xcmr.sp1) v(xdut.xafe.xcmr.sp2)
+save @m.xdut.xafe.xcore.xmn11.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmn12.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmp12.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 200n $&stop_time uic
-let iq_cmr_no1 = @m.xdut.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id]
-let iq_cmr_no2 = @m.xdut.xafe.xcmr.xmno2.msky130_fd_pr__nfet_g5v0d10v5[id]
-let iq_cmr_po1 = @m.xdut.xafe.xcmr.xmpo1.msky130_fd_pr__pfet_g5v0d10v5[id]
-let iq_cmr_po2 = @m.xdut.xafe.xcmr.xmpo2.msky130_fd_pr__pfet_g5v0d10v5[id]
+
+* CMR output currents from the degeneration nodes over the replica resistance
+* The replica starts from 0 V under uic, so its resistance is taken at the end of the run.
+let final_point = length(v(rrep)) - 1
+let rrep_ohm = v(rrep)[final_point] / 50n
+let iq_cmr_no1 = v(xdut.xafe.xcmr.sn1) / rrep_ohm
+let iq_cmr_no2 = v(xdut.xafe.xcmr.sn2) / rrep_ohm
+let iq_cmr_po1 = (v(avdd) - v(xdut.xafe.xcmr.sp1)) / rrep_ohm
+let iq_cmr_po2 = (v(avdd) - v(xdut.xafe.xcmr.sp2)) / rrep_ohm
+
+* conveyor follower currents
 let iq_core_n11 = @m.xdut.xafe.xcore.xmn11.msky130_fd_pr__nfet_g5v0d10v5[id]
 let iq_core_n12 = @m.xdut.xafe.xcore.xmn12.msky130_fd_pr__nfet_g5v0d10v5[id]
 let iq_core_p11 = @m.xdut.xafe.xcore.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id]

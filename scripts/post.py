@@ -22,6 +22,7 @@ REJECTION_WINDOW = 200e-6
 REST_WINDOW = 200e-6
 KCL_TOLERANCE = 1e-3
 SUM_TOLERANCE = 20e-3
+CMR_CURRENTS = ("iq_cmr_no1", "iq_cmr_no2", "iq_cmr_po1", "iq_cmr_po2")
 
 
 def say(name, value):
@@ -34,8 +35,17 @@ def quiescent(folder, required=True):
     if not required and not os.path.exists(path):
         return
     values = measure.read_values(path)
+    missing = [name for name in CMR_CURRENTS if name not in values]
+    if missing:
+        raise measure.MeasureError(f"{path} lacks " + ", ".join(missing))
     for name, value in values.items():
         say("iq_" + short_name(name) + "_na", abs(value) * 1e9)
+
+    # CMR branch currents are read from resistor drops, so a negative one is a reversed drop
+    reversed_drops = [name for name in values if name.startswith("iq_cmr_") and values[name] < 0]
+    if reversed_drops:
+        raise measure.MeasureError("negative CMR branch current: "
+                                   + ", ".join(short_name(name) for name in reversed_drops))
     outside = measure.check_band(values, QUIESCENT_LOW, QUIESCENT_HIGH)
     if outside:
         raise measure.MeasureError("quiescent current outside 25 to 100 nA: "
@@ -43,7 +53,9 @@ def quiescent(folder, required=True):
 
 
 def short_name(probe):
-    """xcmr.xmn1 from @m.xdut.xafe.xcmr.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]"""
+    """cmr_no1 from iq_cmr_no1, core_mn11 from @m.xdut.xafe.xcore.xmn11.msky130_fd_pr__nfet...[id]"""
+    if not probe.startswith("@"):
+        return probe.removeprefix("iq_")
     parts = probe.strip("@").split("[")[0].split(".")
     parts = [part for part in parts if part not in ("m", "xdut", "xafe")
              and not part.startswith("msky130")]

@@ -30,6 +30,56 @@ def write_values(path, values):
             handle.write(f"{name} = {value}\n")
 
 
+def place_iq(folder, case="iq.txt"):
+    shutil.copy(os.path.join(CASES, "quiescent", case), folder / "iq.txt")
+
+
+def cmr_currents(current):
+    return {name: current for name in ("iq_cmr_no1", "iq_cmr_no2", "iq_cmr_po1", "iq_cmr_po2")}
+
+
+def test_quiescent_names_and_known_currents(tmp_path):
+    place_iq(tmp_path)
+    code, figures, message = run_post("quiescent", tmp_path)
+    assert code == 0, message
+    assert figures["iq_cmr_no1_na"] == pytest.approx(44.19393)
+    assert figures["iq_cmr_po2_na"] == pytest.approx(44.569448)
+    assert figures["iq_core_mp12_na"] == pytest.approx(50.342858)
+    assert len(figures) == 8
+
+
+@pytest.mark.parametrize("case, name", [
+    ("iq_low_first.txt", "cmr_no1"),
+    ("iq_low_last.txt", "cmr_po2"),
+    ("iq_high.txt", "cmr_po1"),
+])
+def test_quiescent_fails_outside_the_band_in_any_place(tmp_path, case, name):
+    place_iq(tmp_path, case)
+    code, _, message = run_post("quiescent", tmp_path)
+    assert code == 1 and "outside 25 to 100 nA" in message
+    assert message.strip().endswith(": " + name)
+
+
+def test_quiescent_fails_on_a_reversed_drop(tmp_path):
+    place_iq(tmp_path, "iq_reversed_drop.txt")
+    code, _, message = run_post("quiescent", tmp_path)
+    assert code == 1 and "negative CMR branch current: cmr_po1" in message
+
+
+@pytest.mark.parametrize("case, message", [
+    ("iq_missing_po2.txt", "lacks iq_cmr_po2"),
+    ("iq_garbled.txt", "cannot parse"),
+])
+def test_quiescent_fails_on_a_missing_or_garbled_current(tmp_path, case, message):
+    place_iq(tmp_path, case)
+    code, figures, stderr = run_post("quiescent", tmp_path)
+    assert code == 1 and not figures and message in stderr
+
+
+def test_quiescent_fails_without_its_file(tmp_path):
+    assert run_post("quiescent", tmp_path)[0] == 1
+
+
 FOUR_WINDOWS = {"down_neg": (1150e-6, -10e-9), "down_pos": (1600e-6, 10e-9),
                 "up_neg": (700e-6, -10e-9), "up_pos": (250e-6, 10e-9)}
 
@@ -44,7 +94,7 @@ def write_chain(folder, ones_per_window, iq=50e-9, windows=FOUR_WINDOWS):
         plan[name + "_open"] = t_open
         plan[name + "_ideal"] = ideal
     write_values(folder / "plan.txt", plan)
-    write_values(folder / "iq.txt", {"@m.xdut.xafe.xcmr.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]": iq,
+    write_values(folder / "iq.txt", {**cmr_currents(iq),
                                      "@m.xdut.xafe.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]": -iq})
     periods = int(1810e-6 / PERIOD)
     edges = (np.arange(periods) + 0.5) * PERIOD
@@ -134,7 +184,7 @@ def test_loop_without_data_fails(tmp_path):
 
 
 def test_noise_worst_case_and_bad_contribution(tmp_path):
-    write_values(tmp_path / "iq.txt", {"a": 50e-9})
+    place_iq(tmp_path)
     shutil.copy(os.path.join(CASES, "noise_good.raw.txt"), tmp_path / "noise_rest.raw")
     code, figures, _ = run_post("noise", tmp_path)
     assert code == 0
@@ -146,7 +196,7 @@ def test_noise_worst_case_and_bad_contribution(tmp_path):
 
 def write_rejection(folder, up, down, rest_static=1e-9, rest_square=4e-9, plan=None):
     """A rejection run: 20 kHz DEM square wave at rest, then one level in each window."""
-    write_values(folder / "iq.txt", {"a": 50e-9})
+    place_iq(folder)
     if plan is None:
         plan = {"rest_start": 25e-6, "up_open": 475e-6, "up_ideal": 0, "down_open": 925e-6,
                 "down_ideal": 0}
@@ -209,7 +259,7 @@ def test_rejection_fails_without_rest_window_or_data(tmp_path):
 def write_overload(folder, pin_current=12.5e-9, release=0.0):
     """An overload run: 64 periods of ones, then 40 ones in every 64 with a flat integrator."""
     write_values(folder / "plan.txt", {"release": release, "cint": 1e-12, "dvdd": 1.8})
-    write_values(folder / "iq.txt", {"@m.xdut.xafe.xcmr.xmno1.msky130_fd_pr__nfet_g5v0d10v5[id]": 50e-9})
+    write_values(folder / "iq.txt", cmr_currents(50e-9))
     pattern = [1] * 64 + [1, 1, 1, 1, 1, 0, 0, 0] * 24
     points = 20
     time = np.arange(len(pattern) * points + 1) * PERIOD / points
@@ -280,7 +330,7 @@ def test_cmr_test_window_less_reference(tmp_path):
     assert figures["reference_na"] == pytest.approx(1.5)
     assert figures["common_mode_na"] == pytest.approx(-21.5)
     assert figures["cm_difference_na"] == pytest.approx(-23.0)
-    assert figures["iq_cmr_mno3_na"] == pytest.approx(43.998)
+    assert figures["iq_cmr_no3_na"] == pytest.approx(43.998)
 
 
 def test_cmr_test_subtracts_in_the_right_order(tmp_path):
@@ -292,7 +342,7 @@ def test_cmr_test_fails_on_dead_test_branch(tmp_path):
     stage_cmr_test(tmp_path, iq="iq_dead_branch.txt")
     code, figures, message = run_post("cmr_test", tmp_path)
     assert code == 1 and "cm_difference_na" not in figures
-    assert "cmr_mno3" in message
+    assert "cmr_no3" in message
 
 
 def test_cmr_test_fails_on_missing_or_garbled_window(tmp_path):
