@@ -76,11 +76,11 @@ foreach case rest up down
   strcmp isrest $case rest
   if $isrest = 0
     let replica_ohm = v(rrep) / replica_value
-    let cmr_mno1 = v(xcmr.sn1) / replica_ohm
-    let cmr_mno2 = v(xcmr.sn2) / replica_ohm
-    let cmr_mpo1 = (v(avdd) - v(xcmr.sp1)) / replica_ohm
-    let cmr_mpo2 = (v(avdd) - v(xcmr.sp2)) / replica_ohm
-    print cmr_mno1 cmr_mno2 cmr_mpo1 cmr_mpo2 > iq.txt
+    let iq_cmr_no1 = v(xcmr.sn1) / replica_ohm
+    let iq_cmr_no2 = v(xcmr.sn2) / replica_ohm
+    let iq_cmr_po1 = (v(avdd) - v(xcmr.sp1)) / replica_ohm
+    let iq_cmr_po2 = (v(avdd) - v(xcmr.sp2)) / replica_ohm
+    print iq_cmr_no1 iq_cmr_no2 iq_cmr_po1 iq_cmr_po2 > iq.txt
   end
 
   alter vinj1 acmag = 1
