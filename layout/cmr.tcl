@@ -13,6 +13,9 @@ set device_gap 2.0
 set ports {AVDD VSS VREF IN1 IN2 OUT1 OUT2 IB OUT3 S3 S3B}
 set probes {SN1 SN2 SN3 SP1 SP2 SP3}
 
+# The output devices are single fingers placed symmetrically about their
+# reference, because the kit's mismatch model spreads half-width fingers more
+# than one whole finger.
 # Rows from the bottom up: name, then devices as
 # {name type w l nf source drain gate body}, caps as {name cap top bottom}.
 # The rows sit against the spines, with the high-impedance nodes of the
@@ -23,28 +26,20 @@ set rows {
         {RESP array cmr_resp {A0 SP1 A1 AVDD B0 SP2 B1 AVDD C0 SP3 C1 EP3 D0 PS2 D1 AVDD}}
     }
     poutput {
-        {MPDUMMYL p 12.5 17.5 1 AVDD AVDD AVDD AVDD}
-        {MPO1A p 12.5 17.5 1 SP1 OUT1 VP AVDD}
-        {MPO2A p 12.5 17.5 1 SP2 OUT2 VP AVDD}
-        {MPO3A p 12.5 17.5 1 SP3 O3 VP AVDD}
-        {MPORA p 12.5 17.5 1 PS2 PS1 PS1 AVDD}
-        {MPORB p 12.5 17.5 1 PS2 PS1 PS1 AVDD}
-        {MPO3B p 12.5 17.5 1 SP3 O3 VP AVDD}
-        {MPO2B p 12.5 17.5 1 SP2 OUT2 VP AVDD}
-        {MPO1B p 12.5 17.5 1 SP1 OUT1 VP AVDD}
-        {MPDUMMYR p 12.5 17.5 1 AVDD AVDD AVDD AVDD}
+        {MPDUMMYL p 25 17.5 1 AVDD AVDD AVDD AVDD}
+        {MPO3 p 25 17.5 1 SP3 O3 VP AVDD}
+        {MPO1 p 25 17.5 1 SP1 OUT1 VP AVDD}
+        {MPOR p 25 17.5 1 PS2 PS1 PS1 AVDD}
+        {MPO2 p 25 17.5 1 SP2 OUT2 VP AVDD}
+        {MPDUMMYR p 25 17.5 1 AVDD AVDD AVDD AVDD}
     }
     noutput {
-        {MNDUMMYL n 5 12.5 1 VSS VSS VSS VSS}
-        {MNO1A n 5 12.5 1 SN1 OUT1 VN VSS}
-        {MNO2A n 5 12.5 1 SN2 OUT2 VN VSS}
-        {MNO3A n 5 12.5 1 SN3 O3 VN VSS}
-        {MNORA n 5 12.5 1 NS2 NS1 NS1 VSS}
-        {MNORB n 5 12.5 1 NS2 NS1 NS1 VSS}
-        {MNO3B n 5 12.5 1 SN3 O3 VN VSS}
-        {MNO2B n 5 12.5 1 SN2 OUT2 VN VSS}
-        {MNO1B n 5 12.5 1 SN1 OUT1 VN VSS}
-        {MNDUMMYR n 5 12.5 1 VSS VSS VSS VSS}
+        {MNDUMMYL n 10 12.5 1 VSS VSS VSS VSS}
+        {MNO3 n 10 12.5 1 SN3 O3 VN VSS}
+        {MNO1 n 10 12.5 1 SN1 OUT1 VN VSS}
+        {MNOR n 10 12.5 1 NS2 NS1 NS1 VSS}
+        {MNO2 n 10 12.5 1 SN2 OUT2 VN VSS}
+        {MNDUMMYR n 10 12.5 1 VSS VSS VSS VSS}
     }
     nfold {
         {MNCD1 n 1 20 1 VCN1 VCN VCN VSS}
