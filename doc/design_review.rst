@@ -154,8 +154,8 @@ Review of the first landing
    * - N3
      - Once the CMR is extracted its devices are renumbered, so the device probes of the quiescent guards stop working.
      - serious
-     - Every bench reads the CMR output currents as node voltages. The drop across each degeneration resistor (SN1 to SN3 against VSS, AVDD against SP1 to SP3) is divided by the resistance of a bench replica of the same resistor carrying 50 nA at the same corner. The test branch is read only in ``cmr_test``, where S3 holds EN3 and EP3 at the rails. These nodes and the ports must be labelled in the drawn top cell. With both readings printed in the same runs at tt, the new ones matched the device probes within 0.001% in the conveyor run, and within 0.1% (output branches) and 0.3% (test branch, which adds its enable switch) in the 20 ``cmr_test`` samples.
-     - quiescent check in the post step of every bench. Open until the drawn CMR labels the nodes (``cmr_layout`` in ``signoff/pending``)
+     - Every bench reads the CMR output currents as node voltages. The drop across each degeneration resistor (SN1 to SN3 against VSS, AVDD against SP1 to SP3) is divided by the resistance of a bench replica of the same resistor carrying 50 nA at the same corner. The test branch is read only in ``cmr_test``, where S3 holds EN3 and EP3 at the rails. The drawn top cell labels these nodes and every port on metal4. With both readings printed in the same runs at tt, the new ones matched the device probes within 0.001% in the conveyor run, and within 0.1% (output branches) and 0.3% (test branch, which adds its enable switch) in the 20 ``cmr_test`` samples.
+     - quiescent check in the post step of every bench, which simulates the extracted CMR, and the missing-current and reversed-drop cases in ``tests/test_post.py``
    * - N4
      - The test branch of S3 was planned after the CMR layout, so the common-centroid core would have been drawn twice.
      - serious

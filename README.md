@@ -43,9 +43,35 @@ These figures come from `.ci/run` on a clean clone of commit 10f9794 with an emp
 
 The chain's worst readings (0.625 nA) come from changes of the bitstream in mid-period that the simulator makes within large time steps (`doc/failures.rst`). The crossings of the specification's ranges are in `doc/crossings.rst`, and a 200-sample rejection run at tt (`make rejection200`) gave 2.58 nA for mean and 3 sigma, with 0.85 nA sigma.
 
+## Layout of the rejection amplifier
+
+The core of `cmr` is drawn by a Magic script, `layout/cmr.tcl`, with the degeneration resistor arrays in `layout/cmr_resistors.tcl`. `make layout` writes `build/layout/cmr.gds`, which is not committed, and every bench of `signoff/sopfscvfront.toml` simulates the netlist that Magic extracts from it, with wiring capacitance. The picture below is made by `make plots` (`scripts/layout_plot.py`) from that GDS.
+
+Every device is a cell of the kit's Magic generators in its own guard ring. Devices sit in rows, and each row has a wiring channel below it: a terminal drops on metal2 to its net's metal3 track, and a net that reaches more than one channel, or leaves the cell, climbs a metal4 spine on the right. The rows end flush against the spines, with the devices of the high-impedance nodes (FOLDR, FOLDL, VP, VN, TPR, TPL, NA, NB) and their spines nearest to each other.
+
+| Part | How it is drawn for matching |
+|---|---|
+| Degeneration resistors | two arrays of 82 columns, each resistor 20 series segments of 211.6 um, in the order A B C D D C B A repeated ten times, a dummy at each end, a p-tap ring |
+| Output devices | one finger each, the two electrode branches either side of the reference device, the test branch outside them, a dummy at each end of the row |
+| Input pairs | A B B A in the well of each tail (TAIL1, TAIL2), a dummy at each end |
+| Tail sources and folding sinks | each split in two halves, crossed over two rows |
+| Compensation | four 5 x 5 um cap_mim_m3_1 |
+
+| Check | Result |
+|---|---|
+| Size | 411 x 640 um, 0.257 mm2 with the ring implant |
+| DRC (Magic full rules and the kit's KLayout deck) | no error |
+| LVS (netgen) | match |
+| Labelled on metal4 | every port, and SN1, SN2, SN3, SP1, SP2, SP3 for the quiescent guards |
+| Planted fault | `tests/faults/cmr_output_source_swap.patch`, which fails LVS |
+
+`signoff/cmr.toml` signs off the drawn block alone. Its one row is the common-mode loop phase margin with the CMR alone driving both electrode models (`benches/cmr_alone.sp`). It reads 52.0 degrees at ff_hot with 100 pF electrodes against 55, and stands in `signoff/pending` after three attempts (`doc/failures.rst`). In the whole front end the conveyor's input networks add phase, and `cmr_stability` is met.
+
+![Layout of the rejection amplifier](doc/cmr_layout.png)
+
 ## Use
 
-You need ngspice, xschem, the SKY130 kit under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt`. You also need `signoff`, the project's sign-off command, which runs every bench at the corners of the specification and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+You need ngspice, xschem, Magic, the SKY130 kit under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt`. You also need `signoff`, the project's sign-off command, which runs every bench at the corners of the specification and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 Run the main job, the whole macro reading +10 nA and -10 nA on both ramps at the typical corner:
 
@@ -92,9 +118,10 @@ The input current is the current into WE1 from its electrode less the current in
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic each |
 | `spice/` | hand-written levels above the leaves: `afe`, `modulator`, `sopfscvfront` |
+| `layout/` | Magic scripts that draw the rejection amplifier's core |
 | `benches/` | ngspice decks, one for each bench of the specification |
-| `scripts/` | measurement of the files that the decks write |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `scripts/` | measurement of the files that the decks write, and the layout picture |
+| `signoff/` | the configurations of the macro and of the drawn rejection amplifier, the locked limits and the pending list |
 | `crossings/` | the corners where the specification's ranges cross, for `make crossings` |
-| `doc/` | design review, design failures, CPU time |
+| `doc/` | design review, design failures, CPU time, crossings, layout picture |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
