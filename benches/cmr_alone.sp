@@ -19,7 +19,7 @@ rib IB 0 1g
 * Keep the capacitor. Without it VREF is a high-impedance node inside the loop, and the margin
 * at ff_hot and 100 pF falls from 54 to 47.5 degrees.
 vvref vref_source 0 {vdd/2}
-xrvref vref_source VREF 0 sky130_fd_pr__res_high_po W=0.35 L=2800 mult=1 m=1
+xrvref vref_source VREF 0 sky130_fd_pr__res_high_po W=0.35 L=1400 mult=1 m=1
 xcvref VREF 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=10 m=10
 
 * test branch off, its output held at SUM's voltage

@@ -56,3 +56,6 @@ CMR alone short of its margin at 100 pF
 
 Half-width output fingers widen the rest split
    The first drawing split every CMR output device into two half-width fingers, interleaved with the other branches. In ``signoff sim signoff/sopfscvfront.toml rejection --corner tt`` the extracted CMR gave 2.86 nA at 3 sigma against 2.41 nA on the schematic, with the rest split up from 0.46 to 0.63 nA sigma. The same split in the schematic alone gave 3.12 nA, so the cause is the kit's mismatch model, which gives the 5 um and 12.5 um wide fingers a larger spread than one 10 um or 25 um finger of the same total area. Each output device is now one finger, placed symmetrically about its reference device with a dummy at each end of the row, which gives 2.20 nA at tt and 2.39 nA at ff_hot and ss_cold, extracted.
+
+Start-up at a crossing with the CMR drawn
+   With the extracted CMR, ``signoff sim crossings/crossings.toml startup --corner fast_devices_high_passives`` settled in 505.8 us against 500 us (DVDD first, 10 us ramp), where the schematic had given 496.9 us. The last current to enter its band was that of the CMR's PMOS output devices, which were still charging the electrodes to follow VREF. VREF rose with a time constant of about 70 us at high passives, set by the divider's 2.6 Mohm and its 18 pF. The divider's resistors were halved in length, which costs 1.1 uW and gives 338 us there, and 55.9 degrees (from 56.0) for ``cmr_stability`` at ff_hot.
