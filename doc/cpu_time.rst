@@ -31,17 +31,21 @@ Time points and Newton iterations are counts, so they do not depend on the load 
      - gear, ``trtol=30``
      - 62
      - 406
-   * - one window a run (as built)
+   * - one window a run, schematic CMR
      - trapezoidal, ``trtol=15``
      - 60
      - 378
+   * - one window a run, extracted CMR (as built)
+     - trapezoidal, ``trtol=15``
+     - 59.5
+     - 378
 
-The looser bound cuts the iterations of a period by 31%. Over a whole 452 us window at tt it moved the conveyor current (by charge balance) by 0.05 nA. The one-window runs carry more devices than the earlier landing (24 DEM switches, a divide-by-64 of six flip-flops, the test branch), which the counts above include. Gear integration was tried against the mid-period flips of the bitstream and not kept (``doc/failures.rst``).
+The last line was read from the tt chain deck of the CI run on commit cecd598, cut to 40 us in the same way. The looser bound cuts the iterations of a period by 31%. Over a whole 452 us window at tt it moved the conveyor current (by charge balance) by 0.05 nA. The one-window runs carry more devices than the earlier landing (24 DEM switches, a divide-by-64 of six flip-flops, the test branch), which the counts above include. Gear integration was tried against the mid-period flips of the bitstream and not kept (``doc/failures.rst``).
 
 Runs in CI
 ----------
 
-The figures below are the times of each run in ``.ci/run`` on a clean clone of commit 10f9794 (2026-12-21, 28.1 minutes of wall time on 8 cores). The chain's come from ngspice's own analysis time, the others from the times of the files in each run folder under ``build/signoff/sopfscvfront/spec``. ``minutes`` in ``signoff/sopfscvfront.toml`` is about three times the slowest run of each long bench: 35 for the chain, 25 for the overload, 16 for the open electrode, 7 for the start-up and 1 for a rejection sample.
+The figures below are the times of each run in ``.ci/run`` on a clean clone of commit cecd598 (2026-12-21, 38.8 minutes of wall time on 8 cores), with the rejection amplifier extracted. They are the times of the files in each run folder under ``build/signoff/sopfscvfront/spec``. ``minutes`` in ``signoff/sopfscvfront.toml`` is about three times the slowest run of each long bench in the CI run before it, on commit 331f0da, which had the same netlists but for VREF's divider: 44 for the chain, 34 for the overload, 19 for the open electrode, 9 for the start-up and 3 for a rejection sample. In that run three rejection samples out of 60 took longer than the 1 minute then allowed, so it ended SIGNOFF FAIL.
 
 .. list-table::
    :header-rows: 1
@@ -53,38 +57,38 @@ The figures below are the times of each run in ``.ci/run`` on a clean clone of c
      - ff_hot
    * - chain
      - 4
-     - 645 to 685 s
-     - 659 to 688 s
-     - 492 to 531 s
+     - 873 to 908 s
+     - 806 to 911 s
+     - 636 to 660 s
    * - overload
      - 1
-     - 492 s
-     - 464 s
-     - 333 s
+     - 741 s
+     - 684 s
+     - 560 s
    * - open_electrode
      - 1
-     - 281 s
-     - 232 s
-     - 200 s
+     - 395 s
+     - 354 s
+     - 325 s
    * - startup
      - 4
-     - 68 to 117 s
-     - 81 to 108 s
-     - 78 to 117 s
+     - 76 to 116 s
+     - 79 to 152 s
+     - 103 to 179 s
    * - rejection
      - 20 samples
-     - 12 to 16 s
-     - 10 to 14 s
-     - 10 to 15 s
+     - 14 to 27 s
+     - 14 to 19 s
+     - 16 to 20 s
    * - cmr_test, dac
      - 20 samples
-     - under 4 s
-     - under 4 s
-     - under 4 s
+     - under 6 s
+     - under 6 s
+     - under 6 s
    * - cmr_loop, conveyor_loop, integrator_loop, conveyor, noise
      - 1 to 3
-     - under 10 s
-     - under 10 s
-     - under 10 s
+     - under 21 s
+     - under 13 s
+     - under 13 s
 
-The chain ran 579 periods at 0.85 to 1.2 s a period, with every core busy. That is more than the 0.71 s a period that the earlier landing's review measured on an idle 2.0 GHz machine, although the iterations a period fell by 27%, because every core ran a simulation at once. Its 12 runs now run side by side in four windows a corner, so a whole run took 28 minutes where the earlier four-window chain had timed out. The sum of all runs is about 190 CPU minutes, so a 2-core machine would need about 100 minutes, close to CI's 120.
+The extracted CMR leaves the chain's time points and iterations a period unchanged, but it carries 162 transistors and 164 resistor segments where the schematic has 55 devices, many of them with ``m``, so every iteration costs more. The chain ran 579 periods at 1.1 to 1.6 s a period with every core busy, against 0.85 to 1.2 s with the schematic CMR (commit 10f9794, 28.1 minutes of wall time), and a rejection sample took about 2.3 times as long. The sum of all runs is about 260 CPU minutes, against about 190 before, so a 2-core machine would need about 130 minutes, over CI's 120.

@@ -169,7 +169,7 @@ Review of the first landing
    * - N6
      - The chain bench timed out on a slower machine, at 0.71 s of CPU per clock period.
      - serious
-     - One 256-bit window per run (four runs a corner), a looser truncation-error bound, and ``minutes`` set from a whole CI run.
+     - One 256-bit window per run (four runs a corner), a looser truncation-error bound, and ``minutes`` set from a whole CI run. With the CMR extracted, CI costs about 260 CPU minutes, which a 2-core machine would not finish in 120 minutes (``ci_two_cores`` in ``signoff/pending``).
      - CI on a clean clone, ``doc/cpu_time.rst``
    * - N7
      - With the replica electrode open, the front end oscillated at 225 kHz with 130 mV peak to peak on WE1.

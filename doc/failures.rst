@@ -52,7 +52,7 @@ Extracted CMR loses phase margin
    With the first drawing of ``cmr`` in place, ``signoff sim signoff/sopfscvfront.toml cmr_loop --corner ff_hot`` read 52.3 degrees at 100 pF, against 57.8 on the schematic. The extracted netlist had 280 to 380 fF of wiring on FOLDR, FOLDL, VP and VN, mostly coupling between neighbouring 0.5 um metal3 tracks at 0.5 um spacing that ran up to 300 um to the spines. Doubling the track and spine pitch gave 53.3 degrees. Rows were then placed flush against the spines, with the devices and spines of the signal path's high-impedance nodes nearest to each other, which halved that wiring (110 to 150 fF) and gave 55.1 degrees. The input-pair tails went from 20 to 21 mirror units, which raises the output quiescent current from 45 to 52 nA and gives 55.5 degrees.
 
 CMR alone short of its margin at 100 pF
-   The rejection amplifier's own row, ``signoff run signoff/cmr.toml`` with only the CMR driving both electrode models, needs 55 degrees and reads 52.0 degrees at ff_hot, 53.4 at tt and 53.3 at ss_cold with 100 pF electrodes (61 to 64 degrees at 330 pF and 1 nF). Three attempts were made. Cascode compensation capacitors of 3 to 11 um a side gave 54.7 to 52.9 degrees on the schematic at ff_hot, the smallest being best, so they do not set the crossover. Folding sinks of 20 to 26 units and tails of 16 to 21 units gave at most 55.2 degrees on the schematic (tails of 21 units, output quiescent current 52 nA), and less with less output current. The wiring reductions of the previous entry brought the extracted figure from 46.6 to 51.4 degrees, and single-finger output devices (next entry) to 52.0. A fourth try shortened the PMOS output devices from 17.5 to 10 um, which gave 59.3 degrees on the schematic but 3.26 nA of rejection at ff_hot (20 samples), so it was not kept. Doubling the tails and the folding sinks together raised the loop gain by 4 dB and gave 57.6 degrees on the schematic, but the loop's phase above the zero did not move: at ff_hot with 100 pF it tops out at -122 degrees near 100 kHz whatever the first stage's current, so about 58 degrees on the schematic, and 3 degrees less extracted, is the most this output stage gives the CMR alone. The crossover sits near 50 kHz, just above the zero of the electrode's series resistance and double layer (32 kHz at 100 pF), so its phase comes mostly from that zero. Above the zero the loop gain is the input pair's transconductance times the degenerated output transconductance times Rs, divided by the gate capacitance of the output devices at VN and VP (about 2 pF), which the matching of the output branches sets. In the whole front end the conveyor's input networks (200 kohm and 87 pF on each pin) add the missing phase, and ``cmr_stability`` reads 56.0 degrees at ff_hot. The row stays pending with its best figure, 52.0 degrees.
+   The rejection amplifier's own row, ``signoff run signoff/cmr.toml`` with only the CMR driving both electrode models, needs 55 degrees and reads 51.9 degrees at ff_hot, 53.4 at tt and 53.3 at ss_cold with 100 pF electrodes (61 to 64 degrees at 330 pF and 1 nF). Three attempts were made. Cascode compensation capacitors of 3 to 11 um a side gave 54.7 to 52.9 degrees on the schematic at ff_hot, the smallest being best, so they do not set the crossover. Folding sinks of 20 to 26 units and tails of 16 to 21 units gave at most 55.2 degrees on the schematic (tails of 21 units, output quiescent current 52 nA), and less with less output current. The wiring reductions of the previous entry brought the extracted figure from 46.6 to 51.4 degrees, and single-finger output devices (next entry) to 51.9. A fourth try shortened the PMOS output devices from 17.5 to 10 um, which gave 59.3 degrees on the schematic but 3.26 nA of rejection at ff_hot (20 samples), so it was not kept. Doubling the tails and the folding sinks together raised the loop gain by 4 dB and gave 57.6 degrees on the schematic, but the loop's phase above the zero did not move: at ff_hot with 100 pF it tops out at -122 degrees near 100 kHz whatever the first stage's current, so about 58 degrees on the schematic, and 3 degrees less extracted, is the most this output stage gives the CMR alone. The crossover sits near 50 kHz, just above the zero of the electrode's series resistance and double layer (32 kHz at 100 pF), so its phase comes mostly from that zero. Above the zero the loop gain is the input pair's transconductance times the degenerated output transconductance times Rs, divided by the gate capacitance of the output devices at VN and VP (about 2 pF), which the matching of the output branches sets. In the whole front end the conveyor's input networks (200 kohm and 87 pF on each pin) add the missing phase, and ``cmr_stability`` reads 55.9 degrees at ff_hot. The row stays pending with its best figure, 51.9 degrees.
 
 Half-width output fingers widen the rest split
    The first drawing split every CMR output device into two half-width fingers, interleaved with the other branches. In ``signoff sim signoff/sopfscvfront.toml rejection --corner tt`` the extracted CMR gave 2.86 nA at 3 sigma against 2.41 nA on the schematic, with the rest split up from 0.46 to 0.63 nA sigma. The same split in the schematic alone gave 3.12 nA, so the cause is the kit's mismatch model, which gives the 5 um and 12.5 um wide fingers a larger spread than one 10 um or 25 um finger of the same total area. Each output device is now one finger, placed symmetrically about its reference device with a dummy at each end of the row, which gives 2.20 nA at tt and 2.39 nA at ff_hot and ss_cold, extracted.

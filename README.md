@@ -19,29 +19,35 @@ Every 1:1 mirror of the conveyor uses dynamic element matching: a divide-by-64 o
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit 10f9794 with an empty HOME, on 2026-12-21 (28.1 minutes on 8 cores, its `build/signoff/sopfscvfront/spec/table.md`). The run before it, on commit f614e10, gave the same figures for every row but the two own mismatch rows, which it ran at tt alone. Every figure is from the schematic with estimated wire loads, at the corners tt, ss_cold and ff_hot. No block is drawn yet, so the rejection row is met on the schematic and not yet with the rejection amplifier extracted. The last five rows are the project's own (`doc/design_review.rst` gives their reasons). The rows of the error model, the production-test sequencer and its flow are not built yet and stand in `signoff/pending`, as do the layout of the rejection amplifier and the planted faults of the model, the layout and the logic. Sign-off ends SIGNOFF OPEN.
+These figures come from `.ci/run` on a clean clone of commit cecd598 with an empty HOME, on 2026-12-21 (38.8 minutes on 8 cores, its `build/signoff/sopfscvfront/spec/table.md` and `build/signoff/cmr/spec/values.csv`). The rejection amplifier is simulated from its drawn layout, extracted with wiring capacitance, and every other block from its schematic with estimated wire loads, at the corners tt, ss_cold and ff_hot. Because the other blocks are not drawn, signoff reports each row as met on the schematic. The schematic column repeats the run on commit 10f9794, made before the layout. Between the two runs the CMR's input-pair tails grew from 20 to 21 mirror units and VREF's divider was halved (`doc/failures.rst`), which accounts for most of the change in power and start-up time. The last five rows are the project's own (`doc/design_review.rst` gives their reasons). The rows of the error model, the production-test sequencer and its flow are not built yet and stand in `signoff/pending`, as do the planted faults of the model and the logic. Sign-off ends SIGNOFF OPEN.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Background residual, matched electrodes, 200 us mid-ramp, both directions (mean and 3 sigma) | at least -3, at most 3 | 2.6086 | nA | ff_hot, 3sigma of 20 samples | -2.5317 | 2.6086 | met on the schematic |
-| Background residual at 55 dB of rejection (mean and 3 sigma) | at least -0.53, at most 0.53 | 2.6086 | nA | ff_hot, 3sigma of 20 samples | -2.5317 | 2.6086 | missed on the schematic (stretch) |
-| Chain reading of +-10 nA over the 300 nA background, mean of 256 bits, error at typical | at most 1.5 | 0.625 | nA | tt sign=-1 slope=1 | 0.23438 | 0.625 | met on the schematic |
-| Chain reading of +-10 nA over the 300 nA background, mean of 256 bits, error | at most 1.5 | 0.625 | nA | tt sign=-1 slope=1 | 0.15625 | 0.625 | met on the schematic |
-| Power from both supplies with scan and clock running | at most 60 | 31.753 | uW | tt sign=1 slope=-1 | 29.806 | 31.753 | met on the schematic |
-| Rejection amplifier common-mode loop phase margin, 0.1 to 1 nF per electrode | at least 55 | 57.67 | deg | ff_hot cdl=100p | 57.67 | 79.045 | met on the schematic |
-| Conveyor regulation loop phase margin, 0.1 to 1 nF per electrode | at least 45 | 72.52 | deg | ff_hot cdl=100p | 72.52 | 83.139 | met on the schematic |
-| Integrator OTA loop phase margin | at least 45 | 80.513 | deg | ff_hot | 80.513 | 84.306 | met on the schematic |
-| Class-AB loops and floating sources settled after supply ramps in either order | at most 500 | 439.58 | us | ss_cold lag=-1m tramp=10u | 0 | 439.58 | met on the schematic |
-| Conveyor differential input impedance per input at 5 kHz | at most 10 | 2.4128 | kohm | ff_hot | 1.9983 | 2.4128 | met on the schematic |
-| Input-referred noise, 1 Hz to 5 kHz, 1 nF per input (.noise estimate of the continuous-time path) | at most 300 | 109.78 | pA | ss_cold | 107.7 | 109.78 | met on the schematic |
-| Input-referred noise, stretch | at most 150 | 109.78 | pA | ss_cold | 107.7 | 109.78 | met on the schematic (stretch) |
-| CMR test branch, common-mode window less its reference | at least -30, at most -10 | -23.418 | nA | ff_hot sample 14 | -23.418 | -21.319 | met on the schematic |
-| DAC source less sink, halved (3 sigma) | at least -0.9, at most 0.9 | -0.55015 | nA | ss_cold, 3sigma of 20 samples | -0.55015 | 0.54771 | met on the schematic |
-| Reading back within 1.5 nA of the pin current after +-80 nA (1.6 times full scale), 64-bit windows | at most 150 | 37.679 | us | tt | 31.429 | 37.679 | met on the schematic |
-| WE1 ripple after an overload, peak to peak over 100 us | at most 5 | 0.42782 | mV | ss_cold | 0.4029 | 0.42782 | met on the schematic |
-| WE1 ripple with the replica electrode open, peak to peak over 100 us | at most 5 | 0.44066 | mV | ff_hot | 0.37878 | 0.44066 | met on the schematic |
+| Row | Limit | Unit | Schematic, worst (10f9794) | Extracted CMR, worst (cecd598) | Where (cecd598) | Status |
+|---|---|---|---|---|---|---|
+| Background residual, matched electrodes, 200 us mid-ramp, both directions (mean and 3 sigma) | at least -3, at most 3 | nA | 2.6086 | 2.395 | ff_hot, 3sigma of 20 samples | met |
+| Background residual at 55 dB of rejection (mean and 3 sigma) | at least -0.53, at most 0.53 | nA | 2.6086 | 2.395 | ff_hot, 3sigma of 20 samples | missed (stretch) |
+| Chain reading of +-10 nA over the 300 nA background, mean of 256 bits, error at typical | at most 1.5 | nA | 0.625 | 0.54688 | tt sign=-1 slope=-1 | met |
+| Chain reading of +-10 nA over the 300 nA background, mean of 256 bits, error | at most 1.5 | nA | 0.625 | 0.625 | ss_cold sign=-1 slope=1 | met |
+| Power from both supplies with scan and clock running | at most 60 | uW | 31.753 | 33.034 | tt sign=1 slope=-1 | met |
+| Rejection amplifier common-mode loop phase margin, 0.1 to 1 nF per electrode | at least 55 | deg | 57.67 | 55.896 | ff_hot cdl=100p | met |
+| Conveyor regulation loop phase margin, 0.1 to 1 nF per electrode | at least 45 | deg | 72.52 | 72.414 | ff_hot cdl=100p | met |
+| Integrator OTA loop phase margin | at least 45 | deg | 80.513 | 79.902 | ff_hot | met |
+| Class-AB loops and floating sources settled after supply ramps in either order | at most 500 | us | 439.58 | 298.09 | ss_cold lag=-1m tramp=10u | met |
+| Conveyor differential input impedance per input at 5 kHz | at most 10 | kohm | 2.4128 | 2.4127 | ff_hot | met |
+| Input-referred noise, 1 Hz to 5 kHz, 1 nF per input (.noise estimate of the continuous-time path) | at most 300 | pA | 109.78 | 109.82 | ss_cold | met |
+| Input-referred noise, stretch | at most 150 | pA | 109.78 | 109.82 | ss_cold | met (stretch) |
+| CMR test branch, common-mode window less its reference | at least -30, at most -10 | nA | -23.418 | -23.234 | ff_hot sample 10 | met |
+| DAC source less sink, halved (3 sigma) | at least -0.9, at most 0.9 | nA | -0.55015 | -0.55015 | ss_cold, 3sigma of 20 samples | met |
+| Reading back within 1.5 nA of the pin current after +-80 nA (1.6 times full scale), 64-bit windows | at most 150 | us | 37.679 | 37.679 | tt | met |
+| WE1 ripple after an overload, peak to peak over 100 us | at most 5 | mV | 0.42782 | 0.40647 | ss_cold | met |
+| WE1 ripple with the replica electrode open, peak to peak over 100 us | at most 5 | mV | 0.44066 | 0.41562 | ff_hot | met |
 
-The chain's worst readings (0.625 nA) come from changes of the bitstream in mid-period that the simulator makes within large time steps (`doc/failures.rst`). The crossings of the specification's ranges are in `doc/crossings.rst`, and a 200-sample rejection run at tt (`make rejection200`) gave 2.58 nA for mean and 3 sigma, with 0.85 nA sigma.
+The drawn rejection amplifier has its own configuration, `signoff/cmr.toml`, with DRC, LVS and one row on the block alone. That row is not met and stands in `signoff/pending` (see the layout section below).
+
+| Row | Limit | Unit | Extracted, worst (cecd598) | Where | Status |
+|---|---|---|---|---|---|
+| Common-mode loop phase margin of the extracted rejection amplifier driving both electrode models, 0.1 to 1 nF per electrode, at rest and on both ramps | at least 55 | deg | 51.925 | ff_hot cdl=100p | missed, pending |
+
+The chain's worst readings (0.625 nA) come from changes of the bitstream in mid-period that the simulator makes within large time steps (`doc/failures.rst`). The crossings of the specification's ranges are in `doc/crossings.rst`. Before the layout, a 200-sample rejection run at tt on the schematic (`make rejection200`) gave 2.58 nA for mean and 3 sigma, with 0.85 nA sigma.
 
 ## Layout of the rejection amplifier
 
@@ -65,7 +71,7 @@ Every device is a cell of the kit's Magic generators in its own guard ring. Devi
 | Labelled on metal4 | every port, and SN1, SN2, SN3, SP1, SP2, SP3 for the quiescent guards |
 | Planted fault | `tests/faults/cmr_output_source_swap.patch`, which fails LVS |
 
-`signoff/cmr.toml` signs off the drawn block alone. Its one row is the common-mode loop phase margin with the CMR alone driving both electrode models (`benches/cmr_alone.sp`). It reads 52.0 degrees at ff_hot with 100 pF electrodes against 55, and stands in `signoff/pending` after three attempts (`doc/failures.rst`). In the whole front end the conveyor's input networks add phase, and `cmr_stability` is met.
+`signoff/cmr.toml` signs off the drawn block alone. Its one row is the common-mode loop phase margin with the CMR alone driving both electrode models (`benches/cmr_alone.sp`). It reads 51.9 degrees at ff_hot with 100 pF electrodes against 55, and stands in `signoff/pending` after three attempts (`doc/failures.rst`). In the whole front end the conveyor's input networks add phase, and `cmr_stability` is met.
 
 ![Layout of the rejection amplifier](doc/cmr_layout.png)
 
