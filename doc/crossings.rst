@@ -1,7 +1,7 @@
 Crossings
 =========
 
-CI runs every bench at tt, ss_cold and ff_hot. The specification's ranges also cross in ways those three corners do not cover, so each block's shortest bench, and one chain window, was run once at four more corners. They are defined in ``crossings/crossings.toml``, which includes the sign-off configuration, and ``make crossings`` runs them. The figures below come from that run of 2026-12-20 (``build/crossings/spec/table.md`` and ``build/crossings_chain/spec/table.md``), on the schematic with estimated wire loads.
+CI runs every bench at tt, ss_cold and ff_hot. The specification's ranges also cross in ways those three corners do not cover, so each block's shortest bench, and one chain window, was run once at four more corners. They are defined in ``crossings/crossings.toml``, which includes the sign-off configuration, and ``make crossings`` runs them. The figures below come from that run on 2026-12-21 at commit cecd598 (``build/crossings/spec/values.csv`` and ``build/crossings_chain/spec/values.csv``), with the rejection amplifier extracted from its layout and every other block on its schematic with estimated wire loads. The chain window was run again on its own after the first run was stopped, from the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -64,34 +64,34 @@ Each cell gives the worst figure of the row at that corner. Rows with mismatch g
      - fast_devices_high_passives
    * - Rejection, mean and 3 sigma (nA)
      - at most 3
-     - 2.50
-     - 2.60
-     - 2.80
-     - 2.12
+     - 2.26
+     - 2.38
+     - 2.57
+     - 1.89
    * - CMR phase margin, 0.1 to 1 nF (deg)
      - at least 55
-     - 61.4
-     - 57.0
-     - 60.5
-     - 58.9
+     - 58.8
+     - 54.7
+     - 58.5
+     - 55.5
    * - Conveyor phase margin (deg)
      - at least 45
-     - 73.8
-     - 72.4
-     - 74.0
-     - 71.6
+     - 73.7
+     - 72.3
+     - 73.9
+     - 71.4
    * - Integrator phase margin (deg)
      - at least 45
-     - 82.3
-     - 80.4
-     - 80.0
-     - 84.7
+     - 81.7
+     - 79.8
+     - 79.5
+     - 84.1
    * - Start-up, both supply orders (us)
      - at most 500
-     - 378.0
-     - 347.0
-     - 319.1
-     - 496.9
+     - 265.3
+     - 270.2
+     - 246.2
+     - 338.3
    * - Conveyor input impedance at 5 kHz (kohm)
      - at most 10
      - 1.89
@@ -101,15 +101,15 @@ Each cell gives the worst figure of the row at that corner. Rows with mismatch g
    * - Input-referred noise (pA)
      - at most 300
      - 106.2
-     - 107.7
+     - 107.8
      - 102.4
-     - 114.3
+     - 114.4
    * - CMR test window less its reference, every sample (nA)
      - -30 to -10
-     - -22.7 to -21.3
-     - -22.7 to -21.5
-     - -22.7 to -21.3
-     - -23.4 to -22.1
+     - -22.5 to -21.3
+     - -22.6 to -21.5
+     - -22.5 to -21.3
+     - -23.2 to -22.1
    * - DAC offset, mean and 3 sigma (nA)
      - at most 0.9
      - 0.55
@@ -118,11 +118,11 @@ Each cell gives the worst figure of the row at that corner. Rows with mismatch g
      - 0.47
    * - Chain error, +10 nA on the up-ramp (nA)
      - at most 1.5
-     - 0.16
+     - 0.55
      - 0.23
-     - 0.16
+     - 0.55
      - 0.16
 
-Every row is met at every crossing. The start-up at ff devices with high passives (DVDD first, 10 us ramp) is the closest, 496.9 us against 500 us. There the CMR's PMOS output devices are the last to enter the 25 to 100 nA band, 250 us after the NMOS devices and 350 us after the electrodes have settled within 5 mV of VREF.
+One row misses at one crossing. At fast_hot_low_supply the CMR's phase margin with 100 pF electrodes is 54.7 degrees against 55 (57.0 on the schematic in the run of 2026-12-20). The changes tried are in the failure note "CMR margin at the fast, hot, low-supply crossing", and the case is listed in ``signoff/pending``. The start-up at ff devices with high passives, which read 496.9 us on the schematic and 505.8 us with the CMR first extracted, now settles in 338.3 us, because VREF's divider was halved (failure note "Start-up at a crossing with the CMR drawn"). Every other row is met at every crossing.
 
-The chain windows at the crossings were run with gear integration at ``trtol=15``, before the clocked benches went back to trapezoidal integration (see the failure note "Bitstream change in mid-period"). Their conveyor currents by charge balance were 9.98, 9.96, 9.97 and 9.97 nA for the +10 nA input, and the bitstream changed in mid-period 7, 0, 11 and 1 times.
+The chain windows at the crossings were run with trapezoidal integration at ``trtol=15``, as in CI. Their conveyor currents by charge balance were 10.36, 9.92, 10.53 and 9.86 nA for the +10 nA input, and the bitstream changed in mid-period 7, 1, 4 and 1 times. The errors of 0.55 nA at the two slow crossings are 0.39 nA more than the others, about one such change (see the failure note "Bitstream change in mid-period").

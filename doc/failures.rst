@@ -59,3 +59,6 @@ Half-width output fingers widen the rest split
 
 Start-up at a crossing with the CMR drawn
    With the extracted CMR, ``signoff sim crossings/crossings.toml startup --corner fast_devices_high_passives`` settled in 505.8 us against 500 us (DVDD first, 10 us ramp), where the schematic had given 496.9 us. The last current to enter its band was that of the CMR's PMOS output devices, which were still charging the electrodes to follow VREF. VREF rose with a time constant of about 70 us at high passives, set by the divider's 2.6 Mohm and its 18 pF. The divider's resistors were halved in length, which costs 1.1 uW and gives 338 us there, and 55.9 degrees (from 56.0) for ``cmr_stability`` at ff_hot.
+
+CMR margin at the fast, hot, low-supply crossing
+   With the CMR extracted, ``make crossings`` gave ``cmr_stability`` 54.7 degrees at 100 pF at fast_hot_low_supply (ff devices, 70 C, AVDD 3.0 V), against 57.0 on the schematic. Three changes were tried, each with the extracted CMR. Tails and folding sinks 1.5 times larger (32 and 33 units) gave 59.0 degrees at ff_hot, but rejection at ff_hot rose from 2.39 to 2.63 nA. At 1.25 times (26 and 27 units) the crossing read 56.7 degrees, and rejection at slow_devices_low_passives 3.31 nA against 3. Compensation capacitors of 3 um a side gave 55.1 degrees at the crossing, and rejection of 3.98 nA there and over 3 nA at ff_hot. None was kept, and the crossing case is listed in ``signoff/pending``.
