@@ -125,4 +125,4 @@ Each cell gives the worst figure of the row at that corner. Rows with mismatch g
 
 One row misses at one crossing. At fast_hot_low_supply the CMR's phase margin with 100 pF electrodes is 54.7 degrees against 55 (57.0 on the schematic in the run of 2026-12-20). The changes tried are in the failure note "CMR margin at the fast, hot, low-supply crossing", and the case is listed in ``signoff/pending``. The start-up at ff devices with high passives, which read 496.9 us on the schematic and 505.8 us with the CMR first extracted, now settles in 338.3 us, because VREF's divider was halved (failure note "Start-up at a crossing with the CMR drawn"). Every other row is met at every crossing.
 
-The chain windows at the crossings were run with trapezoidal integration at ``trtol=15``, as in CI. Their conveyor currents by charge balance were 10.36, 9.92, 10.53 and 9.86 nA for the +10 nA input, and the bitstream changed in mid-period 7, 1, 4 and 1 times. The errors of 0.55 nA at the two slow crossings are 0.39 nA more than the others, about one such change (see the failure note "Bitstream change in mid-period").
+The chain windows at the crossings were run with trapezoidal integration at ``trtol=15``, as in CI. Their conveyor currents by charge balance were 10.36, 9.92, 10.53 and 9.86 nA for the +10 nA input, and the bitstream changed in mid-period 7, 1, 4 and 1 times.
