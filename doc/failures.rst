@@ -46,7 +46,7 @@ Start-up deck ignored the lag of the row
    The deck used ``lag`` only inside ``max()`` expressions, so the sign-off tool reported that the deck never uses ``{lag}``. The row's values now enter through ``.param dvdd_lag={lag}`` and ``.param ramp_time={tramp}``.
 
 Resistor segments extracted as generic poly
-   The first GDS of ``cmr`` matched none of its eight degeneration resistors: ``signoff extract signoff/cmr.toml cmr`` found ``res_generic_po`` where the schematic has ``res_high_po``. The layout script wrote the GDS after switching Magic to its full rule deck, and in that session the generated resistor segment cells are written without their high-resistance markers. The script now saves and writes the GDS first and runs the full rule check afterwards.
+   The first GDS of ``cmr`` matched none of its eight degeneration resistors: ``signoff extract signoff/cmr.toml cmr`` found ``res_generic_po`` where the schematic has ``res_high_po``. The layout script wrote the GDS after switching Magic to its full rule deck, and in that session the generated resistor segment cells are written without their high-resistance markers. The script now writes the GDS without switching the rule deck, and the rule checks are left to ``signoff run signoff/cmr.toml``.
 
 Extracted CMR loses phase margin
    With the first drawing of ``cmr`` in place, ``signoff sim signoff/sopfscvfront.toml cmr_loop --corner ff_hot`` read 52.3 degrees at 100 pF, against 57.8 on the schematic. The extracted netlist had 280 to 380 fF of wiring on FOLDR, FOLDL, VP and VN, mostly coupling between neighbouring 0.5 um metal3 tracks at 0.5 um spacing that ran up to 300 um to the spines. Doubling the track and spine pitch gave 53.3 degrees. Rows were then placed flush against the spines, with the devices and spines of the signal path's high-impedance nodes nearest to each other, which halved that wiring (110 to 150 fF) and gave 55.1 degrees. The input-pair tails went from 20 to 21 mirror units, which raises the output quiescent current from 45 to 52 nA and gives 55.5 degrees.
