@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout plots test chain signoff check crossings rejection200 dem_pump clean
+.PHONY: all netlists layout plots datasheet_plots test chain signoff check crossings rejection200 dem_pump clean
 
 all: netlists layout
 
@@ -24,6 +24,11 @@ build/layout/cmr.gds: layout/cmr.tcl layout/cmr_resistors.tcl
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/cmr.tcl) > magic.log 2>&1
 	@test -s $@ || { tail -20 $(dir $@)magic.log; exit 1; }
 	@grep '^cmr:' $(dir $@)magic.log
+
+# datasheet curves from the last sign-off run, committed
+SIGNOFF_RESULTS ?= build/signoff/sopfscvfront/spec
+datasheet_plots:
+	python3 scripts/datasheet_plots.py $(SIGNOFF_RESULTS) doc/datasheet
 
 netlists: $(NETLISTS)
 
