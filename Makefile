@@ -8,9 +8,9 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout plots test chain signoff check crossings rejection200 dem_pump clean
+.PHONY: all netlists layout bitstreams flow plots test chain signoff check crossings rejection200 dem_pump clean
 
-all: netlists layout
+all: netlists layout bitstreams
 
 layout: build/layout/cmr.gds
 
@@ -27,6 +27,16 @@ build/layout/cmr.gds: layout/cmr.tcl layout/cmr_resistors.tcl
 
 netlists: $(NETLISTS)
 
+bitstreams: build/sequencer/verdicts.txt
+
+# bitstreams and expected verdicts that the sequencer testbench replays
+build/sequencer/verdicts.txt: model/bitstreams.py model/modulator.py
+	python3 model/bitstreams.py $(dir $@)
+
+# sequencer through the stock OpenROAD flow, also run by signoff as the flow bench
+flow:
+	bash flow/run.sh
+
 # netlist one leaf as a subcircuit
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
@@ -40,7 +50,7 @@ test: netlists
 chain: netlists
 	signoff sim signoff/sopfscvfront.toml chain --corner tt
 
-signoff: netlists layout
+signoff: netlists layout bitstreams
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \

@@ -19,7 +19,7 @@ Every 1:1 mirror of the conveyor uses dynamic element matching: a divide-by-64 o
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit cecd598 with an empty HOME, on 2026-12-21 (38.8 minutes on 8 cores, its `build/signoff/sopfscvfront/spec/table.md` and `build/signoff/cmr/spec/values.csv`). A second clean-clone run, on commit 930dbef after the crossings were recorded, gave the same figures in 41.4 minutes. The rejection amplifier is simulated from its drawn layout, extracted with wiring capacitance, and every other block from its schematic with estimated wire loads, at the corners tt, ss_cold and ff_hot. Because the other blocks are not drawn, signoff reports each row as met on the schematic. The schematic column repeats the run on commit 10f9794, made before the layout. Between the two runs the CMR's input-pair tails grew from 20 to 21 mirror units and VREF's divider was halved (`doc/failures.rst`), which accounts for most of the change in power and start-up time. The last five rows are the project's own (`doc/design_review.rst` gives their reasons). The rows of the error model, the production-test sequencer and its flow are not built yet and stand in `signoff/pending`, as do the planted faults of the model and the logic. Sign-off ends SIGNOFF OPEN.
+These figures come from `.ci/run` on a clean clone of commit cecd598 with an empty HOME, on 2026-12-21 (38.8 minutes on 8 cores, its `build/signoff/sopfscvfront/spec/table.md` and `build/signoff/cmr/spec/values.csv`). A second clean-clone run, on commit 930dbef after the crossings were recorded, gave the same figures in 41.4 minutes. The rejection amplifier is simulated from its drawn layout, extracted with wiring capacitance, and every other block from its schematic with estimated wire loads, at the corners tt, ss_cold and ff_hot. Because the other blocks are not drawn, signoff reports each row as met on the schematic. The schematic column repeats the run on commit 10f9794, made before the layout. Between the two runs the CMR's input-pair tails grew from 20 to 21 mirror units and VREF's divider was halved (`doc/failures.rst`), which accounts for most of the change in power and start-up time. The last five rows are the project's own (`doc/design_review.rst` gives their reasons). The rows of the error model are not built yet and stand in `signoff/pending`, as does the planted fault of the model. The production-test sequencer has been added since that run, and its figures are given in its own section below. Sign-off ends SIGNOFF OPEN.
 
 | Row | Limit | Unit | Schematic, worst (10f9794) | Extracted CMR, worst (cecd598) | Where (cecd598) | Status |
 |---|---|---|---|---|---|---|
@@ -75,9 +75,59 @@ Every device is a cell of the kit's Magic generators in its own guard ring. Devi
 
 ![Layout of the rejection amplifier](doc/cmr_layout.png)
 
+## Production-test sequencer
+
+The sequencer (`rtl/sequencer.sv`) runs the production test on the kit's standard cells. A rising edge of START, taken through a two-stage synchroniser, starts four windows in turn, each a 32-bit settling gap and then a 64-bit count of the ones of BS sampled on the rising edge of CLK. DONE is then asserted, with PASS when the differential step and the common-mode step both lie within their thresholds. A new edge of START restarts the test from the zero window, and RST_N clears it at once.
+
+| Window | Test controls asserted | Count kept as |
+|---|---|---|
+| zero | none | reference of the differential step |
+| differential | TEST_DIFF | differential, less zero |
+| common-mode reference | TEST_CMR | reference of the common-mode step |
+| common mode | TEST_CM, TEST_CMR | common mode, less its reference |
+
+| Parameter | Default | Unit |
+|---|---|---|
+| GAP_BITS | 32 | bits |
+| WINDOW_BITS | 64 | bits |
+| DIFF_MIN, DIFF_MAX | 6, 20 | ones |
+| CM_MIN, CM_MAX | -22, -6 | ones |
+
+The test controls change just after a rising edge of CLK. TEST_DIFF is asserted on the 98th rising edge after the one that first samples START high. The tester must change RST_N and START on the falling edge of CLK, as BS does, because the flow times them as inputs of that edge.
+
+`make bitstreams` writes the testbench's inputs to `build/sequencer/` with `model/bitstreams.py`. Each scenario is one file with a line for every clock period: RST_N, START and BS as driven, then the five outputs expected after the next rising edge. BS comes from the behavioural modulator fed with the mean SUM current of each window. `verdicts.txt` lists the window counts and the verdict of every run.
+
+| Scenario | Chip or stimulus | Verdicts |
+|---|---|---|
+| good | 0 nA, +20 nA, +3 nA standing, 3 - 20 nA, run twice | PASS, PASS |
+| itest_open | no test current in any window | FAIL |
+| dead_cmr | common mode equal to its reference | FAIL |
+| diff_reversed, cmr_reversed | a test current of the wrong sign | FAIL |
+| standing_high, standing_low | +16 or -16 nA standing in the CMR's test branch | PASS |
+| reset_mid_test | reset in the differential window, then a new test | PASS |
+| restart_mid_test | START again in the common-mode window | PASS |
+| bounds_low, bounds_high | placed bits at each threshold, with ones on the edges of the windows | PASS |
+| below_diff_min, above_diff_max, above_cm_max, below_cm_min | placed bits one count beyond each threshold | FAIL |
+
+The testbench (`tests/sequencer/sequencer_tb.sv`, Icarus) replays every file with CLK at 781.25 ns, checks every output in every period and every verdict, and counts a missing, short or garbled file as a failure. The reset test (`tests/sequencer/sequencer_reset.sv`) asserts RST_N with CLK, START and BS unknown, then runs whole tests, one with START high as reset is released, and counts every unknown output. `flow/run.sh` takes the sequencer through the stock OpenROAD flow on sky130hd in `build/flow/`, repairing the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 0.1 ns hold margin and a 5% derate, then times each corner alone on the routed layout.
+
+These figures come from `signoff sim signoff/sopfscvfront.toml BENCH --corner tt` for each of the three benches, not yet from a whole CI run. The flow took 82 s of wall time and 115 s of CPU.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Testbench failed checks (36,615 checks) | at most 0 | 0 |
+| Reset test unknown outputs (992 samples of five outputs) | at most 0 | 0 |
+| Routing violations | at most 0 | 0 |
+| Setup slack, slow corner | at least 0 ns | 373.76 ns |
+| Hold slack, slow corner | at least 0 ns | 0.594 ns |
+| Setup slack, fast corner | at least 0 ns | 378.59 ns |
+| Hold slack, fast corner | at least 0 ns | 0.144 ns |
+
+The planted fault `tests/faults/sequencer_cm_reference_swap.patch` takes the common-mode step against the zero window. Applied to a copy of the project, it gives 76 failed checks, because a chip with 16 nA standing in the test branch then reads as a dead CMR.
+
 ## Use
 
-You need ngspice, xschem, Magic, the SKY130 kit under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt`. You also need `signoff`, the project's sign-off command, which runs every bench at the corners of the specification and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+You need ngspice, xschem, Magic, the SKY130 kit under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt`. The sequencer also needs Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`. You also need `signoff`, the project's sign-off command, which runs every bench at the corners of the specification and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 Run the main job, the whole macro reading +10 nA and -10 nA on both ramps at the typical corner:
 
@@ -123,6 +173,9 @@ The input current is the current into WE1 from its electrode less the current in
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic each |
+| `rtl/` | the production-test sequencer in SystemVerilog |
+| `model/` | the behavioural modulator and the sequencer testbench's bitstreams |
+| `flow/` | the sequencer's OpenROAD flow script, constraints and slack report |
 | `spice/` | hand-written levels above the leaves: `afe`, `modulator`, `sopfscvfront` |
 | `layout/` | Magic scripts that draw the rejection amplifier's core |
 | `benches/` | ngspice decks, one for each bench of the specification |
@@ -130,4 +183,4 @@ The input current is the current into WE1 from its electrode less the current in
 | `signoff/` | the configurations of the macro and of the drawn rejection amplifier, the locked limits and the pending list |
 | `crossings/` | the corners where the specification's ranges cross, for `make crossings` |
 | `doc/` | design review, design failures, CPU time, crossings, layout picture |
-| `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, the sequencer's testbench and reset test in `tests/sequencer/`, and planted faults in `tests/faults/` |
