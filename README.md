@@ -127,6 +127,7 @@ The input current is the current into WE1 from its electrode less the current in
 | `layout/` | Magic scripts that draw the rejection amplifier's core |
 | `benches/` | ngspice decks, one for each bench of the specification |
 | `scripts/` | measurement of the files that the decks write, and the layout picture |
+| `model/` | the error and noise model, its block simulations and its command bench (`doc/model.rst`) |
 | `signoff/` | the configurations of the macro and of the drawn rejection amplifier, the locked limits and the pending list |
 | `crossings/` | the corners where the specification's ranges cross, for `make crossings` |
 | `doc/` | design review, design failures, CPU time, crossings, layout picture |
