@@ -113,4 +113,4 @@ On the transistors, :math:`\Delta V_{INT}` is read from the chain bench's wavefo
 Limits of the model
 -------------------
 
-The model runs nominal devices, as the chain bench does, except for the DAC offset spread in the overload margin. It does not see the bitstream's changes in mid-period that the chain bench counts as ``bs_glitches``. The DAC's full-scale spread from the bias mirror of ``bias_mod`` is not in the overload figure.
+The model runs nominal devices, as the chain bench does, except for the DAC offset spread in the overload margin. It does not see the bitstream's changes in mid-period that the chain bench counts as ``bs_glitches``. The spread of the DAC's full scale, which the bias mirror of ``bias_mod`` sets, is printed from the same mismatch run as ``param_dac_level_sigma_na`` but is not in the overload figure.

@@ -189,7 +189,7 @@ def dac(runner, parameters):
     parameters.set("dac_sink_na", sink * 1e9)
 
     # mismatch run with fixed seeds
-    offsets = []
+    offsets, levels = [], []
     for seed in range(1, DAC_SAMPLES + 1):
         name = f"dac_mismatch_{seed:02d}"
         header = os.path.join(runner.folder, f"{name}.header.spice")
@@ -199,10 +199,11 @@ def dac(runner, parameters):
         sample_source, _ = post.dac_state(folder, "source", 1)
         sample_sink, _ = post.dac_state(folder, "sink", -1)
         offsets.append((sample_source - sample_sink) / 2)
-    offsets = np.array(offsets)
+        levels.append((sample_source + sample_sink) / 2)
     if np.ptp(offsets) == 0:
         raise SimulationError("the DAC mismatch samples are all equal")
     parameters.set("dac_offset_sigma_na", np.std(offsets, ddof=1) * 1e9)
+    parameters.set("dac_level_sigma_na", np.std(levels, ddof=1) * 1e9)
 
     # one transition every period, against the mean of the two static levels
     switching = Bench.read("benches/dac.sp")
@@ -228,7 +229,7 @@ def integrator(runner, parameters):
     bench = Bench.read("benches/dac.sp").add("isweep 0 SUM dc 0")
     control = ["op", "let cint_value = @c.xfixcint.c1[capacitance]",
                "print cint_value v(vcm_mod) > integrator.txt",
-               "dc isweep -1.5u 1.5u 2n", "wrdata sweep.txt v(sum) v(vint)"]
+               "dc isweep -1.5u 1.5u 5n", "wrdata sweep.txt v(sum) v(vint)"]
     folder = runner.run("integrator", bench,
                         ["set wr_singlescale", "set wr_vecnames"] + control,
                         expect=("integrator.txt", "sweep.txt"))
