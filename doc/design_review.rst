@@ -83,8 +83,8 @@ Plan review
    * - R14
      - One 256-bit window can be 0.47 nA off from quantization alone, more than half of the model agreement limit.
      - serious
-     - Agreement corrects the transistor reading by Cint times the integrator step across the window.
-     - open: model_agreement row
+     - Agreement corrects the transistor reading by Cint times the integrator step across the window, and the model predicts the same corrected figure.
+     - model_agreement row
 
 Second reading
 --------------

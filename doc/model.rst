@@ -110,6 +110,49 @@ A single 256-bit window can read up to 0.47 nA off from quantization alone. Both
 
 On the transistors, :math:`\Delta V_{INT}` is read from the chain bench's waveforms. In the model it is :math:`-\Delta q\,T/C_{int}`. Both assume a 50 nA DAC on either side, so the model's prediction carries the DAC's real levels in the same way as the circuit does. The window opens at the first decision 250 us after the scan starts, with the periods of the model counted from the transistor run's first clock edge.
 
+Results
+-------
+
+These figures come from ``signoff sim signoff/sopfscvfront.toml model`` at each corner, with the rejection amplifier extracted and every other block from its schematic. The window's CPU time is that of one ngspice run on a machine shared with other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``model.sndr_db`` (.noise estimate)
+     - 48.76
+     - 47.89
+     - 48.85
+   * - ``model.overload_margin_pct``
+     - 19.85
+     - 19.49
+     - 20.26
+   * - ``model.agreement_na``
+     - 0.039
+     - 0.003
+     - 0.115
+   * - transistor window, corrected reading (nA)
+     - 10.159
+     - 10.221
+     - 9.913
+   * - model, corrected reading (nA)
+     - 10.120
+     - 10.224
+     - 10.028
+   * - CPU of the block simulations (s)
+     - 70
+     - 79
+     - 76
+   * - CPU of the transistor window (s)
+     - 671
+     - 760
+     - 573
+
+Every overload margin is set by full scale: 40.1 nA reaches SUM against a DAC side of about 50.5 nA less 3 sigma of its offset, while the integrator keeps about 90% of its range. The planted fault ``cc_core_output_mirror_short`` (MPO1 drawn 10 um long) gives 23.5 dB and -14.5% of full-scale headroom at tt, while the model still agrees with the transistors within 0.07 nA.
+
 Limits of the model
 -------------------
 

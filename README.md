@@ -19,7 +19,7 @@ Every 1:1 mirror of the conveyor uses dynamic element matching: a divide-by-64 o
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit cecd598 with an empty HOME, on 2026-12-21 (38.8 minutes on 8 cores, its `build/signoff/sopfscvfront/spec/table.md` and `build/signoff/cmr/spec/values.csv`). A second clean-clone run, on commit 930dbef after the crossings were recorded, gave the same figures in 41.4 minutes. The rejection amplifier is simulated from its drawn layout, extracted with wiring capacitance, and every other block from its schematic with estimated wire loads, at the corners tt, ss_cold and ff_hot. Because the other blocks are not drawn, signoff reports each row as met on the schematic. The schematic column repeats the run on commit 10f9794, made before the layout. Between the two runs the CMR's input-pair tails grew from 20 to 21 mirror units and VREF's divider was halved (`doc/failures.rst`), which accounts for most of the change in power and start-up time. The last five rows are the project's own (`doc/design_review.rst` gives their reasons). The rows of the error model, the production-test sequencer and its flow are not built yet and stand in `signoff/pending`, as do the planted faults of the model and the logic. Sign-off ends SIGNOFF OPEN.
+These figures come from `.ci/run` on a clean clone of commit cecd598 with an empty HOME, on 2026-12-21 (38.8 minutes on 8 cores, its `build/signoff/sopfscvfront/spec/table.md` and `build/signoff/cmr/spec/values.csv`). A second clean-clone run, on commit 930dbef after the crossings were recorded, gave the same figures in 41.4 minutes. The rejection amplifier is simulated from its drawn layout, extracted with wiring capacitance, and every other block from its schematic with estimated wire loads, at the corners tt, ss_cold and ff_hot. Because the other blocks are not drawn, signoff reports each row as met on the schematic. The schematic column repeats the run on commit 10f9794, made before the layout. Between the two runs the CMR's input-pair tails grew from 20 to 21 mirror units and VREF's divider was halved (`doc/failures.rst`), which accounts for most of the change in power and start-up time. The last five rows are the project's own (`doc/design_review.rst` gives their reasons). The rows of the production-test sequencer and its flow are not built yet and stand in `signoff/pending`, as does the planted fault of the logic. The error model's rows came later, and their figures from `signoff sim` are in `doc/model.rst`. Sign-off ends SIGNOFF OPEN.
 
 | Row | Limit | Unit | Schematic, worst (10f9794) | Extracted CMR, worst (cecd598) | Where (cecd598) | Status |
 |---|---|---|---|---|---|---|
