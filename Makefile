@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout bitstreams flow plots datasheet_plots test chain signoff check crossings rejection200 dem_pump clean
+.PHONY: all netlists layout bitstreams flow plots datasheet_plots datasheet_results test chain signoff check crossings rejection200 dem_pump clean
 
 all: netlists layout bitstreams
 
@@ -29,6 +29,12 @@ build/layout/cmr.gds: layout/cmr.tcl layout/cmr_resistors.tcl
 SIGNOFF_RESULTS ?= build/signoff/sopfscvfront/spec
 datasheet_plots:
 	python3 scripts/datasheet_plots.py $(SIGNOFF_RESULTS) doc/datasheet
+
+# datasheet results table from the same run, committed; RUN names it
+datasheet_results:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet_results RUN=..."; exit 1; }
+	python3 scripts/results_table.py $(SIGNOFF_RESULTS)/values.csv doc/results.rst --run "$(RUN)" \
+	  --config signoff/sopfscvfront.limits.toml signoff/sopfscvfront.toml
 
 netlists: $(NETLISTS)
 

@@ -1,159 +1,0 @@
-Error and noise model
-=====================
-
-The model predicts what the modulator reads from the current at WE1 and WE2. It takes every parameter from block simulations of the macro's own netlists at the corner in question, and it runs a behavioural first-order modulator at 1.28 MHz on the current that those blocks deliver to SUM. You run it with the ``model`` bench of ``signoff/sopfscvfront.toml`` (``python3 model/bench.py``), which prints the parameters it took, the three figures of the specification and the CPU time of every simulation.
-
-Current into SUM
-----------------
-
-For each clock period n the model forms the mean current into SUM:
-
-.. math::
-
-   I_{SUM}[n] = k\,I_{IN}[n] + s_\pm\,I_{BG}[n] + I_{OS} + I_{P} + d[n]\,I_{DEM}
-
-where :math:`I_{IN}` is the input current (into WE1 less into WE2), :math:`I_{BG}` the double-layer background of each pin, and :math:`d[n]` the DEM phase, +1 or -1, which changes every 32 periods. A faradaic current reaches the pins through the electrode's pole,
-
-.. math::
-
-   \tau = C_{dl}\,(R_s + Z_{in}),
-
-and the background rises from rest as :math:`C_{dl}\,\mathrm{d}V/\mathrm{d}t\,(1 - e^{-t/R_s C_{dl}})` with 1 nF, 50 kohm and 300 V/s.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Meaning
-     - Block simulation
-   * - :math:`k`
-     - conveyor gain
-     - front end into the OTA fixture, operating points at 0 and 10 nA differential, mean of both DEM phases
-   * - :math:`Z_{in}`
-     - differential input impedance per input at 5 kHz
-     - the conveyor bench
-   * - :math:`I_{OS}`
-     - offset at SUM
-     - same operating points, at rest, mean of both DEM phases
-   * - :math:`I_{DEM}`
-     - mirror error that DEM alternates
-     - half the difference of the two DEM phases at rest
-   * - :math:`I_{P}`
-     - DEM charge pump
-     - transient at rest with DEM running at 20 kHz, mean over two DEM periods less :math:`I_{OS}`
-   * - :math:`s_+`, :math:`s_-`
-     - share of the background that reaches SUM on the up- and down-ramp
-     - operating points with 300 nA into or out of each WE pin from a bench source
-   * - :math:`G_{SUM}`
-     - conductance that loads SUM
-     - operating points with DVDD 20 mV higher, which moves SUM with VCM_MOD
-   * - :math:`A`, :math:`V_{low}`, :math:`V_{high}`
-     - OTA gain and the integrator's output range, where the gain stays within 20 dB of its peak
-     - DC sweep of a current into SUM of the OTA fixture, with the DAC attached
-   * - :math:`C_{int}`
-     - integrating capacitor
-     - the kit's value in the same simulation
-   * - :math:`I_{SRC}`, :math:`I_{SNK}`
-     - DAC source and sink levels
-     - the DAC bench, operating points
-   * - :math:`\sigma_{DAC}`
-     - spread of the DAC offset, half of source less sink
-     - the DAC bench over 20 mismatch samples with fixed seeds
-   * - :math:`Q_{SW}`
-     - charge that each change of the DAC state adds
-     - transient with the DAC toggling every period, less the mean of its two static levels
-   * - :math:`S_n(f)`
-     - input-referred noise density of the continuous-time path
-     - the noise bench, worst of its three operating points
-
-Integrator and DAC
-------------------
-
-The integrator holds the charge :math:`q` in nA times periods. A one is decided when :math:`q > 0`, and the DAC then sinks :math:`I_{SNK}` for the next period, otherwise it sources :math:`I_{SRC}`:
-
-.. math::
-
-   q[n] = q[n-1]\,(1 - \lambda) + I_{SUM}[n] - D[n] + Q_{SW}\,|b[n] - b[n-1]|,
-   \qquad \lambda = \frac{G_{SUM}\,T}{A\,C_{int}}
-
-The integrator output sits at :math:`V_{INT} = V_{CM} - q\,T / C_{int}`, and the charge is clipped where :math:`V_{INT}` leaves :math:`V_{low}` to :math:`V_{high}`.
-
-Figures
--------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Definition
-     - Limit
-   * - ``model.sndr_db``
-     - SNDR of a -2 dBFS sine near 1 kHz in 5 kHz (OSR 128), from a Hann-windowed spectrum of :math:`2^{16}` bits, DC and its two neighbouring bins left out
-     - at least 36 dB
-   * - ``model.overload_margin_pct``
-     - the smaller headroom, in percent, to full scale (the DAC side that balances the input, less 3 :math:`\sigma_{DAC}`, against the mean :math:`I_{SUM}`) and at the integrator (peak excursion of :math:`V_{INT}` against its range), with one electrode 10% larger on either ramp and a faradaic current of 10 nA of either sign
-     - at least 0%
-   * - ``model.agreement_na``
-     - the model's window reading corrected by the integrator step, against the same figure of one +10 nA up-ramp 256-bit window run on the transistors by the chain bench
-     - at most 0.8 nA
-
-Noise enters the SNDR as seeded samples drawn from :math:`S_n(f)` between 1 Hz and 10 kHz. ngspice has no periodic noise analysis, so this is an estimate from ``.noise`` of the continuous-time path, and the switched parts (comparator, DAC switching, DEM) add no noise of their own.
-
-Agreement with the transistors
-------------------------------
-
-A single 256-bit window can read up to 0.47 nA off from quantization alone. Both sides are therefore corrected by the integrator step across the window, measured at the DAC updates that bound it:
-
-.. math::
-
-   I_{corr} = \left(\frac{2\,N_1}{N} - 1\right) 50\ \mathrm{nA} - \frac{C_{int}\,\Delta V_{INT}}{N\,T}
-
-On the transistors, :math:`\Delta V_{INT}` is read from the chain bench's waveforms. In the model it is :math:`-\Delta q\,T/C_{int}`. Both assume a 50 nA DAC on either side, so the model's prediction carries the DAC's real levels in the same way as the circuit does. The window opens at the first decision 250 us after the scan starts, with the periods of the model counted from the transistor run's first clock edge.
-
-Results
--------
-
-These figures come from ``signoff sim signoff/sopfscvfront.toml model`` at each corner, with the rejection amplifier extracted and every other block from its schematic. The window's CPU time is that of one ngspice run on a machine shared with other simulations.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - ``model.sndr_db`` (.noise estimate)
-     - 48.76
-     - 47.89
-     - 48.85
-   * - ``model.overload_margin_pct``
-     - 19.85
-     - 19.49
-     - 20.26
-   * - ``model.agreement_na``
-     - 0.039
-     - 0.003
-     - 0.115
-   * - transistor window, corrected reading (nA)
-     - 10.159
-     - 10.221
-     - 9.913
-   * - model, corrected reading (nA)
-     - 10.120
-     - 10.224
-     - 10.028
-   * - CPU of the block simulations (s)
-     - 70
-     - 79
-     - 76
-   * - CPU of the transistor window (s)
-     - 671
-     - 760
-     - 573
-
-Every overload margin is set by full scale: 40.1 nA reaches SUM against a DAC side of about 50.5 nA less 3 sigma of its offset, while the integrator keeps about 90% of its range. The planted fault ``cc_core_output_mirror_short`` (MPO1 drawn 10 um long) gives 23.5 dB and -14.5% of full-scale headroom at tt, while the model still agrees with the transistors within 0.07 nA.
-
-Limits of the model
--------------------
-
-The model runs nominal devices, as the chain bench does, except for the DAC offset spread in the overload margin. It does not see the bitstream's changes in mid-period that the chain bench counts as ``bs_glitches``. The spread of the DAC's full scale, which the bias mirror of ``bias_mod`` sets, is printed from the same mismatch run as ``param_dac_level_sigma_na`` but is not in the overload figure.
