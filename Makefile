@@ -8,9 +8,9 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout plots test chain signoff check crossings rejection200 dem_pump clean
+.PHONY: all netlists layout cosim plots test chain signoff check crossings rejection200 dem_pump clean
 
-all: netlists layout
+all: netlists layout cosim
 
 layout: build/layout/cmr.gds
 
@@ -27,6 +27,13 @@ build/layout/cmr.gds: layout/cmr.tcl layout/cmr_resistors.tcl
 
 netlists: $(NETLISTS)
 
+# compile the sequencer for d_cosim in the macro netlist
+cosim: build/sequencer/sequencer_cosim.vvp
+
+build/sequencer/sequencer_cosim.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s sequencer_cosim $^
+
 # netlist one leaf as a subcircuit
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
@@ -37,10 +44,10 @@ build/xschem/%.spice: xschem/%.sch
 test: netlists
 	python3 -m pytest -q tests
 
-chain: netlists
+chain: netlists cosim
 	signoff sim signoff/sopfscvfront.toml chain --corner tt
 
-signoff: netlists layout
+signoff: netlists layout cosim
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
@@ -51,7 +58,7 @@ check: test signoff
 
 # crossings of the specification's ranges, outside CI (recorded in doc/crossings.rst)
 CROSSINGS := slow_cold_nominal_passives,fast_hot_low_supply,slow_devices_low_passives,fast_devices_high_passives
-crossings: netlists
+crossings: netlists cosim
 	@mkdir -p build
 	signoff sim crossings/crossings.toml cmr_loop conveyor_loop integrator_loop conveyor noise \
 	  cmr_test dac startup rejection --corner $(CROSSINGS) -j 4 --out build/crossings \
@@ -60,7 +67,7 @@ crossings: netlists
 	  -j 4 --out build/crossings_chain | tee build/crossings_chain.log
 
 # DEM charge pump on the nominal chain at ff_hot, running against frozen, outside CI
-dem_pump: netlists
+dem_pump: netlists cosim
 	bash scripts/dem_pump.sh ff_hot
 
 # rejection over 200 mismatch samples at tt, outside CI

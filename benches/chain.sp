@@ -16,6 +16,7 @@ chain: whole macro reading one 256-bit window of +-10 nA over the scan backgroun
 .include spice/afe.spice
 .include spice/modulator.spice
 .include spice/sopfscvfront.spice
+.include spice/sequencer.spice
 
 * scan from the operating point at 300 V/s, up or down
 vscan SCAN 0 pwl(0 {vstart} 460u {vstart + ramp_sign * 300 * 460u})
@@ -25,6 +26,11 @@ ifar E1 WE1 dc {10n * current_sign}
 
 * clock, 1 ns edges
 vclk clksrc 0 pulse(0 {dvdd} 100n 1n 1n 389.625n 781.25n)
+
+* sequencer held in reset
+vrst rstsrc 0 0
+vstart startsrc 0 0
+
 .include benches/lib/macro.inc
 
 * degeneration replica, 50 nA into one CMR degeneration resistor
@@ -33,38 +39,54 @@ xrrep RREP 0 0 sky130_fd_pr__res_high_po W=1.41 L=4232
 
 .control
 set num_threads=1
+
+* keep the deck's bound with the sequencer's XSPICE devices in the circuit
+* ngspice otherwise lowers trtol to 1 for the whole circuit when it holds an A device.
+set xtrtol=15
 set wr_singlescale
 set wr_vecnames
 
+* scan with the clock running
+* The sequencer's Icarus simulation can run only once in a process, so the quiescent
+* state is read from the transient's first point, its operating point.
+save v(clksrc) v(bs) v(xdut.xmod.vint) i(vavdd) i(vdvdd)
+save v(rrep) v(avdd) v(dvdd) v(itest) v(xdut.xafe.xcmr.sn1) v(xdut.xafe.xcmr.sn2) v(xdut.xafe.xcmr.sp1) v(xdut.xafe.xcmr.sp2)
+save @m.xdut.xafe.xcore.xmn11.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmn12.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmp12.msky130_fd_pr__pfet_g5v0d10v5[id]
+tran 100n $&stop_time
+rusage time
+
 * quiescent state
-op
-let itest_v = v(itest)
+let itest_v = v(itest)[0]
 echo "itest_v = $&itest_v"
 
 * CMR output currents from the degeneration nodes over the replica resistance
-let rrep_ohm = v(rrep) / 50n
-let iq_cmr_no1 = v(xdut.xafe.xcmr.sn1) / rrep_ohm
-let iq_cmr_no2 = v(xdut.xafe.xcmr.sn2) / rrep_ohm
-let iq_cmr_po1 = (v(avdd) - v(xdut.xafe.xcmr.sp1)) / rrep_ohm
-let iq_cmr_po2 = (v(avdd) - v(xdut.xafe.xcmr.sp2)) / rrep_ohm
+let rrep_ohm = v(rrep)[0] / 50n
+let iq_cmr_no1 = v(xdut.xafe.xcmr.sn1)[0] / rrep_ohm
+let iq_cmr_no2 = v(xdut.xafe.xcmr.sn2)[0] / rrep_ohm
+let iq_cmr_po1 = (v(avdd)[0] - v(xdut.xafe.xcmr.sp1)[0]) / rrep_ohm
+let iq_cmr_po2 = (v(avdd)[0] - v(xdut.xafe.xcmr.sp2)[0]) / rrep_ohm
 print iq_cmr_no1 iq_cmr_no2 iq_cmr_po1 iq_cmr_po2 > iq.txt
-print @m.xdut.xafe.xcore.xmn11.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmn12.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xafe.xcore.xmp12.msky130_fd_pr__pfet_g5v0d10v5[id] >> iq.txt
+
+* conveyor follower currents
+let core_mn11 = @m.xdut.xafe.xcore.xmn11.msky130_fd_pr__nfet_g5v0d10v5[id]
+let core_mn12 = @m.xdut.xafe.xcore.xmn12.msky130_fd_pr__nfet_g5v0d10v5[id]
+let core_mp11 = @m.xdut.xafe.xcore.xmp11.msky130_fd_pr__pfet_g5v0d10v5[id]
+let core_mp12 = @m.xdut.xafe.xcore.xmp12.msky130_fd_pr__pfet_g5v0d10v5[id]
+let iq_core_mn11 = core_mn11[0]
+let iq_core_mn12 = core_mn12[0]
+let iq_core_mp11 = core_mp11[0]
+let iq_core_mp12 = core_mp12[0]
+print iq_core_mn11 iq_core_mn12 iq_core_mp11 iq_core_mp12 >> iq.txt
 
 * window plan: opening time and ideal reading
 echo "window_open = $&window_open" > plan.txt
 echo "window_ideal = $&window_ideal" >> plan.txt
-let vdd_value = v(avdd)
-let dvdd_value = v(dvdd)
+let vdd_value = v(avdd)[0]
+let dvdd_value = v(dvdd)[0]
 echo "vdd = $&vdd_value" >> plan.txt
 echo "dvdd = $&dvdd_value" >> plan.txt
 let cint_value = @c.xdut.xmod.xcint.c1[capacitance]
 echo "cint = $&cint_value" >> plan.txt
-
-* scan with the clock running
-save v(clksrc) v(bs) v(xdut.xmod.vint) i(vavdd) i(vdvdd)
-save v(rrep) v(avdd) v(xdut.xafe.xcmr.sn1) v(xdut.xafe.xcmr.sn2) v(xdut.xafe.xcmr.sp1) v(xdut.xafe.xcmr.sp2)
-tran 100n $&stop_time
-rusage time
 
 * CMR current taken from each WE pin, positive when sinking
 let rrep_ohm = v(rrep) / 50n

@@ -10,6 +10,7 @@ open_electrode: whole macro on the up-ramp with the replica electrode open
 .include spice/afe.spice
 .include spice/modulator.spice
 .include spice/sopfscvfront.spice
+.include spice/sequencer.spice
 
 * sensing electrode only, the replica pin left with its pad
 rre SCAN RE 1k
@@ -24,10 +25,19 @@ ifar E1 WE1 dc 10n
 
 * clock, 1 ns edges
 vclk clksrc 0 pulse(0 {dvdd} 100n 1n 1n 389.625n 781.25n)
+
+* sequencer held in reset
+vrst rstsrc 0 0
+vstart startsrc 0 0
+
 .include benches/lib/macro.inc
 
 .control
 set num_threads=1
+
+* keep the deck's bound with the sequencer's XSPICE devices in the circuit
+* ngspice otherwise lowers trtol to 1 for the whole circuit when it holds an A device.
+set xtrtol=15
 set wr_singlescale
 set wr_vecnames
 echo "settled = 150e-6" > plan.txt

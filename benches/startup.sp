@@ -26,11 +26,17 @@ escan SCAN 0 AVDD 0 0.5
 
 * clock held low
 vclk clksrc 0 0
+
+* sequencer held in reset
+vrst rstsrc 0 0
+vstart startsrc 0 0
+
 .include benches/lib/macro.inc
 
 .include spice/afe.spice
 .include spice/modulator.spice
 .include spice/sopfscvfront.spice
+.include spice/sequencer.spice
 
 * degeneration replica, 50 nA into one CMR degeneration resistor
 irrep 0 RREP 50n
@@ -38,6 +44,10 @@ xrrep RREP 0 0 sky130_fd_pr__res_high_po W=1.41 L=4232
 
 .control
 set num_threads=1
+
+* keep the default bound with the sequencer's XSPICE devices in the circuit
+* ngspice otherwise lowers trtol to 1 for the whole circuit when it holds an A device.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 echo "supplies_up = $&supplies_up" > plan.txt

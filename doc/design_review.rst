@@ -54,12 +54,12 @@ Plan review
      - With the injector off, the bench's ITEST current charges the pin towards AVDD + 20 V and dumps about 2 pC into WE1 on test entry.
      - serious
      - The ITEST master diode is always on. Each 20 nA output is steered between its WE pin and a dump node.
-     - ``itest_v`` printed by the chain bench; open: bist row
+     - ``itest_v`` printed by the chain bench, bist row (ITEST-open run)
    * - R9
      - With thresholds from the model, the model's verdict is PASS by construction, so agreement can never fail alone.
      - serious
      - Agreement needs equal verdicts in two runs (as built and with ITEST open) and window counts within 2.
-     - open: bist row
+     - ``bist_agreement`` row, which also runs the CMR with its output stage dead
    * - R10
      - A fully-on nfet_g5v0d10v5 switch gets negative thermal noise from the kit, and a NaN voids the noise row.
      - minor
@@ -112,7 +112,7 @@ Second reading
      - A chip whose CMR has no output current passes the production test, because the followers carry the test currents alone.
      - serious
      - A third matched CMR branch on the same gates reaches SUM through a series switch in the common-mode windows.
-     - ``cmr_test_window`` row; open: bist rows
+     - ``cmr_test_window`` row, bist rows
    * - S4
      - At power-up the 3.3 V conveyor can drive SUM to about 2.5 V, past the 1.8 V devices' rating.
      - serious
@@ -121,8 +121,8 @@ Second reading
    * - S5
      - TEST_DIFF and TEST_CM are macro pins, but the sequencer must drive them too.
      - minor
-     - They become internal nets driven by the sequencer, low in reset and when idle.
-     - open: with the sequencer
+     - They become internal nets driven by the sequencer, low in reset and when idle. The macro has the pins RST_N, START, DONE and PASS in their place.
+     - bist rows
    * - S6
      - CMR phase margin was measured only at rest, never with the 300 nA of a scan.
      - serious
@@ -203,7 +203,7 @@ Review of the revised plan
      - The test branch copies each branch's standing current, set by the offset between the two loops' common-mode set points, so a good chip can read like a dead one.
      - serious
      - The test branch has its own control. The common-mode window is read less a common-mode reference window (test branch on SUM, no injection). An unbiased CMR clamps its output gates off, so its test window reads about 0 nA.
-     - ``cmr_test_window`` row (own, 20 samples at every corner); open: the bist run with the output stage disabled
+     - ``cmr_test_window`` row (own, 20 samples at every corner), and the bist run with the output stage disabled
    * - D4
      - CMR terms of 0.45 nA sigma left a 20-sample estimate above 3 nA for about one seed in eight.
      - serious

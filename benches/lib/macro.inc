@@ -1,15 +1,16 @@
-* whole macro with its clock buffer, test inputs and bitstream load
-* The deck drives clksrc.
+* whole macro with its clock buffer, sequencer inputs and output loads
+* The deck drives clksrc, rstsrc and startsrc.
 
 * clock through a kit buffer
 xclkbuf clksrc 0 0 DVDD DVDD CLK sky130_fd_sc_hd__buf_2
 
-* test inputs held low through their source impedance
-rtdiff TEST_DIFF 0 1k
-rtcm TEST_CM 0 1k
-rtcmr TEST_CMR 0 1k
+* sequencer inputs through their source impedance
+rrstn rstsrc RST_N 1k
+rstart startsrc START 1k
 
-xdut AVDD DVDD 0 WE1 WE2 VREF IBA IBD ITEST TEST_DIFF TEST_CM TEST_CMR CLK BS sopfscvfront
+xdut AVDD DVDD 0 WE1 WE2 VREF IBA IBD ITEST RST_N START CLK BS DONE PASS sopfscvfront
 
-* next stage on the bitstream
+* next stage on the bitstream and on the sequencer's outputs
 xbsload BS 0 0 DVDD DVDD bsload sky130_fd_sc_hd__buf_1
+xdoneload DONE 0 0 DVDD DVDD doneload sky130_fd_sc_hd__buf_1
+xpassload PASS 0 0 DVDD DVDD passload sky130_fd_sc_hd__buf_1

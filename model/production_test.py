@@ -1,0 +1,231 @@
+"""Production-test prediction from afe operating points"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from modulator import modulate  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STATES_DECK = os.path.join(ROOT, "model", "test_states.sp")
+WRAPPER = os.path.join(ROOT, "rtl", "sequencer_cosim.sv")
+
+STATES = ("zero", "differential", "cm_reference", "common_mode")
+GAP_BITS = 32
+WINDOW_BITS = 64
+CASES = ("built", "itest_open", "cmr_dead")
+EXPECTED_PASS = {"built": True, "itest_open": False, "cmr_dead": False}
+THRESHOLDS = ("DIFF_MIN", "DIFF_MAX", "CM_MIN", "CM_MAX")
+CMR_SOURCES = ("sn1", "sn2", "sn3", "sp1", "sp2", "sp3")
+NGSPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                           r"transient op|unable to open|no such (command|vector)|singular matrix",
+                           re.I | re.M)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def window_counts(currents_na):
+    """Ones of each window when the windows follow each other, each after its gap."""
+    missing = [state for state in STATES if state not in currents_na]
+    if missing:
+        raise ModelError("no current for " + ", ".join(missing))
+    period_bits = GAP_BITS + WINDOW_BITS
+    sequence = np.concatenate([np.full(period_bits, float(currents_na[state])) for state in STATES])
+    bits, _ = modulate(sequence)
+    counts = {}
+    for index, state in enumerate(STATES):
+        start = index * period_bits + GAP_BITS
+        counts[state] = int(bits[start:start + WINDOW_BITS].sum())
+    return counts
+
+
+def steps(counts):
+    """Differential less zero, and common mode less its reference."""
+    return (counts["differential"] - counts["zero"],
+            counts["common_mode"] - counts["cm_reference"])
+
+
+def verdict(counts, thresholds):
+    differential, common_mode = steps(counts)
+    return (thresholds["DIFF_MIN"] <= differential <= thresholds["DIFF_MAX"]
+            and thresholds["CM_MIN"] <= common_mode <= thresholds["CM_MAX"])
+
+
+def read_thresholds(path=WRAPPER):
+    """The sequencer instance's thresholds, as the wrapper sets them."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    thresholds = {}
+    for name in THRESHOLDS:
+        found = re.findall(rf"\.{name}\s*\(\s*(-?\d+)\s*\)", text)
+        if len(found) != 1:
+            raise ModelError(f"{path} sets {name} {len(found)} times, once expected")
+        thresholds[name] = int(found[0])
+    if thresholds["DIFF_MIN"] > thresholds["DIFF_MAX"] or thresholds["CM_MIN"] > thresholds["CM_MAX"]:
+        raise ModelError(f"{path}: a threshold window is empty")
+    return thresholds
+
+
+def remove_itest(deck):
+    """The deck with ITEST open: the bench's source and its 100 Mohm taken out."""
+    lines = deck.split("\n")
+    kept = [line for line in lines if not re.match(r"(?i)[ir]itest\s", line)]
+    removed = sorted(line.split()[0].lower() for line in lines if line not in kept)
+    if removed != ["iitest", "ritest"]:
+        raise ModelError(f"the deck's ITEST source is {' '.join(removed) or 'missing'}, "
+                         "iitest and ritest expected")
+    return "\n".join(kept)
+
+
+def disable_cmr_output(netlist):
+    """Cut the sources of the CMR's output devices from their degeneration nodes.
+
+    Each source is moved to a node of its own, which leaves the device open, so the
+    outputs to both electrodes and the test branch carry no current.
+    """
+    lines = netlist.split("\n")
+    inside, cut = False, {name: 0 for name in CMR_SOURCES}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "cmr"
+        elif first == ".ends":
+            inside = False
+        elif inside and first[0] in "xm" and len(words) > 5 and re.search(r"(?i)fet", words[5]) \
+                and words[3].lower() in cut:
+            cut[words[3].lower()] += 1
+            words[3] = f"{words[3]}_open"
+            lines[index] = " ".join(words)
+    missing = [name for name, count in cut.items() if count == 0]
+    if missing:
+        raise ModelError("no CMR output device on " + ", ".join(missing))
+    return "\n".join(lines)
+
+
+def absolute_includes(deck, root=ROOT):
+    """Point the deck's relative includes at the project, so that it runs from any folder."""
+    def replace(match):
+        path = match.group(2)
+        return match.group(1) + (path if os.path.isabs(path) else os.path.join(root, path))
+
+    return re.sub(r"(?im)^(\.include\s+)(\S+)", replace, deck)
+
+
+def run_ngspice(folder, deck_name="run.sp"):
+    """Run one deck in its folder and return its log, or raise on any error."""
+    log = os.path.join(folder, "run.log")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    errors = [match.group(0) for match in NGSPICE_ERROR.finditer(text)]
+    if done.returncode != 0 or errors:
+        raise ModelError(f"ngspice in {folder} failed: " + (errors[0] if errors else f"exit {done.returncode}"))
+    return text
+
+
+def read_states(path):
+    """SUM currents of both DEM phases of every state, in nA, averaged over the phases."""
+    pattern = re.compile(r"^\s*(\w+)_([01])\s*=\s*(\S+)\s*$")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    phases = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = pattern.match(line)
+        if not match or match.group(1) not in STATES:
+            raise ModelError(f"{path}: cannot parse '{line.strip()}'")
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise ModelError(f"{path}: '{match.group(3)}' is not a number") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}: {line.strip()}")
+        phases[(match.group(1), match.group(2))] = value * 1e9
+    missing = [f"{state}_{phase}" for state in STATES for phase in "01" if (state, phase) not in phases]
+    if missing:
+        raise ModelError(f"{path} lacks " + ", ".join(missing))
+    return {state: (phases[(state, "0")] + phases[(state, "1")]) / 2 for state in STATES}
+
+
+def case_files(case, deck, netlist):
+    """Deck and netlist of one case."""
+    if case == "itest_open":
+        deck = remove_itest(deck)
+    elif case == "cmr_dead":
+        netlist = disable_cmr_output(netlist)
+    elif case != "built":
+        raise ModelError(f"unknown case {case}")
+    return deck, netlist
+
+
+def simulate_states(case, folder, header, netlist_text):
+    """SUM current of each test state of one case, from afe operating points."""
+    with open(STATES_DECK) as handle:
+        template = handle.read()
+    body = template.split("\n", 1)[1]
+    deck, netlist = case_files(case, body, netlist_text)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        handle.write(netlist)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(f"test_states {case}\n.include {header}\n.include cells.spice\n"
+                     + absolute_includes(deck))
+    run_ngspice(folder)
+    return read_states(os.path.join(folder, "states.txt"))
+
+
+def predict(folder, header, netlist_text, thresholds):
+    """Window counts and verdict of every case."""
+    prediction = {}
+    for case in CASES:
+        print(f"production_test: operating points of {case}", file=sys.stderr, flush=True)
+        currents = simulate_states(case, os.path.join(folder, f"model_{case}"), header, netlist_text)
+        counts = window_counts(currents)
+        prediction[case] = {"currents_na": currents, "counts": counts,
+                            "pass": verdict(counts, thresholds)}
+    return prediction
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        with open(netlist) as handle:
+            netlist_text = handle.read()
+        thresholds = read_thresholds()
+        prediction = predict(folder, header, netlist_text, thresholds)
+    except (KeyError, OSError, ModelError) as error:
+        print(f"production_test failed: {error}", file=sys.stderr)
+        return 1
+    for case, result in prediction.items():
+        for state in STATES:
+            print(f"{case}_{state}_na = {result['currents_na'][state]:.6g}")
+            print(f"{case}_{state} = {result['counts'][state]}")
+        differential, common_mode = steps(result["counts"])
+        print(f"{case}_differential_step = {differential}")
+        print(f"{case}_common_mode_step = {common_mode}")
+        print(f"{case}_pass = {int(result['pass'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+// Sequencer for co-simulation in ngspice
+
+`timescale 1ns / 1ps
+
+module sequencer_cosim (
+    input  wire [3:0] inputs,
+    output wire [4:0] outputs
+);
+
+    wire clk = inputs[3];
+    wire rst_n = inputs[2];
+    wire start = inputs[1];
+    wire bs = inputs[0];
+    wire test_diff, test_cm, test_cmr, done, pass;
+    reg [6:0] last_count;
+
+    // thresholds of the macro
+    // Each bound lies about 7 counts from the model's as-built step at every corner (+14 to
+    // +15 and -13 to -14) and from the 0 of a chip with ITEST open or a dead CMR output.
+    sequencer #(
+        .DIFF_MIN(7),
+        .DIFF_MAX(22),
+        .CM_MIN(-21),
+        .CM_MAX(-7)
+    ) core (
+        .clk(clk),
+        .rst_n(rst_n),
+        .start(start),
+        .bs(bs),
+        .test_diff(test_diff),
+        .test_cm(test_cm),
+        .test_cmr(test_cmr),
+        .done(done),
+        .pass(pass)
+    );
+
+    // d_cosim takes the first signal of each vector as its top bit
+    assign outputs = {test_diff, test_cm, test_cmr, done, pass};
+
+    // keep the last window's count, which the edge that raises done clears
+    always @(posedge clk) last_count <= core.ones_next;
+
+    // report the window counts for the testbench
+    always @(posedge done) begin
+        $display("sequencer: zero %0d differential %0d cm_reference %0d common_mode %0d pass %0d",
+                 core.ones_zero, core.ones_diff, core.ones_cm_reference, last_count, pass);
+        $fflush;
+    end
+
+endmodule

@@ -1,0 +1,249 @@
+"""Production-test bench and model tests"""
+
+import os
+import shutil
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(HERE, "cases", "bist")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import bist  # noqa: E402
+import measure  # noqa: E402
+import production_test as model  # noqa: E402
+
+THRESHOLDS = {"DIFF_MIN": 6, "DIFF_MAX": 20, "CM_MIN": -22, "CM_MAX": -6}
+
+
+def case_text(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def counts(zero, differential, cm_reference, common_mode):
+    return dict(zip(model.STATES, (zero, differential, cm_reference, common_mode)))
+
+
+# sequencer report in the ngspice log
+
+def test_report_read():
+    found, passed = bist.sequencer_report(case_text("run_good.log"))
+    assert found == counts(32, 46, 33, 19)
+    assert passed
+
+
+@pytest.mark.parametrize("name", ["run_no_report.log", "run_garbled_report.log",
+                                  "run_two_reports.log"])
+def test_report_rejected(name):
+    with pytest.raises(bist.BistError):
+        bist.sequencer_report(case_text(name))
+
+
+# DONE and PASS pins
+
+def test_pins_pass():
+    done_s, passed, stop_s = bist.pin_levels(os.path.join(CASES, "pins_pass"))
+    assert done_s == pytest.approx(302.5e-6, abs=1e-9)
+    assert passed
+    assert stop_s == pytest.approx(305e-6)
+
+
+def test_pins_fail():
+    _, passed, _ = bist.pin_levels(os.path.join(CASES, "pins_fail"))
+    assert not passed
+
+
+def test_pins_never_done():
+    with pytest.raises(bist.BistError):
+        bist.pin_levels(os.path.join(CASES, "pins_never_done"))
+
+
+def test_pins_garbled():
+    with pytest.raises(measure.MeasureError):
+        bist.pin_levels(os.path.join(CASES, "pins_garbled"))
+
+
+def test_pins_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        bist.pin_levels(str(tmp_path))
+
+
+def test_pin_disagrees_with_report(tmp_path):
+    shutil.copytree(os.path.join(CASES, "pins_fail"), tmp_path, dirs_exist_ok=True)
+    shutil.copy(os.path.join(CASES, "run_good.log"), tmp_path / "run.log")
+    with pytest.raises(bist.BistError):
+        bist.transistor_run(str(tmp_path), 0)
+
+
+def test_failed_ngspice_rejected(tmp_path):
+    shutil.copytree(os.path.join(CASES, "pins_pass"), tmp_path, dirs_exist_ok=True)
+    shutil.copy(os.path.join(CASES, "run_good.log"), tmp_path / "run.log")
+    assert bist.transistor_run(str(tmp_path), 0)["pass"]
+    with pytest.raises(bist.BistError):
+        bist.transistor_run(str(tmp_path), 1)
+    with open(tmp_path / "run.log", "a") as handle:
+        handle.write("Error: no such vector v(done)\n")
+    with pytest.raises(bist.BistError):
+        bist.transistor_run(str(tmp_path), 0)
+
+
+# model windows
+
+def test_model_counts_follow_the_currents():
+    found = model.window_counts(counts(0.0, 20.0, 0.0, -20.0))
+    differential, common_mode = model.steps(found)
+    assert abs(found["zero"] - 32) <= 1
+    assert 12 <= differential <= 14
+    assert -14 <= common_mode <= -12
+
+
+def test_model_counts_need_every_state():
+    with pytest.raises(model.ModelError):
+        model.window_counts({"zero": 0.0, "differential": 20.0, "cm_reference": 0.0})
+
+
+def test_verdict_limits_inclusive():
+    assert model.verdict(counts(32, 38, 32, 26), THRESHOLDS)
+    assert model.verdict(counts(32, 52, 32, 10), THRESHOLDS)
+    assert not model.verdict(counts(32, 37, 32, 20), THRESHOLDS)
+    assert not model.verdict(counts(32, 53, 32, 20), THRESHOLDS)
+    assert not model.verdict(counts(32, 45, 32, 27), THRESHOLDS)
+    assert not model.verdict(counts(32, 45, 32, 9), THRESHOLDS)
+
+
+def test_verdict_sign():
+    assert not model.verdict(counts(45, 32, 19, 33), THRESHOLDS)
+
+
+# thresholds of the wrapper
+
+def test_thresholds_read():
+    found = model.read_thresholds()
+    assert set(found) == set(model.THRESHOLDS)
+    assert found["DIFF_MIN"] < found["DIFF_MAX"] and found["CM_MIN"] < found["CM_MAX"]
+    assert found["DIFF_MIN"] > 0 > found["CM_MAX"]
+
+
+def test_thresholds_missing():
+    with pytest.raises(model.ModelError):
+        model.read_thresholds(os.path.join(CASES, "wrapper_no_cm_max.sv"))
+    with pytest.raises(model.ModelError):
+        model.read_thresholds(os.path.join(CASES, "no_such_wrapper.sv"))
+
+
+# operating points
+
+def test_states_mean_of_both_phases():
+    found = model.read_states(os.path.join(CASES, "states_good.txt"))
+    assert found["zero"] == pytest.approx(0.0, abs=1e-9)
+    assert found["differential"] == pytest.approx(22.0)
+    assert found["cm_reference"] == pytest.approx(1.5)
+    assert found["common_mode"] == pytest.approx(-21.0)
+
+
+@pytest.mark.parametrize("name", ["states_missing.txt", "states_garbled.txt", "states_nan.txt",
+                                  "states_absent.txt"])
+def test_states_rejected(name):
+    with pytest.raises(model.ModelError):
+        model.read_states(os.path.join(CASES, name))
+
+
+# cases of the deck and netlist
+
+def test_itest_removed():
+    deck = "vavdd AVDD 0 3.3\niitest AVDD ITEST 200n\nritest AVDD ITEST 100meg\nriba AVDD IBA 100meg\n"
+    kept = model.remove_itest(deck)
+    assert "iitest" not in kept and "ritest" not in kept
+    assert "riba AVDD IBA" in kept
+
+
+def test_itest_missing():
+    with pytest.raises(model.ModelError):
+        model.remove_itest("vavdd AVDD 0 3.3\nritest AVDD ITEST 100meg\n")
+    with pytest.raises(model.ModelError):
+        model.remove_itest("iitest AVDD ITEST 200n\niitest AVDD ITEST 200n\nritest AVDD ITEST 1g\n")
+
+
+def test_cmr_output_cut():
+    edited = model.disable_cmr_output(case_text("cmr_netlist.spice"))
+    inside, outside = edited.split(".ends cmr")
+    lines = {line.split()[0]: line.split() for line in inside.splitlines()
+             if line.startswith("X") and "fet" in line}
+    for device, source in (("X2", "sp2"), ("X3", "sn1"), ("X4", "sp3"), ("X5", "sn3"),
+                           ("X6", "sn2"), ("X7", "sp1")):
+        assert lines[device][3] == f"{source}_open"
+    assert lines["X0"][3] == "AVDD"
+    assert "X1 net_1 sp3 VSS" in inside
+    assert "Cw1 AVDD sn1" in inside
+    assert "X0 A B sn1 VSS" in outside
+
+
+def test_cmr_output_missing():
+    with pytest.raises(model.ModelError):
+        model.disable_cmr_output(case_text("cmr_netlist_no_sp1.spice"))
+
+
+def test_unknown_case():
+    with pytest.raises(model.ModelError):
+        model.case_files("cmr_open", "", "")
+
+
+# agreement of transistors and model
+
+def side(built, itest_open, cmr_dead, verdicts=(True, False, False)):
+    return {case: {"counts": found, "pass": verdict}
+            for case, found, verdict in zip(model.CASES, (built, itest_open, cmr_dead), verdicts)}
+
+
+BUILT = counts(32, 46, 33, 19)
+ITEST_OPEN = counts(32, 34, 33, 32)
+CMR_DEAD = counts(32, 46, 32, 32)
+
+
+def test_agreement_met():
+    agree, worst = bist.agreement(side(BUILT, ITEST_OPEN, CMR_DEAD),
+                                  side(counts(33, 44, 33, 20), ITEST_OPEN, CMR_DEAD))
+    assert agree
+    assert worst == 2
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_agreement_count_off_by_three(order):
+    sides = [side(BUILT, ITEST_OPEN, CMR_DEAD), side(BUILT, ITEST_OPEN, counts(32, 46, 29, 32))]
+    agree, worst = bist.agreement(sides[order], sides[1 - order])
+    assert not agree
+    assert worst == 3
+
+
+def test_agreement_needs_expected_verdicts():
+    wrong = (True, True, False)
+    agree, _ = bist.agreement(side(BUILT, ITEST_OPEN, CMR_DEAD, wrong),
+                              side(BUILT, ITEST_OPEN, CMR_DEAD, wrong))
+    assert not agree
+    agree, _ = bist.agreement(side(BUILT, ITEST_OPEN, CMR_DEAD),
+                              side(BUILT, ITEST_OPEN, CMR_DEAD, (False, False, False)))
+    assert not agree
+
+
+# compiled sequencer in the run folder
+
+def test_cosim_link(tmp_path, monkeypatch):
+    target = tmp_path / "build" / "Sequencer.vvp"
+    target.parent.mkdir()
+    target.write_text("")
+    monkeypatch.setattr(bist, "ROOT", str(tmp_path))
+    run = tmp_path / "run"
+    run.mkdir()
+    text = bist.link_cosim('.model m d_cosim simulation="ivlng" sim_args=["$ROOT/build/Sequencer.vvp"]',
+                           str(run))
+    assert 'sim_args=["./sequencer.vvp"]' in text
+    assert os.path.realpath(run / "sequencer.vvp") == str(target)
+
+
+def test_cosim_link_missing(tmp_path, monkeypatch):
+    monkeypatch.setattr(bist, "ROOT", str(tmp_path))
+    with pytest.raises(bist.BistError):
+        bist.link_cosim('sim_args=["$ROOT/build/none.vvp"]', str(tmp_path))

@@ -111,19 +111,44 @@ Three longer records run outside CI, and their results are kept in `doc/`:
 | IBA | bias input | 1 uA into the pin |
 | IBD | bias input | 1 uA into the pin |
 | ITEST | bias input | 200 nA into the pin |
-| TEST_DIFF, TEST_CM | digital input | 20 nA into WE1, or 20 nA into each WE pin |
-| TEST_CMR | digital input | connects the CMR's test branch to SUM |
 | CLK | digital input | 1.28 MHz |
+| RST_N | digital input | resets the production-test sequencer when low |
+| START | digital input | a rising edge starts the production test |
 | BS | digital output | bitstream, valid from the falling edge of CLK to the next |
+| DONE | digital output | high once the production test has finished |
+| PASS | digital output | verdict of the production test, valid while DONE is high |
 
 The input current is the current into WE1 from its electrode less the current into WE2. The reading of N bits is (2 ones / N - 1) x 50 nA.
+
+## Production test
+
+The macro holds its own production-test sequencer (`rtl/sequencer.sv`), which drives the test switches of the injector and of the CMR's test branch. While RST_N is low, and before START or after the test, every test switch is open. With CLK running, a rising edge of START begins four windows in turn. Each window is a 32-bit settling gap followed by a count of the ones of BS over 64 bits, sampled on the rising edge of CLK. DONE rises about 386 clock periods (302 us) after START and stays high, and PASS then holds the verdict.
+
+| Window | Test switches | Model's SUM current at tt (nA) | Model's count at tt |
+|---|---|---|---|
+| zero | none | 0.08 | 32 |
+| differential | 20 nA into WE1 | 22.39 | 46 |
+| common-mode reference | CMR test branch on SUM | 1.75 | 33 |
+| common mode | 20 nA into each WE pin, test branch on SUM | -20.55 | 19 |
+
+The chip passes when the differential count less the zero count lies within 7 to 22 and the common-mode count less its reference within -21 to -7. The reference window cancels the standing current that each CMR branch carries when the two loops' common-mode set points differ, so that a good chip can never read like one whose CMR gives no output current. The bounds are parameters of the sequencer instance in `rtl/sequencer_cosim.sv`. They sit about 7 counts from the model's steps at every corner, and from the zero step of a chip with ITEST open or a dead CMR output stage:
+
+| Corner | Differential step | Common-mode step | ITEST open | CMR output stage dead |
+|---|---|---|---|---|
+| tt | +14 | -14 | 0, 0 | +14, 0 |
+| ss_cold | +14 | -13 | 0, 0 | +14, 0 |
+| ff_hot | +15 | -14 | 0, 0 | +15, 0 |
+
+The model (`model/production_test.py`) takes the SUM current of each window from operating points of the afe, with 100 pF electrodes, both DEM phases averaged, and feeds it to the behavioural modulator for 96 periods a window.
+
+In simulation the sequencer's RTL runs inside ngspice in a `d_cosim` instance under Icarus Verilog (`spice/sequencer.spice`). `make cosim` compiles it into `build/sequencer/`, and every bench of the macro needs it. Icarus can run only once in an ngspice process, so a deck of the macro holds a single analysis and reads its operating point from the first point of its transient. The `bist` bench runs the whole macro, with the CMR extracted, in three cases: as built, with ITEST open (the bench's source and its 100 Mohm taken out), and with the CMR's output stage dead. In the last case the sources of the six output devices (both electrode branches and the test branch) are cut from their degeneration nodes SN1 to SN3 and SP1 to SP3, so that no output device carries current. The bench releases RST_N at once and raises START after 40 us, because the operating point leaves the integrator at its rail. It prints each run's window counts beside the model's, and `bist.agree` is 1 only when the verdicts are PASS, FAIL and FAIL on both sides and every count lies within 2 of the model's.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic each |
-| `spice/` | hand-written levels above the leaves: `afe`, `modulator`, `sopfscvfront` |
+| `spice/` | hand-written levels above the leaves: `afe`, `modulator`, `sopfscvfront`, and the sequencer's co-simulation `sequencer` |
 | `layout/` | Magic scripts that draw the rejection amplifier's core |
 | `benches/` | ngspice decks, one for each bench of the specification |
 | `scripts/` | measurement of the files that the decks write, and the layout picture |
