@@ -92,3 +92,28 @@ The figures below are the times of each run in ``.ci/run`` on a clean clone of c
      - under 13 s
 
 The extracted CMR leaves the chain's time points and iterations a period unchanged, but it carries 162 transistors and 164 resistor segments where the schematic has 55 devices, many of them with ``m``, so every iteration costs more. The chain ran 579 periods at 1.1 to 1.6 s a period with every core busy, against 0.85 to 1.2 s with the schematic CMR (commit 10f9794, 28.1 minutes of wall time), and a rejection sample took about 2.3 times as long. The sum of all runs is about 260 CPU minutes, against about 190 before, so a 2-core machine would need about 130 minutes, over CI's 120.
+
+The sequencer
+-------------
+
+The sequencer runs in every deck of the macro, in a ``d_cosim`` instance with bridges and five kit buffers. It leaves a chain period's cost unchanged. Copies of the tt chain deck cut to 40 us (51 periods), run side by side on the same machine, gave the counts below. The line without the sequencer is the deck of commit 06272fb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Time points a period
+     - Iterations a period
+     - CPU a period
+   * - without the sequencer
+     - 56.5
+     - 379
+     - 1.31 s
+   * - with the sequencer in reset
+     - 56.5
+     - 380
+     - 1.25 s
+
+ngspice lowers ``trtol`` to 1 for the whole circuit once it holds an XSPICE device, which would undo the chain's looser bound, so every deck of the macro sets ``xtrtol`` to its own ``trtol``.
+
+The ``bist`` bench runs the model's operating points and three transients of about 440 periods at each corner, two transients at a time. With other simulations on the machine, a transient took 581 to 661 s at tt (1.3 to 1.5 s a period), 486 to 518 s at ss_cold and 385 to 431 s at ff_hot, and the operating points 28 to 38 s. The bench costs about 78 CPU minutes over the three corners, and 14 to 21 minutes of wall time a corner.

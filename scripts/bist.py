@@ -190,7 +190,7 @@ def main():
     say("pass", int(runs["built"]["pass"]))
     say("agree", int(agree))
 
-    # CPU of the model and of the clocked runs
+    # report the CPU of the clocked runs and of the model
     cpu = {case: results[case_folder][1] for case, case_folder in folders.items()}
     for case in model.CASES:
         say(f"{case}_cpu_s", cpu[case])

@@ -122,7 +122,7 @@ The input current is the current into WE1 from its electrode less the current in
 
 ## Production test
 
-The macro holds its own production-test sequencer (`rtl/sequencer.sv`), which drives the test switches of the injector and of the CMR's test branch. While RST_N is low, and before START or after the test, every test switch is open. With CLK running, a rising edge of START begins four windows in turn. Each window is a 32-bit settling gap followed by a count of the ones of BS over 64 bits, sampled on the rising edge of CLK. DONE rises about 386 clock periods (302 us) after START and stays high, and PASS then holds the verdict.
+The macro holds its own production-test sequencer (`rtl/sequencer.sv`), which drives the test switches of the injector and of the CMR's test branch. While RST_N is low, and before START or after the test, every test switch is open. With CLK running, a rising edge of START begins four windows in turn. Each window is a 32-bit settling gap followed by a count of the ones of BS over 64 bits, sampled on the rising edge of CLK. DONE rises about 387 clock periods (302 us) after START and stays high, and PASS then holds the verdict.
 
 | Window | Test switches | Model's SUM current at tt (nA) | Model's count at tt |
 |---|---|---|---|
@@ -142,6 +142,22 @@ The chip passes when the differential count less the zero count lies within 7 to
 The model (`model/production_test.py`) takes the SUM current of each window from operating points of the afe, with 100 pF electrodes, both DEM phases averaged, and feeds it to the behavioural modulator for 96 periods a window.
 
 In simulation the sequencer's RTL runs inside ngspice in a `d_cosim` instance under Icarus Verilog (`spice/sequencer.spice`). `make cosim` compiles it into `build/sequencer/`, and every bench of the macro needs it. Icarus can run only once in an ngspice process, so a deck of the macro holds a single analysis and reads its operating point from the first point of its transient. The `bist` bench runs the whole macro, with the CMR extracted, in three cases: as built, with ITEST open (the bench's source and its 100 Mohm taken out), and with the CMR's output stage dead. In the last case the sources of the six output devices (both electrode branches and the test branch) are cut from their degeneration nodes SN1 to SN3 and SP1 to SP3, so that no output device carries current. The bench releases RST_N at once and raises START after 40 us, because the operating point leaves the integrator at its rail. It prints each run's window counts beside the model's, and `bist.agree` is 1 only when the verdicts are PASS, FAIL and FAIL on both sides and every count lies within 2 of the model's.
+
+The table gives the counts of the transistor runs, with the model's in parentheses where they differ.
+
+| Corner | Case | Zero | Differential | Common-mode reference | Common mode | Verdict |
+|---|---|---|---|---|---|---|
+| tt | as built | 31 (32) | 47 (46) | 34 (33) | 19 | PASS |
+| tt | ITEST open | 31 (32) | 32 | 33 | 33 | FAIL |
+| tt | CMR output stage dead | 32 | 47 (46) | 33 (32) | 40 (32) | FAIL |
+| ss_cold | as built | 33 (32) | 47 (46) | 32 | 19 | PASS |
+| ss_cold | ITEST open | 32 | 31 (32) | 33 (32) | 33 (32) | FAIL |
+| ss_cold | CMR output stage dead | 32 | 46 | 32 | 36 (32) | FAIL |
+| ff_hot | as built | 32 | 47 | 32 (33) | 19 | PASS |
+| ff_hot | ITEST open | 32 | 32 | 33 (34) | 33 (34) | FAIL |
+| ff_hot | CMR output stage dead | 32 | 46 (47) | 32 | 41 (32) | FAIL |
+
+The verdicts agree with the model's everywhere, but the common-mode window of the dead output stage does not. Without the CMR only the conveyor's followers hold the electrodes' common mode, so the 20 nA into each pin charges the 100 pF double layers slowly. At tt both WE pins rise from 0.6 to 8 mV above VREF across that window, against 11.7 mV at the operating point, and the window reads +14 nA where the operating point gives 0.1 nA. `bist_agreement` therefore stands in `signoff/pending`.
 
 ## Files
 
