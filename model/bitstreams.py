@@ -16,8 +16,8 @@ PHASE_BITS = GAP_BITS + WINDOW_BITS
 TEST_NA = 20.0
 
 # the sequencer's default thresholds, in ones of a window against its reference
-DIFF_MIN, DIFF_MAX = 6, 20
-CM_MIN, CM_MAX = -22, -6
+DIFF_MIN, DIFF_MAX = 7, 22
+CM_MIN, CM_MAX = -21, -7
 
 # START passes two synchroniser stages and an edge detector, so the zero window's
 # gap begins with the bit sampled on the third rising edge after START is sampled high.

@@ -13,7 +13,7 @@ from modulator import modulate  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STATES_DECK = os.path.join(ROOT, "model", "test_states.sp")
-WRAPPER = os.path.join(ROOT, "rtl", "sequencer_cosim.sv")
+SEQUENCER = os.path.join(ROOT, "rtl", "sequencer.sv")
 
 STATES = ("zero", "differential", "cm_reference", "common_mode")
 GAP_BITS = 32
@@ -58,8 +58,8 @@ def verdict(counts, thresholds):
             and thresholds["CM_MIN"] <= common_mode <= thresholds["CM_MAX"])
 
 
-def read_thresholds(path=WRAPPER):
-    """The sequencer instance's thresholds, as the wrapper sets them."""
+def read_thresholds(path=SEQUENCER):
+    """The thresholds of the sequencer, its parameter defaults."""
     try:
         with open(path) as handle:
             text = handle.read()
@@ -67,7 +67,7 @@ def read_thresholds(path=WRAPPER):
         raise ModelError(f"cannot read {path}: {error}") from error
     thresholds = {}
     for name in THRESHOLDS:
-        found = re.findall(rf"\.{name}\s*\(\s*(-?\d+)\s*\)", text)
+        found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(-?\d+)", text)
         if len(found) != 1:
             raise ModelError(f"{path} sets {name} {len(found)} times, once expected")
         thresholds[name] = int(found[0])

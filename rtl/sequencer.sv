@@ -3,10 +3,10 @@
 module sequencer #(
     parameter int GAP_BITS = 32,
     parameter int WINDOW_BITS = 64,
-    parameter int DIFF_MIN = 6,
-    parameter int DIFF_MAX = 20,
-    parameter int CM_MIN = -22,
-    parameter int CM_MAX = -6
+    parameter int DIFF_MIN = 7,
+    parameter int DIFF_MAX = 22,
+    parameter int CM_MIN = -21,
+    parameter int CM_MAX = -7
 ) (
     input  logic clk,
     input  logic rst_n,

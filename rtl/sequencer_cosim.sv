@@ -14,15 +14,7 @@ module sequencer_cosim (
     wire test_diff, test_cm, test_cmr, done, pass;
     reg [6:0] last_count;
 
-    // thresholds of the macro
-    // Each bound lies about 7 counts from the model's as-built step at every corner (+14 to
-    // +15 and -13 to -14) and from the 0 of a chip with ITEST open or a dead CMR output.
-    sequencer #(
-        .DIFF_MIN(7),
-        .DIFF_MAX(22),
-        .CM_MIN(-21),
-        .CM_MAX(-7)
-    ) core (
+    sequencer core (
         .clk(clk),
         .rst_n(rst_n),
         .start(start),

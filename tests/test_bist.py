@@ -118,7 +118,7 @@ def test_verdict_sign():
     assert not model.verdict(counts(45, 32, 19, 33), THRESHOLDS)
 
 
-# thresholds of the wrapper
+# thresholds of the sequencer
 
 def test_thresholds_read():
     found = model.read_thresholds()
@@ -129,9 +129,9 @@ def test_thresholds_read():
 
 def test_thresholds_missing():
     with pytest.raises(model.ModelError):
-        model.read_thresholds(os.path.join(CASES, "wrapper_no_cm_max.sv"))
+        model.read_thresholds(os.path.join(CASES, "sequencer_no_cm_max.sv"))
     with pytest.raises(model.ModelError):
-        model.read_thresholds(os.path.join(CASES, "no_such_wrapper.sv"))
+        model.read_thresholds(os.path.join(CASES, "no_such_sequencer.sv"))
 
 
 # operating points

@@ -91,8 +91,8 @@ def test_restart_begins_a_new_zero_window():
 
 
 @pytest.mark.parametrize("name, counts", [
-    ("bounds_low", [0, 6, 6, 0]), ("bounds_high", [2, 22, 24, 2]),
-    ("below_diff_min", [0, 5, 6, 0]), ("above_diff_max", [2, 23, 24, 2])])
+    ("bounds_low", [0, 7, 7, 0]), ("bounds_high", [2, 24, 23, 2]),
+    ("below_diff_min", [0, 6, 7, 0]), ("above_diff_max", [2, 25, 23, 2])])
 def test_placed_bits_give_their_counts(name, counts):
     _, (run,) = runs_of(name)
     assert run.counts == counts

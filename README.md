@@ -90,8 +90,8 @@ The sequencer (`rtl/sequencer.sv`) runs the production test on the kit's standar
 |---|---|---|
 | GAP_BITS | 32 | bits |
 | WINDOW_BITS | 64 | bits |
-| DIFF_MIN, DIFF_MAX | 6, 20 | ones |
-| CM_MIN, CM_MAX | -22, -6 | ones |
+| DIFF_MIN, DIFF_MAX | 7, 22 | ones |
+| CM_MIN, CM_MAX | -21, -7 | ones |
 
 The test controls change just after a rising edge of CLK. TEST_DIFF is asserted on the 98th rising edge after the one that first samples START high. The tester must change RST_N and START on the falling edge of CLK, as BS does, because the flow times them as inputs of that edge.
 
