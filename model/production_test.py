@@ -1,6 +1,5 @@
-"""Production-test prediction from afe operating points"""
+"""Production-test prediction from an afe transient through the test states"""
 
-import math
 import os
 import re
 import subprocess
@@ -9,13 +8,17 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
 from modulator import modulate  # noqa: E402
+import measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STATES_DECK = os.path.join(ROOT, "model", "test_states.sp")
 SEQUENCER = os.path.join(ROOT, "rtl", "sequencer.sv")
 
 STATES = ("zero", "differential", "cm_reference", "common_mode")
+PERIOD = 781.25e-9
+FIXTURE_OHM = 2e6
 GAP_BITS = 32
 WINDOW_BITS = 64
 CASES = ("built", "itest_open", "cmr_dead")
@@ -31,19 +34,36 @@ class ModelError(RuntimeError):
     pass
 
 
-def window_counts(currents_na):
-    """Ones of each window when the windows follow each other, each after its gap."""
-    missing = [state for state in STATES if state not in currents_na]
-    if missing:
-        raise ModelError("no current for " + ", ".join(missing))
+def sequence_counts(period_na):
+    """Ones of each window from the mean SUM current of every period of the sequence."""
+    period_na = np.asarray(period_na, dtype=float)
     period_bits = GAP_BITS + WINDOW_BITS
-    sequence = np.concatenate([np.full(period_bits, float(currents_na[state])) for state in STATES])
-    bits, _ = modulate(sequence)
+    if period_na.size != len(STATES) * period_bits:
+        raise ModelError(f"{period_na.size} periods, {len(STATES) * period_bits} expected")
+    bits, _ = modulate(period_na)
     counts = {}
     for index, state in enumerate(STATES):
         start = index * period_bits + GAP_BITS
         counts[state] = int(bits[start:start + WINDOW_BITS].sum())
     return counts
+
+
+def window_counts(currents_na):
+    """Ones of each window when every state holds one current, each window after its gap."""
+    missing = [state for state in STATES if state not in currents_na]
+    if missing:
+        raise ModelError("no current for " + ", ".join(missing))
+    period_bits = GAP_BITS + WINDOW_BITS
+    return sequence_counts(np.concatenate([np.full(period_bits, float(currents_na[state]))
+                                           for state in STATES]))
+
+
+def window_means(period_na):
+    """Mean SUM current of each window, for the report."""
+    period_bits = GAP_BITS + WINDOW_BITS
+    return {state: float(np.mean(period_na[index * period_bits + GAP_BITS:
+                                           (index + 1) * period_bits]))
+            for index, state in enumerate(STATES)}
 
 
 def steps(counts):
@@ -138,32 +158,27 @@ def run_ngspice(folder, deck_name="run.sp"):
     return text
 
 
-def read_states(path):
-    """SUM currents of both DEM phases of every state, in nA, averaged over the phases."""
-    pattern = re.compile(r"^\s*(\w+)_([01])\s*=\s*(\S+)\s*$")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error}") from error
-    phases = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        match = pattern.match(line)
-        if not match or match.group(1) not in STATES:
-            raise ModelError(f"{path}: cannot parse '{line.strip()}'")
-        try:
-            value = float(match.group(3))
-        except ValueError:
-            raise ModelError(f"{path}: '{match.group(3)}' is not a number") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{path}: {line.strip()}")
-        phases[(match.group(1), match.group(2))] = value * 1e9
-    missing = [f"{state}_{phase}" for state in STATES for phase in "01" if (state, phase) not in phases]
-    if missing:
-        raise ModelError(f"{path} lacks " + ", ".join(missing))
-    return {state: (phases[(state, "0")] + phases[(state, "1")]) / 2 for state in STATES}
+def read_states(folder):
+    """Mean SUM current of every period of the sequence, in nA.
+
+    The fixture reads SUM through 2 Mohm across Cint, which lags the conveyor current by
+    R Cint. The period means are taken back through that lag: I = i + R Cint di/dt.
+    """
+    plan = measure.read_values(os.path.join(folder, "plan.txt"))
+    table = measure.read_table(os.path.join(folder, "states.txt"))
+    time_points = measure.column(table, "time")
+    sensed = measure.column(table, "i(vsense)")
+    if "t_zero" not in plan or "cint" not in plan or not 0.5e-12 < plan["cint"] < 2e-12:
+        raise ModelError(f"{folder}/plan.txt lacks t_zero or a credible cint")
+    lag = FIXTURE_OHM * plan["cint"]
+    count = len(STATES) * (GAP_BITS + WINDOW_BITS)
+    edges = plan["t_zero"] + PERIOD * np.arange(count + 1)
+    if time_points[0] > edges[0] or time_points[-1] < edges[-1]:
+        raise ModelError(f"{folder}/states.txt does not span the {count} periods")
+    at_edges = np.interp(edges, time_points, sensed)
+    means = np.array([measure.window_mean(time_points, sensed, edges[index], edges[index + 1])
+                      for index in range(count)])
+    return 1e9 * (means + lag * np.diff(at_edges) / PERIOD)
 
 
 def case_files(case, deck, netlist):
@@ -178,7 +193,7 @@ def case_files(case, deck, netlist):
 
 
 def simulate_states(case, folder, header, netlist_text):
-    """SUM current of each test state of one case, from afe operating points."""
+    """SUM current of every period of one case, from an afe transient through the states."""
     with open(STATES_DECK) as handle:
         template = handle.read()
     body = template.split("\n", 1)[1]
@@ -190,17 +205,18 @@ def simulate_states(case, folder, header, netlist_text):
         handle.write(f"test_states {case}\n.include {header}\n.include cells.spice\n"
                      + absolute_includes(deck))
     run_ngspice(folder)
-    return read_states(os.path.join(folder, "states.txt"))
+    return read_states(folder)
 
 
 def predict(folder, header, netlist_text, thresholds):
     """Window counts and verdict of every case."""
     prediction = {}
     for case in CASES:
-        print(f"production_test: operating points of {case}", file=sys.stderr, flush=True)
-        currents = simulate_states(case, os.path.join(folder, f"model_{case}"), header, netlist_text)
-        counts = window_counts(currents)
-        prediction[case] = {"currents_na": currents, "counts": counts,
+        print(f"production_test: afe transient of {case}", file=sys.stderr, flush=True)
+        period_na = simulate_states(case, os.path.join(folder, f"model_{case}"), header,
+                                    netlist_text)
+        counts = sequence_counts(period_na)
+        prediction[case] = {"currents_na": window_means(period_na), "counts": counts,
                             "pass": verdict(counts, thresholds)}
     return prediction
 

@@ -1,9 +1,18 @@
-test_states: afe operating points of the production-test windows, both DEM phases
+test_states: afe transient through the production-test windows, switches timed as the sequencer does
 
 .param cdl=100p
-.csparam supply={vdd}
+.param period=781.25n
+.param gap_periods=32
+.param state_periods=96
+.csparam t_zero=42.2875e-6
+.csparam t_stop={42.2875e-6 + 4 * 96 * 781.25e-9 + 1e-6}
+.param t1={42.2875u + 1 * 96 * 781.25n}
+.param t2={42.2875u + 2 * 96 * 781.25n}
+.param t3={42.2875u + 3 * 96 * 781.25n}
+.param t4={42.2875u + 4 * 96 * 781.25n}
 .include benches/lib/electrodes.inc
 .include benches/lib/ota_fixture.inc
+.include benches/lib/dem.inc
 .include spice/afe.spice
 
 * supplies and bias currents into the pins, each with 100 Mohm across it
@@ -20,72 +29,32 @@ ritest AVDD ITEST 100meg
 
 vscan SCAN 0 {vdd/2}
 
-* DEM phase held, swapped between operating points
-vdem dem 0 0
-vdemb demb 0 {vdd}
-
-* test controls at AVDD levels, all off
-vs1 S1 0 0
-vs1b S1B 0 {vdd}
-vs2 S2 0 0
-vs2b S2B 0 {vdd}
-vs3 S3 0 0
-vs3b S3B 0 {vdd}
+* test switches at AVDD levels, 1 ns edges at the state changes
+* S1 carries 20 nA into WE1 in the differential and common-mode windows, S2 into WE2 in
+* the common-mode window, S3 puts the CMR test branch on SUM in the last two windows.
+vs1 S1 0 pwl(0 0 {t1} 0 {t1 + 1n} {vdd} {t2} {vdd} {t2 + 1n} 0 {t3} 0 {t3 + 1n} {vdd})
+vs1b S1B 0 pwl(0 {vdd} {t1} {vdd} {t1 + 1n} 0 {t2} 0 {t2 + 1n} {vdd} {t3} {vdd} {t3 + 1n} 0)
+vs2 S2 0 pwl(0 0 {t3} 0 {t3 + 1n} {vdd})
+vs2b S2B 0 pwl(0 {vdd} {t3} {vdd} {t3 + 1n} 0)
+vs3 S3 0 pwl(0 0 {t2} 0 {t2 + 1n} {vdd})
+vs3b S3B 0 pwl(0 {vdd} {t2} {vdd} {t2 + 1n} 0)
 
 xafe AVDD 0 WE1 WE2 VREF IBA ITEST S1 S1B S2 S2B S3 S3B dem demb SUM afe
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* zero window
-op
-let current = i(vsense)
-echo "zero_0 = $&current" > states.txt
-alter vdem dc = $&supply
-alter vdemb dc = 0
-op
-let current = i(vsense)
-echo "zero_1 = $&current" >> states.txt
+* window plan and the fixture's time constant
+let cint_value = @c.xfixcint.c1[capacitance]
+echo "t_zero = $&t_zero" > plan.txt
+echo "cint = $&cint_value" >> plan.txt
 
-* differential window: 20 nA into WE1
-alter vs1 dc = $&supply
-alter vs1b dc = 0
-op
-let current = i(vsense)
-echo "differential_1 = $&current" >> states.txt
-alter vdem dc = 0
-alter vdemb dc = $&supply
-op
-let current = i(vsense)
-echo "differential_0 = $&current" >> states.txt
-
-* common-mode reference: test branch on SUM, no injection
-alter vs1 dc = 0
-alter vs1b dc = $&supply
-alter vs3 dc = $&supply
-alter vs3b dc = 0
-op
-let current = i(vsense)
-echo "cm_reference_0 = $&current" >> states.txt
-alter vdem dc = $&supply
-alter vdemb dc = 0
-op
-let current = i(vsense)
-echo "cm_reference_1 = $&current" >> states.txt
-
-* common mode: 20 nA into each WE pin, test branch on SUM
-alter vs1 dc = $&supply
-alter vs1b dc = 0
-alter vs2 dc = $&supply
-alter vs2b dc = 0
-op
-let current = i(vsense)
-echo "common_mode_1 = $&current" >> states.txt
-alter vdem dc = 0
-alter vdemb dc = $&supply
-op
-let current = i(vsense)
-echo "common_mode_0 = $&current" >> states.txt
+* SUM current through the four states
+save i(vsense)
+tran 50n $&t_stop
+wrdata states.txt i(vsense)
 .endc
 
 .end

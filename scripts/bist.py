@@ -16,7 +16,7 @@ import production_test as model  # noqa: E402
 DECK = os.path.join(ROOT, "benches", "bist.sp")
 PERIOD = 781.25e-9
 COUNT_TOLERANCE = 2
-JOBS = 2
+JOBS = 3
 REPORT = re.compile(r"^sequencer: zero (\d+) differential (\d+) cm_reference (\d+) "
                     r"common_mode (\d+) pass ([01])\s*$", re.M)
 

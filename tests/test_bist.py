@@ -4,6 +4,7 @@ import os
 import shutil
 import sys
 
+import numpy as np
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -134,21 +135,69 @@ def test_thresholds_missing():
         model.read_thresholds(os.path.join(CASES, "no_such_sequencer.sv"))
 
 
-# operating points
+# afe transient through the states
 
-def test_states_mean_of_both_phases():
-    found = model.read_states(os.path.join(CASES, "states_good.txt"))
-    assert found["zero"] == pytest.approx(0.0, abs=1e-9)
-    assert found["differential"] == pytest.approx(22.0)
-    assert found["cm_reference"] == pytest.approx(1.5)
-    assert found["common_mode"] == pytest.approx(-21.0)
+STATE_NA = (1.0, 21.0, 2.0, -19.0)
+T_ZERO = 40e-6
+CINT = 1e-12
 
 
-@pytest.mark.parametrize("name", ["states_missing.txt", "states_garbled.txt", "states_nan.txt",
-                                  "states_absent.txt"])
-def test_states_rejected(name):
-    with pytest.raises(model.ModelError):
-        model.read_states(os.path.join(CASES, name))
+def write_transient(folder, state_na=STATE_NA, cint=CINT, periods=None, value=None):
+    """The fixture's reading of a current that steps at each state, lagged by R Cint."""
+    period_bits = model.GAP_BITS + model.WINDOW_BITS
+    periods = periods or len(model.STATES) * period_bits
+    tau = model.FIXTURE_OHM * CINT
+    time_points = np.arange(0.0, T_ZERO + periods * model.PERIOD + 1e-6, 10e-9)
+    sensed = np.full(time_points.size, state_na[0] * 1e-9)
+    for index in range(1, len(state_na)):
+        start = T_ZERO + index * period_bits * model.PERIOD
+        after = time_points >= start
+        step = (state_na[index] - state_na[index - 1]) * 1e-9
+        sensed[after] += step * (1.0 - np.exp(-(time_points[after] - start) / tau))
+    with open(os.path.join(folder, "states.txt"), "w") as handle:
+        handle.write(" time i(vsense)\n")
+        for point, current in zip(time_points, sensed):
+            handle.write(f" {point:.10e} {value if value else f'{current:.10e}'}\n")
+    with open(os.path.join(folder, "plan.txt"), "w") as handle:
+        handle.write(f"t_zero = {T_ZERO}\n")
+        if cint:
+            handle.write(f"cint = {cint}\n")
+
+
+def test_transient_periods_follow_the_steps(tmp_path):
+    write_transient(tmp_path)
+    period_na = model.read_states(str(tmp_path))
+    period_bits = model.GAP_BITS + model.WINDOW_BITS
+    assert period_na.size == 4 * period_bits
+    # the first period of each state carries its whole current once the lag is taken out
+    for index, current in enumerate(STATE_NA):
+        assert period_na[index * period_bits] == pytest.approx(current, abs=0.3)
+    means = model.window_means(period_na)
+    for state, current in zip(model.STATES, STATE_NA):
+        assert means[state] == pytest.approx(current, abs=0.02)
+
+
+def test_transient_counts_match_steady_states(tmp_path):
+    write_transient(tmp_path)
+    found = model.sequence_counts(model.read_states(str(tmp_path)))
+    assert found == model.window_counts(dict(zip(model.STATES, STATE_NA)))
+
+
+@pytest.mark.parametrize("broken", ["short", "no_cint", "garbled"])
+def test_transient_rejected(tmp_path, broken):
+    if broken == "short":
+        write_transient(tmp_path, periods=300)
+    elif broken == "no_cint":
+        write_transient(tmp_path, cint=None)
+    else:
+        write_transient(tmp_path, value="nan-ish")
+    with pytest.raises((model.ModelError, measure.MeasureError)):
+        model.read_states(str(tmp_path))
+
+
+def test_transient_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model.read_states(str(tmp_path))
 
 
 # cases of the deck and netlist
