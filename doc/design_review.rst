@@ -44,7 +44,7 @@ Plan review
      - An NMOS mirror sinks the test current, so the differential window reads with the wrong sign.
      - minor
      - A PMOS stage in ``inject`` sources the test current into WE1 and WE2.
-     - open: bist row
+     - bist rows (the differential step reads +14 to +15 ones at every corner)
    * - R7
      - A CMR stuck at zero current passes start-up and even the chain, because the conveyor carries the background.
      - serious
@@ -58,7 +58,7 @@ Plan review
    * - R9
      - With thresholds from the model, the model's verdict is PASS by construction, so agreement can never fail alone.
      - serious
-     - Agreement needs equal verdicts in two runs (as built and with ITEST open) and window counts within 2.
+     - Agreement needs equal verdicts in three runs (as built, with ITEST open, and with the CMR's output stage dead) and every window count within 2. The model predicts the counts from an afe transient through the four test states, with no modulator, comparator, DAC or sequencer in it.
      - ``bist_agreement`` row, which also runs the CMR with its output stage dead
    * - R10
      - A fully-on nfet_g5v0d10v5 switch gets negative thermal noise from the kit, and a NaN voids the noise row.

@@ -62,3 +62,18 @@ Start-up at a crossing with the CMR drawn
 
 CMR margin at the fast, hot, low-supply crossing
    With the CMR extracted, ``make crossings`` gave ``cmr_stability`` 54.7 degrees at 100 pF at fast_hot_low_supply (ff devices, 70 C, AVDD 3.0 V), against 57.0 on the schematic. Three changes were tried, each with the extracted CMR. Tails and folding sinks 1.5 times larger (32 and 33 units) gave 59.0 degrees at ff_hot, but rejection at ff_hot rose from 2.39 to 2.63 nA. At 1.25 times (26 and 27 units) the crossing read 56.7 degrees, and rejection at slow_devices_low_passives 3.31 nA against 3. Compensation capacitors of 3 um a side gave 55.1 degrees at the crossing, and rejection of 3.98 nA there and over 3 nA at ff_hot. None was kept, and the crossing case is listed in ``signoff/pending``.
+
+Production-test model blind to a dead CMR's drift
+   The first production-test model took the SUM current of each test state from afe operating points. In ``signoff sim signoff/sopfscvfront.toml bist`` the verdicts agreed at every corner (PASS, FAIL, FAIL), but with the CMR's output stage dead the common-mode window read 40, 36 and 41 ones at tt, ss_cold and ff_hot against the model's 32. Without the CMR only the conveyor's followers hold the electrodes' common mode, so the 20 nA into each pin charges the 100 pF double layers, and at tt both WE pins were still rising (0.6 to 8 mV above VREF) through the window, while the operating point has them settled at 11.7 mV. The model now runs an afe transient into the integrator fixture with the test switches stepped at the sequencer's state changes, and feeds the period means of SUM to the behavioural modulator. Against the same transistor runs it then read 40, 35 and 41 ones, and every other count within 2.
+
+Production test started with the integrator at its rail
+   With START 1 us after the operating point, the zero window of ``bist`` read 27 ones at tt against the model's 32. At the operating point the clock is stopped and the DAC holds one state, so the integrator sits at its rail, and the modulator needs about 35 us of clock to leave it. The bench now raises START at 40 us. A tester waits for start-up anyway (the tester procedure in the datasheet).
+
+Icarus runs once per ngspice process
+   After the sequencer was placed in the macro as a ``d_cosim`` device, the first chain run gave no value. The deck ran ``op`` and then ``tran``, and the second analysis stopped with "This VVP simulation has already run", because Icarus can run one simulation per process. The chain and overload decks now take their operating-point figures from the first point of the transient. The quiescent currents are the same to 10 digits.
+
+XSPICE devices tighten the truncation bound
+   With any XSPICE device in the circuit, ngspice lowers ``trtol`` to 1 for the whole circuit, which would have undone the chain's ``trtol=15`` and raised its cost per period. Every deck with the macro now sets ``xtrtol`` to its own ``trtol``. Cut to 40 us at tt, the chain then took 56.5 time points and 380 iterations a period, against 56.5 and 379 before the sequencer.
+
+Sequencer testbench missed three slips
+   The first set of bitstreams replayed by ``tests/sequencer/sequencer_tb.sv`` (a good chip, ITEST open, a dead CMR, reset and restart) passed three of eleven single-line slips tried on copies of ``rtl/sequencer.sv``: a window one bit short, the common-mode window taken against the zero window, and a missing upper bound on the differential step. Chips with 16 nA of either sign standing in the CMR's test branch, and windows placed bit by bit at each threshold and one count beyond it, were added. Every slip then failed the bench.

@@ -43,6 +43,11 @@ def main():
     # figures of the model alone
     note("noise enters as seeded samples of the .noise estimate of the continuous-time path")
     say("sndr_db", errors.model_sndr(parameters, frequency, density))
+    with open(os.path.join(folder, "sndr_sweep.csv"), "w") as handle:
+        handle.write("level_dbfs,sndr_db\n")
+        for level, sndr in errors.sndr_sweep(parameters, frequency, density):
+            handle.write(f"{level:g},{sndr:.4f}\n")
+    note("SNDR against input level written to sndr_sweep.csv")
     margin, full_scale, integrator, mean, case = errors.overload_margin(parameters)
     note(f"overload margin set by {case}")
     say("overload_full_scale_pct", full_scale)

@@ -13,6 +13,7 @@ MISMATCH = 0.10
 FARADAIC_NA = 10.0
 BAND_HZ = 5e3
 DBFS = -2.0
+SWEEP_DBFS = (-60.0, -50.0, -40.0, -30.0, -20.0, -10.0, -6.0, -4.0, -2.0, -1.0, 0.0)
 DEM_HALF_PERIODS = 32
 WINDOW_BITS = 256
 SIGNAL_GUARD_BINS = 3
@@ -122,14 +123,20 @@ def sndr_db(bits, signal_index, band_hz=BAND_HZ):
     return 10 * math.log10(signal / rest)
 
 
-def model_sndr(parameters, frequency, density, count=2 ** 16, seed=1):
+def model_sndr(parameters, frequency, density, count=2 ** 16, seed=1, level_dbfs=DBFS):
     index = signal_bin(count)
-    amplitude = FULL_SCALE_NA * 10 ** (DBFS / 20)
+    amplitude = FULL_SCALE_NA * 10 ** (level_dbfs / 20)
     sine = amplitude * np.sin(2 * np.pi * index * np.arange(count) / count)
     noise = noise_samples_na(frequency, density, count, seed)
     current = sum_current_na(parameters, sine + noise, 0.0)
     bits, _ = run_modulator(parameters, current)
     return sndr_db(bits, index)
+
+
+def sndr_sweep(parameters, frequency, density, levels_dbfs=SWEEP_DBFS):
+    """SNDR at each input level, with the same noise record."""
+    return [(level, model_sndr(parameters, frequency, density, level_dbfs=level))
+            for level in levels_dbfs]
 
 
 # overload with mismatched electrodes

@@ -56,6 +56,17 @@ def test_sndr_falls_with_white_noise_of_known_level():
     assert sndr == pytest.approx(expected, abs=1.5)
 
 
+def test_sndr_sweep_follows_the_level_under_white_noise():
+    print("SNDR sweep against 1 nArms of white noise in the band")
+    frequency = np.logspace(0, 4, 81)
+    density = np.full(frequency.size, 1e-9 / math.sqrt(1e4 - 1))
+    sweep = dict(errors.sndr_sweep(ideal_parameters(), frequency, density, levels_dbfs=(-40.0, -20.0)))
+    # noise-limited, so 20 dB more signal gives 20 dB more SNDR
+    assert sweep[-20.0] - sweep[-40.0] == pytest.approx(20.0, abs=1.5)
+    expected = 20 * math.log10(50 * 10 ** (-20 / 20) / math.sqrt(2) / 0.707)
+    assert sweep[-20.0] == pytest.approx(expected, abs=1.5)
+
+
 def test_noise_samples_have_the_density_they_were_given():
     print("seeded noise samples against their density")
     frequency = np.logspace(0, 4, 81)
