@@ -90,12 +90,36 @@ The faradaic current reaches WE1 through the electrode's Rs Cdl pole (50 us for 
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from ngspice on the transistors (with the rejection amplifier extracted from its layout and every other block from its schematic with estimated wire loads), from the error model, from the sequencer's RTL in Icarus, or from the sequencer's routed layout, as the last column says. The margin is the distance to the nearer limit, in the row's unit. A stretch row gates nothing.
+
+.. include:: results.rst
+
+RESULTS_NOTES
 
 Curves
 ------
 
-CURVES
+The curves below are drawn by ``scripts/datasheet_plots.py`` (``make datasheet_plots``) from the run folders of the same sign-off run as the results table.
+
+.. figure:: datasheet/noise_spectrum.png
+
+   Input-referred current noise density at ss_cold, the worst corner, at rest and with the background of either ramp (.noise estimate of the continuous-time path, 1 nF per input). The dotted line is the 5 kHz band edge.
+
+.. figure:: datasheet/rejection.png
+
+   Background residual of each of the 20 mismatch samples at every corner, against the limits of plus and minus 3 nA for mean and 3 sigma.
+
+.. figure:: datasheet/chain_readings.png
+
+   Reading less ideal of every chain window (+10 and -10 nA on either ramp, 256 bits), against the 1.5 nA limit.
+
+.. figure:: datasheet/model_sndr.png
+
+   The model's SNDR in 5 kHz against the level of a sine input at tt, with the noise of the .noise spectrum added as seeded samples.
+
+.. figure:: cmr_layout.png
+
+   Layout of the rejection amplifier's core (411 x 640 um), drawn by ``layout/cmr.tcl``.
 
 Error model
 -----------
@@ -156,7 +180,7 @@ and the background rises from rest as :math:`C_{dl}\,\mathrm{d}V/\mathrm{d}t\,(1
      - DAC source and sink levels
      - the DAC bench, operating points
    * - :math:`\sigma_{DAC}`
-     - spread of the DAC offset, half of source less sink
+     - spread of one DAC side: the offset (half of source less sink) and the full scale (their mean) in quadrature
      - the DAC bench over 20 mismatch samples with fixed seeds
    * - :math:`Q_{SW}`
      - charge that each change of the DAC state adds
@@ -255,7 +279,7 @@ Every overload margin is set by full scale: 40.1 nA reaches SUM against a DAC si
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
 
-The model runs nominal devices, as the chain bench does, except for the DAC offset spread in the overload margin. It does not see the bitstream's changes in mid-period that the chain bench counts as ``bs_glitches``. The spread of the DAC's full scale, which the bias mirror of ``bias_mod`` sets, is printed from the same mismatch run as ``param_dac_level_sigma_na`` but is not in the overload figure.
+The model runs nominal devices, as the chain bench does, except for the DAC's spread in the overload margin. There each DAC side is taken 3 sigma short, with the sigma of the offset (half of source less sink) and of the full scale (their mean, which the bias mirror of ``bias_mod`` sets) from the same 20-sample mismatch run, added in quadrature. The model does not see the bitstream's changes in mid-period that the chain bench counts as ``bs_glitches``.
 
 Production test
 ---------------
@@ -283,7 +307,28 @@ The production test checks the whole signal path with currents made on the chip,
 
 Each window follows a settling gap of 32 periods. PASS is asserted with DONE when the differential step lies from DIFF_MIN to DIFF_MAX ones and the common-mode step from CM_MIN to CM_MAX ones.
 
-THRESHOLDS
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter of ``sequencer``
+     - Value
+     - Unit
+   * - GAP_BITS
+     - 32
+     - periods
+   * - WINDOW_BITS
+     - 64
+     - periods
+   * - DIFF_MIN, DIFF_MAX
+     - 7, 22
+     - ones
+   * - CM_MIN, CM_MAX
+     - -21, -7
+     - ones
+
+The thresholds come from the model's prediction of the four windows at every corner. Each bound lies at least 6 ones from the model's step of a good chip, and at least 7 ones from the step of a chip with ITEST open or with no CMR output current. One one is 1.56 nA in a 64-bit window.
+
+MODEL_STEPS
 
 Tester procedure
 ~~~~~~~~~~~~~~~~
@@ -298,3 +343,48 @@ Tester procedure
 8. Read PASS while DONE is high. PASS high means the chip passed.
 
 The test takes about 0.8 ms from power-up, of which 0.3 ms is the sequence itself. DONE and PASS stay valid until the next START or RST_N. Hold RST_N low or START low in normal operation, so that every test switch stays open.
+
+Verification of the production test
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``bist`` bench runs the whole macro on transistors, with the CMR extracted and the sequencer's RTL in a ``d_cosim`` instance under Icarus Verilog (``spice/sequencer.spice``, each output through a kit buffer), 100 pF per electrode and no scan. It runs three cases at every corner: as built, with ITEST open (the bench's source and its 100 Mohm taken out), and with the CMR's output stage dead (the sources of its six output devices cut from their degeneration nodes). RST_N is released at once and START rises after 40 us, because the operating point leaves the integrator at its rail. The model predicts the same three cases from an afe transient through the four test states (``model/production_test.py``), with no modulator, comparator, DAC or sequencer in it, and feeds the period means of SUM to the behavioural modulator. ``bist.agree`` is 1 only when the verdicts are PASS, FAIL and FAIL on both sides and every window count lies within 2 of the model's.
+
+BIST_TABLE
+
+The sequencer's own testbench (``tests/sequencer/sequencer_tb.sv``, Icarus) replays bitstreams that ``model/bitstreams.py`` writes with the behavioural modulator (``make bitstreams``), and checks every output in every period and every verdict:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scenario
+     - Chip or stimulus
+     - Verdicts
+   * - good
+     - 0 nA, +20 nA, +3 nA standing, 3 - 20 nA, run twice
+     - PASS, PASS
+   * - itest_open
+     - no test current in any window
+     - FAIL
+   * - dead_cmr
+     - common mode equal to its reference
+     - FAIL
+   * - diff_reversed, cmr_reversed
+     - a test current of the wrong sign
+     - FAIL
+   * - standing_high, standing_low
+     - +16 or -16 nA standing in the CMR's test branch
+     - PASS
+   * - reset_mid_test
+     - reset in the differential window, then a new test
+     - PASS
+   * - restart_mid_test
+     - START again in the common-mode window
+     - PASS
+   * - bounds_low, bounds_high
+     - placed bits at each threshold, with ones on the edges of the windows
+     - PASS
+   * - below_diff_min, above_diff_max, above_cm_max, below_cm_min
+     - placed bits one count beyond each threshold
+     - FAIL
+
+The reset test (``tests/sequencer/sequencer_reset.sv``) asserts RST_N with CLK, START and BS unknown, runs whole tests, one with START high as reset is released, and counts every unknown output. ``flow/run.sh`` takes the sequencer through the stock OpenROAD flow on sky130hd (``build/flow/``), repairing the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 0.1 ns hold margin and a 5% derate, then times each corner alone on the routed layout. The kit has no fast Liberty file at 1.98 V, so the flow uses the nearest, 1.95 V. Its slow corner (100 C, 1.60 V) is harsher than the specification's 70 C and 1.62 V.

@@ -155,9 +155,12 @@ def overload_margin(parameters, count=4096, settle=256):
                 current = sum_current_na(parameters, pin, common)
                 mean = float(np.mean(current))
 
-                # the DAC side that must balance the input, at 3 sigma of its offset
+                # the DAC side that must balance the input, at 3 sigma of its own spread
+                # Each side moves with the offset (half of source less sink) and with the full
+                # scale that the bias mirror sets, taken as uncorrelated.
                 capacity = (parameters["dac_sink_na"] if mean >= 0 else parameters["dac_source_na"])
-                capacity -= 3 * parameters["dac_offset_sigma_na"]
+                capacity -= 3 * math.hypot(parameters["dac_offset_sigma_na"],
+                                           parameters["dac_level_sigma_na"])
                 full_scale = 100 * (capacity - abs(mean)) / FULL_SCALE_NA
 
                 _, charges = run_modulator(parameters, current, clip=False)

@@ -21,7 +21,8 @@ def ideal_parameters(**changes):
     """A lossless front end and modulator, in the units the block simulations give."""
     values = {"conveyor_gain": 1.0, "offset_na": 0.0, "pump_na": 0.0, "dem_residue_na": 0.0,
               "split_up": 0.0, "split_down": 0.0, "zin_ohm": 2e3, "dac_source_na": 50.0,
-              "dac_sink_na": 50.0, "dac_offset_sigma_na": 0.0, "dac_switch_na": 0.0,
+              "dac_sink_na": 50.0, "dac_offset_sigma_na": 0.0, "dac_level_sigma_na": 0.0,
+              "dac_switch_na": 0.0,
               "sum_conductance_ns": 0.0, "cint_pf": 1.0, "ota_gain": 1e4, "vcm_mod_v": 0.9,
               "swing_low_v": 0.1, "swing_high_v": 1.7}
     values.update(changes)
@@ -172,6 +173,14 @@ def test_overload_picks_the_worse_ramp_in_either_order(split_up, split_down, ram
 
 def test_overload_counts_the_dac_offset_spread():
     margin = errors.overload_margin(ideal_parameters(dac_offset_sigma_na=1.0))[0]
+    assert margin == pytest.approx(100 * (50 - 3 - 40) / 50)
+
+
+@pytest.mark.parametrize("offset, level", [(0.6, 0.8), (0.8, 0.6)])
+def test_overload_counts_the_full_scale_spread(offset, level):
+    # 3 sigma of 0.6 and 0.8 nA taken together is 3 nA, in either order
+    margin = errors.overload_margin(ideal_parameters(dac_offset_sigma_na=offset,
+                                                     dac_level_sigma_na=level))[0]
     assert margin == pytest.approx(100 * (50 - 3 - 40) / 50)
 
 
