@@ -83,7 +83,7 @@ The input current is the current into WE1 from its electrode less the current in
 
    I = (2 ones / N - 1) x 50 nA
 
-and full scale is +-50 nA. A window of 256 bits (200 us) has a quantization step of 0.39 nA. The conveyor's mirrors swap their devices at CLK/64 (dynamic element matching), and a window of a multiple of 256 bits holds whole swap periods, so mirror errors cancel in it.
+and full scale is +-50 nA. The full scale is untrimmed, and it varies from part to part with the DAC's bias mirror in ``bias_mod`` (DAC_LEVEL_SIGMA), which scales every reading by the same factor. If your application needs better gain accuracy, calibrate it once with a known current. A window of 256 bits (200 us) has a quantization step of 0.39 nA. The conveyor's mirrors swap their devices at CLK/64 (dynamic element matching), and a window of a multiple of 256 bits holds whole swap periods, so mirror errors cancel in it.
 
 The faradaic current reaches WE1 through the electrode's Rs Cdl pole (50 us for 50 kohm and 1 nF). A reading of a step is therefore settled after about 250 us.
 

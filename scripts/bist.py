@@ -159,7 +159,7 @@ def main():
             netlist_text = handle.read()
         thresholds = model.read_thresholds()
 
-        # predict every case from afe operating points
+        # predict every case from afe transients
         before = children_cpu()
         prediction = model.predict(folder, header, netlist_text, thresholds)
         model_cpu = children_cpu() - before

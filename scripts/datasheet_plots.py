@@ -65,7 +65,10 @@ def chain_readings(results):
         keys = [key for key in figures if key.startswith("reading_")]
         if len(keys) != 1 or "error_na" not in figures:
             raise measure.MeasureError(f"chain run {name} lacks its reading")
-        sign = -1.0 if "sign=-1" in name else 1.0
+        match = re.search(r"sign_(-?1)_", name)
+        if not match:
+            raise measure.MeasureError(f"chain run {name} names no sign")
+        sign = float(match.group(1))
         readings.append((name, 10.0 * sign, figures[keys[0]]))
     return readings
 

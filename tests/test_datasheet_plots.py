@@ -20,8 +20,8 @@ def test_rejection_samples_by_corner():
 def test_chain_readings_carry_sign():
     readings = {name: (ideal, value)
                 for name, ideal, value in datasheet_plots.chain_readings(os.path.join(CASES, "good"))}
-    assert readings["tt_sign=-1_slope=1"] == (-10.0, -9.5)
-    assert readings["tt_sign=1_slope=1"] == (10.0, 10.25)
+    assert readings["tt_sign_-1_slope_1"] == (-10.0, -9.5)
+    assert readings["tt_sign_1_slope_1"] == (10.0, 10.25)
 
 
 def test_garbled_figure_fails():
