@@ -126,3 +126,5 @@ Each cell gives the worst figure of the row at that corner. Rows with mismatch g
 One row misses at one crossing. At fast_hot_low_supply the CMR's phase margin with 100 pF electrodes is 54.7 degrees against 55 (57.0 on the schematic in the run of 2026-12-20). The changes tried are in the failure note "CMR margin at the fast, hot, low-supply crossing", and the case is listed in ``signoff/pending``. The start-up at ff devices with high passives, which read 496.9 us on the schematic and 505.8 us with the CMR first extracted, now settles in 338.3 us, because VREF's divider was halved (failure note "Start-up at a crossing with the CMR drawn"). Every other row is met at every crossing.
 
 The chain windows at the crossings were run with trapezoidal integration at ``trtol=15``, as in CI. Their conveyor currents by charge balance were 10.36, 9.92, 10.53 and 9.86 nA for the +10 nA input, and the bitstream changed in mid-period 7, 1, 4 and 1 times.
+
+After the sequencer was placed in the macro (its RTL in a ``d_cosim`` instance, driving the test switches), the start-up bench alone was run again at the four crossings on 2026-12-21, at commit a6dd21a, with ``signoff sim crossings/crossings.toml startup --corner ... -j 2``. The worst settling times were 265.3, 270.2, 246.1 and 338.3 us, within 0.1 us of the table above. The other benches were not run again at the crossings.
