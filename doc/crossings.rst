@@ -127,4 +127,4 @@ One row misses at one crossing. At fast_hot_low_supply the CMR's phase margin wi
 
 The chain windows at the crossings were run with trapezoidal integration at ``trtol=15``, as in CI. Their conveyor currents by charge balance were 10.36, 9.92, 10.53 and 9.86 nA for the +10 nA input, and the bitstream changed in mid-period 7, 1, 4 and 1 times.
 
-After the sequencer was placed in the macro (its RTL in a ``d_cosim`` instance, driving the test switches), the start-up bench alone was run again at the four crossings on 2026-12-21, at commit a6dd21a, with ``signoff sim crossings/crossings.toml startup --corner ... -j 2``. The worst settling times were 265.3, 270.2, 246.1 and 338.3 us, within 0.1 us of the table above. The other benches were not run again at the crossings.
+After the sequencer was placed in the macro (its RTL in a ``d_cosim`` instance, driving the test switches), the start-up bench alone was run again at the four crossings on 2026-12-21, at commit 0ec8f4d, with ``signoff sim crossings/crossings.toml startup --corner ... -j 2``. The worst settling times were 265.3, 270.2, 246.1 and 338.3 us, within 0.1 us of the table above. The other benches were not run again at the crossings.
