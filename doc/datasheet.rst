@@ -326,9 +326,53 @@ Each window follows a settling gap of 32 periods. PASS is asserted with DONE whe
      - -21, -7
      - ones
 
-The thresholds come from the model's prediction of the four windows at every corner. Each bound lies at least 6 ones from the model's step of a good chip, and at least 7 ones from the step of a chip with ITEST open or with no CMR output current. One one is 1.56 nA in a 64-bit window.
+The thresholds come from the model's prediction of the four windows at every corner. Each bound lies at least 6 ones from the model's step of a good chip. A chip with ITEST open has a differential step of 0, 7 ones below DIFF_MIN, and a chip whose CMR gives no output current has a common-mode step of +3 to +8, at least 10 ones above CM_MAX. One one is 1.56 nA in a 64-bit window.
 
-MODEL_STEPS
+The model's steps at every corner, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Case
+     - Differential step
+     - Common-mode step
+   * - tt
+     - as built
+     - +15
+     - -14
+   * - tt
+     - ITEST open
+     - +0
+     - +0
+   * - tt
+     - CMR output stage dead
+     - +15
+     - +8
+   * - ss_cold
+     - as built
+     - +14
+     - -13
+   * - ss_cold
+     - ITEST open
+     - +0
+     - -1
+   * - ss_cold
+     - CMR output stage dead
+     - +14
+     - +3
+   * - ff_hot
+     - as built
+     - +14
+     - -15
+   * - ff_hot
+     - ITEST open
+     - +0
+     - +0
+   * - ff_hot
+     - CMR output stage dead
+     - +14
+     - +8
 
 Tester procedure
 ~~~~~~~~~~~~~~~~
@@ -349,7 +393,81 @@ Verification of the production test
 
 The ``bist`` bench runs the whole macro on transistors, with the CMR extracted and the sequencer's RTL in a ``d_cosim`` instance under Icarus Verilog (``spice/sequencer.spice``, each output through a kit buffer), 100 pF per electrode and no scan. It runs three cases at every corner: as built, with ITEST open (the bench's source and its 100 Mohm taken out), and with the CMR's output stage dead (the sources of its six output devices cut from their degeneration nodes). RST_N is released at once and START rises after 40 us, because the operating point leaves the integrator at its rail. The model predicts the same three cases from an afe transient through the four test states (``model/production_test.py``), with no modulator, comparator, DAC or sequencer in it, and feeds the period means of SUM to the behavioural modulator. ``bist.agree`` is 1 only when the verdicts are PASS, FAIL and FAIL on both sides and every window count lies within 2 of the model's.
 
-BIST_TABLE
+The table gives the window counts of the transistor runs in the sign-off run named with the results table, with the model's in parentheses where they differ. Every verdict equals the model's, and no count differs by more than 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Case
+     - Zero
+     - Differential
+     - Common-mode reference
+     - Common mode
+     - Verdict
+   * - tt
+     - as built
+     - 31 (32)
+     - 47
+     - 34 (33)
+     - 19
+     - PASS
+   * - tt
+     - ITEST open
+     - 31 (32)
+     - 32
+     - 33
+     - 33
+     - FAIL
+   * - tt
+     - CMR output stage dead
+     - 32
+     - 47
+     - 33 (32)
+     - 40
+     - FAIL
+   * - ss_cold
+     - as built
+     - 33 (32)
+     - 47 (46)
+     - 32
+     - 19
+     - PASS
+   * - ss_cold
+     - ITEST open
+     - 32
+     - 31 (32)
+     - 33
+     - 33 (32)
+     - FAIL
+   * - ss_cold
+     - CMR output stage dead
+     - 32
+     - 46
+     - 32
+     - 36 (35)
+     - FAIL
+   * - ff_hot
+     - as built
+     - 32
+     - 47 (46)
+     - 32 (34)
+     - 19
+     - PASS
+   * - ff_hot
+     - ITEST open
+     - 32
+     - 32
+     - 33 (34)
+     - 33 (34)
+     - FAIL
+   * - ff_hot
+     - CMR output stage dead
+     - 32
+     - 46
+     - 32 (33)
+     - 41
+     - FAIL
 
 The sequencer's own testbench (``tests/sequencer/sequencer_tb.sv``, Icarus) replays bitstreams that ``model/bitstreams.py`` writes with the behavioural modulator (``make bitstreams``), and checks every output in every period and every verdict:
 
