@@ -116,4 +116,4 @@ The sequencer runs in every deck of the macro, in a ``d_cosim`` instance with br
 
 ngspice lowers ``trtol`` to 1 for the whole circuit once it holds an XSPICE device, which would undo the chain's looser bound, so every deck of the macro sets ``xtrtol`` to its own ``trtol``.
 
-The ``bist`` bench runs the model's operating points and three transients of about 440 periods at each corner, two transients at a time. With other simulations on the machine, a transient took 581 to 661 s at tt (1.3 to 1.5 s a period), 486 to 518 s at ss_cold and 385 to 431 s at ff_hot, and the operating points 28 to 38 s. The bench costs about 78 CPU minutes over the three corners, and 14 to 21 minutes of wall time a corner.
+The ``bist`` bench runs the model's three afe transients (about 55 s in all) and then the three transients of the whole macro of about 440 periods each at a corner, all three at once. In the sign-off run of commit efe8323, with every core busy, a transient took 758 to 773 s at tt (1.7 s a period), 709 to 751 s at ss_cold and 595 to 601 s at ff_hot, so the bench costs about 105 CPU minutes over the three corners. The error model's bench adds its own transistor window of 579 periods at each corner (730 to 914 s) and about 80 s of block simulations, and its planted fault runs it again at every corner. The sign-off of sopfscvfront then took 61.5 minutes of wall time on 8 cores before the planted faults, against CI's aim of 30 minutes, and the case stands in ``signoff/pending``. The longest benches are listed first in the configuration, so that the short ones fill the cores at the end.

@@ -83,7 +83,7 @@ The input current is the current into WE1 from its electrode less the current in
 
    I = (2 ones / N - 1) x 50 nA
 
-and full scale is +-50 nA. The full scale is untrimmed, and it varies from part to part with the DAC's bias mirror in ``bias_mod`` (DAC_LEVEL_SIGMA), which scales every reading by the same factor. If your application needs better gain accuracy, calibrate it once with a known current. A window of 256 bits (200 us) has a quantization step of 0.39 nA. The conveyor's mirrors swap their devices at CLK/64 (dynamic element matching), and a window of a multiple of 256 bits holds whole swap periods, so mirror errors cancel in it.
+and full scale is +-50 nA. The full scale is untrimmed, and it varies from part to part with the DAC's bias mirror in ``bias_mod``: 2.4 to 2.8 nA sigma (about 5.5%) over the model bench's 20 mismatch samples at the three corners, which scales every reading by the same factor. If your application needs better gain accuracy, calibrate it once with a known current. A window of 256 bits (200 us) has a quantization step of 0.39 nA. The conveyor's mirrors swap their devices at CLK/64 (dynamic element matching), and a window of a multiple of 256 bits holds whole swap periods, so mirror errors cancel in it.
 
 The faradaic current reaches WE1 through the electrode's Rs Cdl pole (50 us for 50 kohm and 1 nF). A reading of a step is therefore settled after about 250 us.
 
@@ -94,7 +94,13 @@ Every figure below comes from ngspice on the transistors (with the rejection amp
 
 .. include:: results.rst
 
-RESULTS_NOTES
+Notes on the table:
+
+- The rejection stretch row (55 dB) is missed, at 2.39 nA against 0.53 nA. It gates nothing.
+- The worst chain reading, 1.02 nA at ss_cold for -10 nA on the up-ramp, is one window of 256 bits. The conveyor's output current over that window, by charge balance on Cint, was -9.54 nA, so 0.46 nA of the error is the front end's and the rest is the window's quantization. The bitstream changed in mid-period twice in that run, a simulator effect described in the design failures (``doc/failures.rst``). Before the sequencer was placed in the macro the same window read 0.63 nA off.
+- The CMR's phase margin keeps 0.9 degrees at ff_hot with 100 pF electrodes. The rejection amplifier alone, without the conveyor's input networks, reads 51.9 degrees there (``signoff/cmr.toml``, listed in ``signoff/pending``).
+- The sequencer's rows are judged at one corner, because the RTL bench and the reset test see no process, and the flow times its own slow and fast Liberty corners.
+- bist_pass and bist_agreement hold at every corner. The window counts are given under Production test.
 
 Curves
 ------
