@@ -116,4 +116,4 @@ The sequencer runs in every deck of the macro, in a ``d_cosim`` instance with br
 
 ngspice lowers ``trtol`` to 1 for the whole circuit once it holds an XSPICE device, which would undo the chain's looser bound, so every deck of the macro sets ``xtrtol`` to its own ``trtol``.
 
-The ``bist`` bench runs the model's three afe transients (about 55 s in all) and then the three transients of the whole macro of about 440 periods each at a corner, all three at once. In the sign-off run of commit efe8323, with every core busy, a transient took 758 to 773 s at tt (1.7 s a period), 709 to 751 s at ss_cold and 595 to 601 s at ff_hot, so the bench costs about 105 CPU minutes over the three corners. The error model's bench adds its own transistor window of 579 periods at each corner (730 to 914 s) and about 80 s of block simulations, and its planted fault runs it again at every corner. The sign-off of sopfscvfront then took 61.5 minutes of wall time on 8 cores before the planted faults, against CI's aim of 30 minutes, and the case stands in ``signoff/pending``. The longest benches are listed first in the configuration, so that the short ones fill the cores at the end.
+The ``bist`` bench runs the model's three afe transients (about 55 s in all) and then the three transients of the whole macro of about 440 periods each at a corner, all three at once. In the sign-off run of commit efe8323, with every core busy, a transient took 758 to 773 s at tt (1.7 s a period), 709 to 751 s at ss_cold and 595 to 601 s at ff_hot, so the bench costs about 105 CPU minutes over the three corners. The error model's bench adds its own transistor window of 579 periods at each corner (730 to 914 s) and about 80 s of block simulations, and its planted fault runs it again at every corner. The sign-off of sopfscvfront then took 61.5 minutes of wall time on 8 cores before the planted faults, against CI's aim of 30 minutes, and the case stands in ``signoff/pending``. In that run the model and bist benches started about 35 minutes in, after the chain, rejection, loop and start-up runs, and listing them first in the configuration did not change that order, so their long transistor runs end the sign-off.

@@ -97,8 +97,8 @@ Every figure below comes from ngspice on the transistors (with the rejection amp
 Notes on the table:
 
 - The rejection stretch row (55 dB) is missed, at 2.39 nA against 0.53 nA. It gates nothing.
-- The worst chain reading, 1.02 nA at ss_cold for -10 nA on the up-ramp, is one window of 256 bits. The conveyor's output current over that window, by charge balance on Cint, was -9.54 nA, so 0.46 nA of the error is the front end's and the rest is the window's quantization. The bitstream changed in mid-period twice in that run, a simulator effect described in the design failures (``doc/failures.rst``). Before the sequencer was placed in the macro the same window read 0.63 nA off.
-- The CMR's phase margin keeps 0.9 degrees at ff_hot with 100 pF electrodes. The rejection amplifier alone, without the conveyor's input networks, reads 51.9 degrees there (``signoff/cmr.toml``, listed in ``signoff/pending``).
+- The worst chain reading, 1.02 nA at ss_cold for -10 nA on the up-ramp, is one window of 256 bits. The conveyor's output current over that window, by charge balance on Cint, was -9.54 nA, so 0.46 nA of the error is the front end's. The rest comes from the window's quantization and from two changes of the bitstream in mid-period in that run, which the design failures (``doc/failures.rst``) describe. Before the sequencer was placed in the macro the same window read 0.63 nA off.
+- The CMR's phase margin in the whole front end is 55.9 degrees at ff_hot with 100 pF electrodes, 0.9 degrees above its limit. The rejection amplifier alone, without the conveyor's input networks, reads 51.9 degrees there (``signoff/cmr.toml``, listed in ``signoff/pending``).
 - The sequencer's rows are judged at one corner, because the RTL bench and the reset test see no process, and the flow times its own slow and fast Liberty corners.
 - bist_pass and bist_agreement hold at every corner. The window counts are given under Production test.
 
@@ -239,10 +239,10 @@ A single 256-bit window can read up to 0.47 nA off from quantization alone. Both
 
 On the transistors, :math:`\Delta V_{INT}` is read from the chain bench's waveforms. In the model it is :math:`-\Delta q\,T/C_{int}`. Both assume a 50 nA DAC on either side, so the model's prediction carries the DAC's real levels in the same way as the circuit does. The window opens at the first decision 250 us after the scan starts, with the periods of the model counted from the transistor run's first clock edge.
 
-Results
-~~~~~~~
+Figures at the corners
+~~~~~~~~~~~~~~~~~~~~~~
 
-These figures come from ``signoff sim signoff/sopfscvfront.toml model`` at each corner, with the rejection amplifier extracted and every other block from its schematic. The window's CPU time is that of one ngspice run on a machine shared with other simulations.
+These figures come from the ``model`` bench in the sign-off run named with the results table, with the rejection amplifier extracted and every other block from its schematic. CPU times are those of single ngspice runs on a machine with every core busy.
 
 .. list-table::
    :header-rows: 1
@@ -256,31 +256,31 @@ These figures come from ``signoff sim signoff/sopfscvfront.toml model`` at each 
      - 47.89
      - 48.85
    * - ``model.overload_margin_pct``
-     - 19.85
-     - 19.49
-     - 20.26
+     - 5.03
+     - 3.74
+     - 6.87
    * - ``model.agreement_na``
-     - 0.039
-     - 0.003
-     - 0.115
+     - 0.202
+     - 0.019
+     - 0.112
    * - transistor window, corrected reading (nA)
-     - 10.159
-     - 10.221
-     - 9.913
+     - 9.917
+     - 10.205
+     - 9.916
    * - model, corrected reading (nA)
      - 10.120
      - 10.224
      - 10.028
    * - CPU of the block simulations (s)
-     - 70
-     - 79
-     - 76
+     - 77
+     - 77
+     - 69
    * - CPU of the transistor window (s)
-     - 671
-     - 760
-     - 573
+     - 1080
+     - 914
+     - 731
 
-Every overload margin is set by full scale: 40.1 nA reaches SUM against a DAC side of about 50.5 nA less 3 sigma of its offset, while the integrator keeps about 90% of its range. The planted fault ``cc_core_output_mirror_short`` (MPO1 drawn 10 um long) gives 23.5 dB and -14.5% of full-scale headroom at tt, while the model still agrees with the transistors within 0.07 nA.
+Every overload margin is set by full scale. About 40.1 nA reaches SUM, against a DAC side of about 50.5 nA less 3 sigma of its spread (7.2 to 8.4 nA, nearly all of it the full scale), while the integrator keeps about 90% of its range.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
@@ -349,8 +349,8 @@ The model's steps at every corner, from the same run:
      - -14
    * - tt
      - ITEST open
-     - +0
-     - +0
+     - 0
+     - 0
    * - tt
      - CMR output stage dead
      - +15
@@ -361,7 +361,7 @@ The model's steps at every corner, from the same run:
      - -13
    * - ss_cold
      - ITEST open
-     - +0
+     - 0
      - -1
    * - ss_cold
      - CMR output stage dead
@@ -373,8 +373,8 @@ The model's steps at every corner, from the same run:
      - -15
    * - ff_hot
      - ITEST open
-     - +0
-     - +0
+     - 0
+     - 0
    * - ff_hot
      - CMR output stage dead
      - +14

@@ -215,6 +215,41 @@ Review of the revised plan
      - X1 in both, as built.
      - chain row
 
+Cases met while building the production test
+---------------------------------------------
+
+These cases were not found by a review. They came up in the simulations of the production test and the error model, and are kept here with the review's cases because each needs a run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Thresholds set on the simulated instance of the sequencer would differ from the parameter defaults that the flow hardens, so the chip on silicon would test against other limits than the one simulated.
+     - serious
+     - The thresholds are the sequencer's own parameter defaults. Neither the co-simulation wrapper nor the macro overrides them, and the model and the testbench's bitstreams read the same values.
+     - bist rows, sequencer_bench row, flow rows
+   * - T2
+     - A prediction from afe operating points missed the common-mode window of a chip with a dead CMR output stage by 4 to 9 ones, because the electrodes' common mode still drifts through that window.
+     - serious
+     - The model runs an afe transient with the test switches stepped at the sequencer's state changes.
+     - bist_agreement row at every corner
+   * - T3
+     - An ITEST-open case that keeps the bench's 100 Mohm from AVDD still passes about 23 nA into ITEST, and its differential step read 2 ones.
+     - minor
+     - The ITEST-open case removes the bench's source and its resistor.
+     - bist_agreement row
+   * - T4
+     - With AVDD up and DVDD still off, the level shifters' outputs are undetermined. In a start-up run with DVDD 1 ms late, S2 sat at AVDD before DVDD rose, so a 20 nA test current can flow into WE2 during that part of power-up.
+     - minor
+     - None. The current stops once DVDD is up with the sequencer in reset, and start-up settles within its limit in both supply orders.
+     - startup row (lag of -1 ms and +1 ms)
+
 Rows of the project's own
 -------------------------
 
