@@ -77,3 +77,6 @@ XSPICE devices tighten the truncation bound
 
 Sequencer testbench missed three slips
    The first set of bitstreams replayed by ``tests/sequencer/sequencer_tb.sv`` (a good chip, ITEST open, a dead CMR, reset and restart) passed three of eleven single-line slips tried on copies of ``rtl/sequencer.sv``: a window one bit short, the common-mode window taken against the zero window, and a missing upper bound on the differential step. Chips with 16 nA of either sign standing in the CMR's test branch, and windows placed bit by bit at each threshold and one count beyond it, were added. Every slip then failed the bench.
+
+Model window without its sequencer, and a hang
+   The error model's bench builds its transistor window from ``benches/chain.sp``, which includes ``spice/sequencer.spice``. Only signoff's own runs fill in ``$ROOT`` in the ``d_cosim`` path, so in the model's decks ngspice could not open the compiled sequencer ("Unable to open input file"). In the run of commit efe8323 each window went on with the sequencer not loaded, and the log check did not look for that message. In the clean-clone CI run of commit 811bc79, the tt window instead stopped with both of its threads waiting on each other, 11 s of CPU in 45 minutes, so the model bench ran out of its time at tt. The model's decks now give each included file that names ``$ROOT`` a copy in the run folder, pointing at a link to the compiled sequencer, as the bist bench does, and the log check fails a run on "unable to open".

@@ -9,7 +9,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # ngspice reports that void a run, matched case-insensitively in its log
 LOG_FAILURES = ("error", "fatal", "aborted", "singular matrix", "timestep too small",
-                "transient op", "no such vector", "unknown parameter", "could not find")
+                "transient op", "no such vector", "unknown parameter", "could not find",
+                "unable to open")
 
 
 class SimulationError(RuntimeError):
@@ -90,6 +91,43 @@ def absolute_include(line):
     return match.group(1) + os.path.join(ROOT, match.group(2)) + match.group(3)
 
 
+def localise_cosim(deck, folder):
+    """Give each included file that names $ROOT a copy in the run folder.
+
+    Only signoff's own runs fill in $ROOT. The copy points d_cosim at a link in the run
+    folder, with a lower-case name, because ngspice lowers the case of the path.
+    """
+    def replace_root(match):
+        target = os.path.join(ROOT, match.group(2))
+        if not os.path.exists(target):
+            raise SimulationError(f"{target} is missing; run make cosim")
+        name = os.path.basename(target).lower()
+        link = os.path.join(folder, name)
+        if os.path.lexists(link):
+            os.remove(link)
+        os.symlink(target, link)
+        return f'{match.group(1)}./{name}"'
+
+    def replace_include(match):
+        path = match.group(2)
+        try:
+            with open(path) as handle:
+                text = handle.read()
+        except OSError:
+            return match.group(0)
+        if "$ROOT" not in text:
+            return match.group(0)
+        local = os.path.join(folder, os.path.basename(path))
+        text = re.sub(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)"', replace_root, text)
+        if "$ROOT" in text:
+            raise SimulationError(f"{path} names $ROOT outside a d_cosim path")
+        with open(local, "w") as handle:
+            handle.write(text)
+        return match.group(1) + local + match.group(3)
+
+    return re.sub(r"(?im)^(\s*\.include\s+)(\S+)(.*)$", replace_include, deck)
+
+
 def mismatch_header(header, seed):
     """A copy of the corner's header with device mismatch on and its own seed."""
     with open(header) as handle:
@@ -114,8 +152,9 @@ class Runner:
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
         deck = os.path.join(folder, "run.sp")
+        text = localise_cosim(bench.text(header or self.header, self.netlist, control), folder)
         with open(deck, "w") as handle:
-            handle.write(bench.text(header or self.header, self.netlist, control))
+            handle.write(text)
 
         # time the child alone, as user plus system seconds
         before = resource.getrusage(resource.RUSAGE_CHILDREN)

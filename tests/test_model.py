@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(HERE, ".."))
 
 from model import blocks, decks, errors  # noqa: E402
@@ -382,3 +383,35 @@ def test_log_with_a_failure_fails(tmp_path, line):
     decks.check_log(str(log), 0)
     with pytest.raises(decks.SimulationError, match="exit code"):
         decks.check_log(str(log), 1)
+
+
+# d_cosim paths in the block decks
+
+def test_cosim_include_gets_a_local_copy_and_link(tmp_path):
+    print("an included file that names $ROOT is copied with a link to the compiled sequencer")
+    source = tmp_path / "lib.spice"
+    source.write_text('.model logic d_cosim simulation="ivlng" '
+                      'sim_args=["$ROOT/model/modulator.py"]\n')
+    folder = tmp_path / "run"
+    folder.mkdir()
+    deck = decks.localise_cosim(f"title\n.include {source}\n.end\n", str(folder))
+    local = folder / "lib.spice"
+    assert f".include {local}" in deck
+    assert 'sim_args=["./modulator.py"]' in local.read_text()
+    assert os.path.realpath(folder / "modulator.py") == os.path.join(ROOT, "model", "modulator.py")
+
+
+@pytest.mark.parametrize("text", ['sim_args=["$ROOT/build/no_such_file.vvp"]\n',
+                                  '* $ROOT outside a d_cosim path\n'])
+def test_cosim_include_fails_without_its_file(tmp_path, text):
+    source = tmp_path / "lib.spice"
+    source.write_text(text)
+    with pytest.raises(decks.SimulationError):
+        decks.localise_cosim(f".include {source}\n", str(tmp_path))
+
+
+def test_unopened_cosim_file_voids_a_run(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("$root/build/sequencer/sequencer_cosim.vvp: Unable to open input file.\n")
+    with pytest.raises(decks.SimulationError):
+        decks.check_log(str(log), 0)
