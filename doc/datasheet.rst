@@ -242,7 +242,7 @@ On the transistors, :math:`\Delta V_{INT}` is read from the chain bench's wavefo
 Figures at the corners
 ~~~~~~~~~~~~~~~~~~~~~~
 
-These figures come from the ``model`` bench in the sign-off run named with the results table, with the rejection amplifier extracted and every other block from its schematic. CPU times are those of single ngspice runs on a machine with every core busy. In this run the window's decks could not open the compiled sequencer (the design failure "Model window without its sequencer, and a hang"), so the window ran without it. The sequencer is held in reset in that window, and its test switches are expected to stay open either way, but that was not checked. A window with the sequencer loaded is the next run.
+These figures come from the ``model`` bench in the sign-off run named with the results table, with the rejection amplifier extracted and every other block from its schematic. CPU times are those of single ngspice runs on a machine with every core busy. In this run the window's decks could not open the compiled sequencer (the design failure "Model window without its sequencer, and a hang"), so the window ran without it. The sequencer is held in reset in that window. After the fix, ``signoff sim signoff/sopfscvfront.toml model --corner tt`` with the sequencer loaded gave the same three figures at tt to every printed digit. ss_cold and ff_hot were not run again.
 
 .. list-table::
    :header-rows: 1
