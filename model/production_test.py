@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+import decks  # noqa: E402
 from modulator import modulate  # noqa: E402
 import measure  # noqa: E402
 
@@ -25,9 +26,6 @@ CASES = ("built", "itest_open", "cmr_dead")
 EXPECTED_PASS = {"built": True, "itest_open": False, "cmr_dead": False}
 THRESHOLDS = ("DIFF_MIN", "DIFF_MAX", "CM_MIN", "CM_MAX")
 CMR_SOURCES = ("sn1", "sn2", "sn3", "sp1", "sp2", "sp3")
-NGSPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                           r"transient op|unable to open|no such (command|vector)|singular matrix",
-                           re.I | re.M)
 
 
 class ModelError(RuntimeError):
@@ -135,27 +133,16 @@ def disable_cmr_output(netlist):
     return "\n".join(lines)
 
 
-def absolute_includes(deck, root=ROOT):
-    """Point the deck's relative includes at the project, so that it runs from any folder."""
-    def replace(match):
-        path = match.group(2)
-        return match.group(1) + (path if os.path.isabs(path) else os.path.join(root, path))
-
-    return re.sub(r"(?im)^(\.include\s+)(\S+)", replace, deck)
-
-
 def run_ngspice(folder, deck_name="run.sp"):
-    """Run one deck in its folder and return its log, or raise on any error."""
+    """Run one deck in its folder, or raise on any error in its log."""
     log = os.path.join(folder, "run.log")
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
                               stderr=subprocess.STDOUT)
-    with open(log, errors="replace") as handle:
-        text = handle.read()
-    errors = [match.group(0) for match in NGSPICE_ERROR.finditer(text)]
-    if done.returncode != 0 or errors:
-        raise ModelError(f"ngspice in {folder} failed: " + (errors[0] if errors else f"exit {done.returncode}"))
-    return text
+    try:
+        decks.check_log(log, done.returncode)
+    except decks.SimulationError as error:
+        raise ModelError(f"ngspice in {folder} failed: {error}") from error
 
 
 def read_states(folder):
@@ -203,7 +190,7 @@ def simulate_states(case, folder, header, netlist_text):
         handle.write(netlist)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(f"test_states {case}\n.include {header}\n.include cells.spice\n"
-                     + absolute_includes(deck))
+                     + "\n".join(decks.absolute_include(line) for line in deck.split("\n")))
     run_ngspice(folder)
     return read_states(folder)
 
@@ -219,29 +206,3 @@ def predict(folder, header, netlist_text, thresholds):
         prediction[case] = {"currents_na": window_means(period_na), "counts": counts,
                             "pass": verdict(counts, thresholds)}
     return prediction
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        with open(netlist) as handle:
-            netlist_text = handle.read()
-        thresholds = read_thresholds()
-        prediction = predict(folder, header, netlist_text, thresholds)
-    except (KeyError, OSError, ModelError) as error:
-        print(f"production_test failed: {error}", file=sys.stderr)
-        return 1
-    for case, result in prediction.items():
-        for state in STATES:
-            print(f"{case}_{state}_na = {result['currents_na'][state]:.6g}")
-            print(f"{case}_{state} = {result['counts'][state]}")
-        differential, common_mode = steps(result["counts"])
-        print(f"{case}_differential_step = {differential}")
-        print(f"{case}_common_mode_step = {common_mode}")
-        print(f"{case}_pass = {int(result['pass'])}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

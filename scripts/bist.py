@@ -10,6 +10,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import decks  # noqa: E402
 import measure  # noqa: E402
 import production_test as model  # noqa: E402
 
@@ -55,25 +56,6 @@ def pin_levels(folder):
     return float(rises[0]), bool(passed[-1] > threshold), float(time_points[-1])
 
 
-def link_cosim(text, folder):
-    """Point d_cosim at a link in the run folder.
-
-    ngspice lowers the case of the path, so the link's name is in lower case.
-    """
-    def replace(match):
-        target = os.path.join(ROOT, match.group(2))
-        if not os.path.exists(target):
-            raise BistError(f"{target} is missing; run make cosim")
-        name = os.path.basename(target).lower()
-        link = os.path.join(folder, name)
-        if os.path.lexists(link):
-            os.remove(link)
-        os.symlink(target, link)
-        return f'{match.group(1)}./{name}"'
-
-    return re.sub(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)"', replace, text)
-
-
 def write_deck(case, folder, header, netlist_text):
     """Deck of one case in its folder, with its own copy of any file that names $ROOT."""
     with open(DECK) as handle:
@@ -83,18 +65,8 @@ def write_deck(case, folder, header, netlist_text):
     with open(os.path.join(folder, "cells.spice"), "w") as handle:
         handle.write(netlist)
 
-    def resolve(match):
-        path = os.path.join(ROOT, match.group(2))
-        with open(path) as handle:
-            text = handle.read()
-        if "$ROOT" not in text:
-            return match.group(1) + path
-        local = os.path.join(folder, os.path.basename(path))
-        with open(local, "w") as handle:
-            handle.write(link_cosim(text, folder))
-        return match.group(1) + local
-
-    deck = re.sub(r"(?im)^(\.include\s+)(?!/)(\S+)", resolve, deck)
+    deck = "\n".join(decks.absolute_include(line) for line in deck.split("\n"))
+    deck = decks.localise_cosim(deck, folder)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(f"bist {case}\n.include {header}\n.include cells.spice\n" + deck)
 
@@ -125,12 +97,13 @@ def children_cpu():
 
 
 def check_log(folder, status):
-    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
-        text = handle.read()
-    errors = [match.group(0) for match in model.NGSPICE_ERROR.finditer(text)]
-    if status != 0 or errors:
-        raise BistError(f"ngspice in {folder} failed: " + (errors[0] if errors else f"exit {status}"))
-    return text
+    path = os.path.join(folder, "run.log")
+    try:
+        decks.check_log(path, status)
+    except decks.SimulationError as error:
+        raise BistError(f"ngspice in {folder} failed: {error}") from error
+    with open(path, errors="replace") as handle:
+        return handle.read()
 
 
 def transistor_run(folder, status):
@@ -172,7 +145,8 @@ def main():
         results = run_all([folders[case] for case in ("cmr_dead", "built", "itest_open")])
         runs = {case: transistor_run(case_folder, results[case_folder][0])
                 for case, case_folder in folders.items()}
-    except (KeyError, OSError, model.ModelError, measure.MeasureError, BistError) as error:
+    except (KeyError, OSError, model.ModelError, measure.MeasureError, decks.SimulationError,
+            BistError) as error:
         print(f"bist failed: {error}", file=sys.stderr)
         return 1
 

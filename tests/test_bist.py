@@ -13,6 +13,7 @@ CASES = os.path.join(HERE, "cases", "bist")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import bist  # noqa: E402
+import decks  # noqa: E402
 import measure  # noqa: E402
 import production_test as model  # noqa: E402
 
@@ -283,16 +284,27 @@ def test_cosim_link(tmp_path, monkeypatch):
     target = tmp_path / "build" / "Sequencer.vvp"
     target.parent.mkdir()
     target.write_text("")
-    monkeypatch.setattr(bist, "ROOT", str(tmp_path))
+    monkeypatch.setattr(decks, "ROOT", str(tmp_path))
+    library = tmp_path / "sequencer.spice"
+    library.write_text('.model m d_cosim simulation="ivlng" sim_args=["$ROOT/build/Sequencer.vvp"]\n')
     run = tmp_path / "run"
     run.mkdir()
-    text = bist.link_cosim('.model m d_cosim simulation="ivlng" sim_args=["$ROOT/build/Sequencer.vvp"]',
-                           str(run))
-    assert 'sim_args=["./sequencer.vvp"]' in text
+    decks.localise_cosim(f".include {library}\n", str(run))
+    assert 'sim_args=["./sequencer.vvp"]' in (run / "sequencer.spice").read_text()
     assert os.path.realpath(run / "sequencer.vvp") == str(target)
 
 
+def test_deck_points_at_local_sequencer(tmp_path):
+    run = tmp_path / "built"
+    bist.write_deck("built", str(run), "header.spice", "* cells\n")
+    deck = (run / "run.sp").read_text()
+    assert f".include {run / 'sequencer.spice'}" in deck
+    assert "$ROOT" not in deck and "$ROOT" not in (run / "sequencer.spice").read_text()
+
+
 def test_cosim_link_missing(tmp_path, monkeypatch):
-    monkeypatch.setattr(bist, "ROOT", str(tmp_path))
-    with pytest.raises(bist.BistError):
-        bist.link_cosim('sim_args=["$ROOT/build/none.vvp"]', str(tmp_path))
+    monkeypatch.setattr(decks, "ROOT", str(tmp_path))
+    library = tmp_path / "sequencer.spice"
+    library.write_text('sim_args=["$ROOT/build/none.vvp"]\n')
+    with pytest.raises(decks.SimulationError):
+        decks.localise_cosim(f".include {library}\n", str(tmp_path))
