@@ -62,7 +62,7 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $< >/dev/null
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "netlist of $* failed"; rm -f $@; exit 1; }
 
-test: netlists
+test: netlists cosim
 	python3 -m pytest -q tests
 
 chain: netlists cosim
