@@ -130,7 +130,7 @@ The curves below are drawn by ``scripts/datasheet_plots.py`` (``make datasheet_p
 Error model
 -----------
 
-The model predicts what the modulator reads from the current at WE1 and WE2. It takes every parameter from block simulations of the macro's own netlists at the corner in question, and it runs a behavioural first-order modulator at 1.28 MHz on the current that those blocks deliver to SUM. You run it with the ``model`` bench of ``signoff/sopfscvfront.toml`` (``python3 model/bench.py``), which prints the parameters it took, the three figures of the specification and the CPU time of every simulation.
+The model predicts what the modulator reads from the current at WE1 and WE2. It takes every parameter from block simulations of the macro's own netlists at the corner in question, and it runs a behavioural first-order modulator at 1.28 MHz on the current that those blocks deliver to SUM. You run it with the ``model`` bench of ``signoff/sopfscvfront.toml`` (``python3 model/bench.py``), which prints the parameters it took, the SNDR and the overload margin, and the CPU time of every simulation. The ``agreement`` bench (``python3 model/agreement.py``) runs the block simulations that a window prediction needs and one transistor window, and prints the agreement. The model's own figures therefore come from block simulations alone.
 
 Current into SUM
 ~~~~~~~~~~~~~~~~
@@ -222,7 +222,7 @@ Figures
    * - ``model.overload_margin_pct``
      - the smaller headroom, in percent, to full scale (the DAC side that balances the input, less 3 :math:`\sigma_{DAC}`, against the mean :math:`I_{SUM}`) and at the integrator (peak excursion of :math:`V_{INT}` against its range), with one electrode 10% larger on either ramp and a faradaic current of 10 nA of either sign
      - at least 0%
-   * - ``model.agreement_na``
+   * - ``agreement.agreement_na``
      - the model's window reading corrected by the integrator step, against the same figure of one +10 nA up-ramp 256-bit window run on the transistors by the chain bench
      - at most 0.8 nA
 

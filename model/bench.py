@@ -5,25 +5,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import blocks, errors  # noqa: E402
-from model.decks import Runner, SimulationError  # noqa: E402
-
-measure = blocks.measure
-
-
-def say(name, value):
-    print(f"{name} = {value:.8g}", flush=True)
-
-
-def note(text):
-    print(f"model: {text}", flush=True)
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SimulationError("not set: " + ", ".join(missing))
-    return [os.environ[name] for name in names]
+from model.command import environment, note, report_cpu, run, say  # noqa: E402
+from model.decks import Runner  # noqa: E402
 
 
 def main():
@@ -55,32 +38,9 @@ def main():
     say("overload_sum_na", mean)
     say("overload_margin_pct", margin)
 
-    # one transistor window against the model's prediction
-    note("transistor window, +10 nA on the up-ramp, as the chain bench runs it")
-    figures, plan = blocks.window(runner)
-    for name in ("reading_window_na", "input_window_na", "cmr_window_na", "bs_glitches"):
-        if name not in figures:
-            raise SimulationError(f"the chain measure printed no {name}")
-        say(f"transistor_{name}", figures[name])
-    faradaic = plan["window_ideal"] * 1e9
-    if faradaic <= 0 or figures["cmr_window_na"] <= 0:
-        raise SimulationError("the window run is not +10 nA on the up-ramp")
-    first_edge, index = blocks.window_timing(os.path.join(folder, "window"), plan["window_open"])
-    predicted, mean_current = errors.window_prediction(parameters, first_edge, index, faradaic, 1)
-    say("predicted_window_na", predicted)
-    say("predicted_sum_na", mean_current)
-    say("difference_na", predicted - figures["input_window_na"])
-    say("agreement_na", abs(predicted - figures["input_window_na"]))
-
-    for name, seconds in runner.cpu_seconds.items():
-        say(f"cpu_{name}_s", seconds)
+    report_cpu(runner)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, blocks.ParameterError, measure.MeasureError, KeyError,
-            ValueError) as error:
-        note(f"failed: {error}")
-        sys.exit(1)
+    run(main)

@@ -180,7 +180,7 @@ def read_noise(folder, parameters):
 
 # DAC levels, mismatch and switching
 
-def dac(runner, parameters):
+def dac(runner, parameters, samples=DAC_SAMPLES):
     bench = Bench.read("benches/dac.sp")
     folder = runner.run("dac", bench, expect=("op_source.txt", "op_sink.txt"))
     source, _ = post.dac_state(folder, "source", 1)
@@ -190,7 +190,7 @@ def dac(runner, parameters):
 
     # mismatch run with fixed seeds
     offsets, levels = [], []
-    for seed in range(1, DAC_SAMPLES + 1):
+    for seed in range(1, samples + 1):
         name = f"dac_mismatch_{seed:02d}"
         header = os.path.join(runner.folder, f"{name}.header.spice")
         with open(header, "w") as handle:
@@ -200,10 +200,11 @@ def dac(runner, parameters):
         sample_sink, _ = post.dac_state(folder, "sink", -1)
         offsets.append((sample_source - sample_sink) / 2)
         levels.append((sample_source + sample_sink) / 2)
-    if np.ptp(offsets) == 0:
-        raise SimulationError("the DAC mismatch samples are all equal")
-    parameters.set("dac_offset_sigma_na", np.std(offsets, ddof=1) * 1e9)
-    parameters.set("dac_level_sigma_na", np.std(levels, ddof=1) * 1e9)
+    if samples:
+        if samples < 2 or np.ptp(offsets) == 0:
+            raise SimulationError("the DAC mismatch samples are too few or all equal")
+        parameters.set("dac_offset_sigma_na", np.std(offsets, ddof=1) * 1e9)
+        parameters.set("dac_level_sigma_na", np.std(levels, ddof=1) * 1e9)
 
     # one transition every period, against the mean of the two static levels
     switching = Bench.read("benches/dac.sp")

@@ -9,6 +9,8 @@ import tomllib
 
 SOURCES = {
     "model": "model",
+    "agreement": "model against transistors, CMR extracted",
+    "dac": "transistors, DAC alone",
     "sequencer_tb": "RTL, Icarus",
     "sequencer_reset": "RTL, Icarus",
     "flow": "OpenROAD flow, routed",

@@ -3,6 +3,7 @@
 import math
 import os
 import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -415,3 +416,25 @@ def test_unopened_cosim_file_voids_a_run(tmp_path):
     log.write_text("$root/build/sequencer/sequencer_cosim.vvp: Unable to open input file.\n")
     with pytest.raises(decks.SimulationError):
         decks.check_log(str(log), 0)
+
+
+# command benches
+
+@pytest.mark.parametrize("script", ["model/bench.py", "model/agreement.py"])
+def test_command_bench_without_its_environment_fails(script):
+    print(f"{script} run outside signoff exits non-zero")
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, script)], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "not set: SIGNOFF_DIR" in result.stdout
+
+
+def test_overload_needs_the_dac_spread_that_the_agreement_leaves_out():
+    print("the agreement's parameters hold no DAC spread, so the overload margin cannot use them")
+    parameters = ideal_parameters()
+    del parameters["dac_level_sigma_na"]
+    errors.window_prediction(parameters, 100e-9, 320, 10.0, 1)
+    with pytest.raises(blocks.ParameterError, match="dac_level_sigma_na"):
+        errors.overload_margin(parameters)

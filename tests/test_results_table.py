@@ -38,3 +38,15 @@ def test_miss_has_negative_margin_and_source():
 def test_bad_input_fails(name):
     with pytest.raises(results_table.ResultsError):
         worst(name)
+
+
+def test_source_says_which_benches_hold_the_cmr():
+    print("the DAC bench holds no CMR, and the agreement sets the model against transistors")
+    limits = {"dac": {"name": "dac", "figure": "dac.dac_offset_na", "max": 0.9},
+              "agreement": {"name": "agreement", "figure": "agreement.agreement_na", "max": 0.8},
+              "chain": {"name": "chain", "figure": "chain.error_na", "max": 1.5}}
+    rows = {name: {"value": 0.1, "where": "tt", "unit": "nA", "margin": 0.5} for name in limits}
+    lines = results_table.table(limits, rows).splitlines()
+    sources = [line.strip() for line in lines[17::8]]
+    assert sources == ["- transistors, DAC alone", "- model against transistors, CMR extracted",
+                       "- transistors, CMR extracted"]

@@ -98,7 +98,7 @@ The pins, normal operation, the production test with its tester procedure, and t
 | `layout/` | Magic scripts that draw the rejection amplifier's core |
 | `benches/` | ngspice decks, one for each bench of the specification |
 | `scripts/` | measurement of the files that the decks write, the production-test bench, and the datasheet's table and curves |
-| `model/` | the error and noise model, its block simulations and command bench, the production-test prediction, and the sequencer testbench's bitstreams |
+| `model/` | the error and noise model, its block simulations, its command bench and the agreement bench against one transistor window, the production-test prediction, and the sequencer testbench's bitstreams |
 | `signoff/` | the configurations of the macro and of the drawn rejection amplifier, the locked limits and the pending list |
 | `crossings/` | the corners where the specification's ranges cross, for `make crossings` |
 | `doc/` | datasheet with its results table and curves, design review, design failures, CPU time, crossings, layout picture |
