@@ -45,7 +45,7 @@ The last line was read from the tt chain deck of the CI run on commit cecd598, c
 Runs in CI
 ----------
 
-The figures below are the times of each run in ``.ci/run`` on a clean clone of commit cecd598 (2026-12-21, 38.8 minutes of wall time on 8 cores), with the rejection amplifier extracted. They are the times of the files in each run folder under ``build/signoff/sopfscvfront/spec``. ``minutes`` in ``signoff/sopfscvfront.toml`` is about three times the slowest run of each long bench in the CI run before it, on commit 331f0da, which had the same netlists but for VREF's divider: 44 for the chain, 34 for the overload, 19 for the open electrode, 9 for the start-up and 3 for a rejection sample. In that run three rejection samples out of 60 took longer than the 1 minute then allowed, so it ended SIGNOFF FAIL.
+The figures below are the wall times of each run in ``.ci/run`` on a clean clone of commit 617a9ef (2026-12-21, nothing else running, empty HOME, 8 cores), read from the first and last file written in each run folder under ``build/signoff/sopfscvfront/spec``. The whole ``.ci/run`` took 82.8 minutes of wall time and 610 CPU minutes (``/usr/bin/time -v``). The sign-off of sopfscvfront took 79.3 minutes for its rows and 2.7 minutes for its three planted faults. The error model's planted fault now reruns only the model's block simulations, where it had rerun a transistor window at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -55,43 +55,75 @@ The figures below are the times of each run in ``.ci/run`` on a clean clone of c
      - tt
      - ss_cold
      - ff_hot
+     - ``minutes``
    * - chain
      - 4
-     - 873 to 908 s
-     - 806 to 911 s
-     - 636 to 660 s
+     - 1188 to 1230 s
+     - 1176 to 1242 s
+     - 996 to 1045 s
+     - 62
+   * - agreement (block simulations and one window)
+     - 1
+     - 2152 s
+     - 2173 s
+     - 1767 s
+     - 109
+   * - bist (three transients at once)
+     - 1
+     - 1818 s
+     - 1825 s
+     - 1599 s
+     - 92
    * - overload
      - 1
-     - 741 s
-     - 684 s
-     - 560 s
+     - 1707 s
+     - 1677 s
+     - 898 s
+     - 86
    * - open_electrode
      - 1
-     - 395 s
-     - 354 s
-     - 325 s
+     - 683 s
+     - 619 s
+     - 510 s
+     - 35
    * - startup
      - 4
-     - 76 to 116 s
-     - 79 to 152 s
-     - 103 to 179 s
+     - 126 to 186 s
+     - 140 to 225 s
+     - 162 to 227 s
+     - 12
+   * - model (block simulations)
+     - 1
+     - 86 s
+     - 86 s
+     - 68 s
+     - default
    * - rejection
      - 20 samples
-     - 14 to 27 s
-     - 14 to 19 s
-     - 16 to 20 s
+     - 21 to 28 s
+     - 23 to 33 s
+     - 21 to 31 s
+     - 3
    * - cmr_test, dac
      - 20 samples
-     - under 6 s
-     - under 6 s
-     - under 6 s
+     - under 15 s
+     - under 15 s
+     - under 15 s
+     - default
    * - cmr_loop, conveyor_loop, integrator_loop, conveyor, noise
      - 1 to 3
      - under 21 s
-     - under 13 s
-     - under 13 s
+     - under 15 s
+     - under 18 s
+     - default
+   * - flow (no corners)
+     - 1
+     - 243 s
+     -
+     -
+     - default
 
-The extracted CMR leaves the chain's time points and iterations a period unchanged, but it carries 162 transistors and 164 resistor segments where the schematic has 55 devices, many of them with ``m``, so every iteration costs more. The chain ran 579 periods at 1.1 to 1.6 s a period with every core busy, against 0.85 to 1.2 s with the schematic CMR (commit 10f9794, 28.1 minutes of wall time), and a rejection sample took about 2.3 times as long. The sum of all runs is about 260 CPU minutes, against about 190 before, so a 2-core machine would need about 130 minutes, over CI's 120.
+The ``bist`` bench starts its three transients at once, but signoff counts it as one job, so for about half an hour 14 ngspice runs shared the 8 cores. The agreement's window then took 1351 CPU seconds at tt in 2152 s of wall time, and the overload run at tt, which overlapped it, took 2.3 times as long as in the run of commit cecd598. ``minutes`` of each long bench is three times its slowest run above, so a machine a third slower stays within it. The run took 610 CPU minutes, so a 2-core machine would need about five hours, over CI's 120 minutes. The case stands in ``signoff/pending``.
 
 The sequencer
 -------------
@@ -116,4 +148,4 @@ The sequencer runs in every deck of the macro, in a ``d_cosim`` instance with br
 
 ngspice lowers ``trtol`` to 1 for the whole circuit once it holds an XSPICE device, which would undo the chain's looser bound, so every deck of the macro sets ``xtrtol`` to its own ``trtol``.
 
-The ``bist`` bench runs the model's three afe transients (about 55 s in all) and then the three transients of the whole macro of about 440 periods each at a corner, all three at once. In the sign-off run of commit efe8323, with every core busy, a transient took 758 to 773 s at tt (1.7 s a period), 709 to 751 s at ss_cold and 595 to 601 s at ff_hot, so the bench costs about 105 CPU minutes over the three corners. The error model's bench adds its own transistor window of 579 periods at each corner (730 to 914 s) and about 80 s of block simulations, and its planted fault runs it again at every corner. The sign-off of sopfscvfront then took 61.5 minutes of wall time on 8 cores before the planted faults, against CI's aim of 30 minutes, and the case stands in ``signoff/pending``. In that run the model and bist benches started about 35 minutes in, after the chain, rejection, loop and start-up runs, and listing them first in the configuration did not change that order, so their long transistor runs end the sign-off.
+The ``bist`` bench runs the model's three afe transients (about 55 s in all) and then the three transients of the whole macro of about 440 periods each at a corner, all three at once. In the sign-off run of commit efe8323, with every core busy, a transient took 758 to 773 s at tt (1.7 s a period), 709 to 751 s at ss_cold and 595 to 601 s at ff_hot, so the bench costs about 105 CPU minutes over the three corners. The error model's bench added its own transistor window of 579 periods at each corner (730 to 914 s) and about 80 s of block simulations, and its planted fault ran it again at every corner. That window is now the agreement bench's (the runs above). In the run of commit efe8323 the sign-off of sopfscvfront took 61.5 minutes of wall time on 8 cores before the planted faults, against CI's aim of 30 minutes, and the case stands in ``signoff/pending``. In that run the model and bist benches started about 35 minutes in, after the chain, rejection, loop and start-up runs, and listing them first in the configuration did not change that order, so their long transistor runs end the sign-off.

@@ -242,7 +242,7 @@ On the transistors, :math:`\Delta V_{INT}` is read from the chain bench's wavefo
 Figures at the corners
 ~~~~~~~~~~~~~~~~~~~~~~
 
-These figures come from the ``model`` bench in the sign-off run named with the results table, with the rejection amplifier extracted and every other block from its schematic. CPU times are those of single ngspice runs on a machine with every core busy. In this run the window's decks could not open the compiled sequencer (the design failure "Model window without its sequencer, and a hang"), so the window ran without it. The sequencer is held in reset in that window. After the fix, ``signoff sim signoff/sopfscvfront.toml model --corner tt`` with the sequencer loaded gave the same three figures at tt to every printed digit. ss_cold and ff_hot were not run again.
+These figures come from the ``model`` and ``agreement`` benches in the sign-off run named with the results table, with the rejection amplifier extracted and every other block from its schematic. The transistor window ran with the sequencer loaded and held in reset. CPU times are those of single ngspice runs on a machine with more runs than cores.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +259,7 @@ These figures come from the ``model`` bench in the sign-off run named with the r
      - 5.03
      - 3.74
      - 6.87
-   * - ``model.agreement_na``
+   * - ``agreement.agreement_na``
      - 0.202
      - 0.019
      - 0.112
@@ -271,14 +271,14 @@ These figures come from the ``model`` bench in the sign-off run named with the r
      - 10.120
      - 10.224
      - 10.028
-   * - CPU of the block simulations (s)
-     - 77
-     - 77
-     - 69
-   * - CPU of the transistor window (s)
-     - 1080
-     - 914
-     - 731
+   * - CPU of the model's block simulations (s)
+     - 81
+     - 81
+     - 64
+   * - CPU of the agreement's transistor window (s)
+     - 1351
+     - 1358
+     - 1077
 
 Every overload margin is set by full scale. About 40.1 nA reaches SUM, against a DAC side of about 50.5 nA less 3 sigma of its spread (7.2 to 8.4 nA, nearly all of it the full scale), while the integrator keeps about 90% of its range.
 
