@@ -5,23 +5,19 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import blocks, errors  # noqa: E402
-from model.command import environment, note, report_cpu, run, say  # noqa: E402
-from model.decks import Runner, SimulationError  # noqa: E402
+from model.command import note, report_cpu, report_parameters, run, say, start  # noqa: E402
+from model.decks import SimulationError  # noqa: E402
 
 
 def main():
-    folder, header, netlist, corner = environment()
-    runner = Runner(folder, header, netlist)
-    parameters = blocks.Parameters()
+    folder, runner, parameters = start()
 
     # block simulations that the window prediction reads
     # The window runs nominal devices, so the DAC's mismatch samples are left out.
-    note(f"block simulations at {corner}")
     blocks.frontend(runner, parameters)
     blocks.dac(runner, parameters, samples=0)
     blocks.integrator(runner, parameters)
-    for name in sorted(parameters):
-        say(f"param_{name}", parameters[name])
+    report_parameters(parameters)
 
     # one transistor window, as the chain bench runs it
     note("transistor window, +10 nA on the up-ramp, as the chain bench runs it")

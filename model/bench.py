@@ -5,23 +5,18 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import blocks, errors  # noqa: E402
-from model.command import environment, note, report_cpu, run, say  # noqa: E402
-from model.decks import Runner  # noqa: E402
+from model.command import note, report_cpu, report_parameters, run, say, start  # noqa: E402
 
 
 def main():
-    folder, header, netlist, corner = environment()
-    runner = Runner(folder, header, netlist)
-    parameters = blocks.Parameters()
+    folder, runner, parameters = start()
 
     # block simulations at the corner
-    note(f"block simulations at {corner}")
     blocks.frontend(runner, parameters)
     frequency, density = blocks.noise(runner, parameters)
     blocks.dac(runner, parameters)
     blocks.integrator(runner, parameters)
-    for name in sorted(parameters):
-        say(f"param_{name}", parameters[name])
+    report_parameters(parameters)
 
     # figures of the model alone
     note("noise enters as seeded samples of the .noise estimate of the continuous-time path")

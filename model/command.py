@@ -4,7 +4,7 @@ import os
 import sys
 
 from model import blocks
-from model.decks import SimulationError
+from model.decks import Runner, SimulationError
 
 FAILURES = (SimulationError, blocks.ParameterError, blocks.measure.MeasureError, KeyError,
             ValueError)
@@ -24,6 +24,18 @@ def environment():
     if missing:
         raise SimulationError("not set: " + ", ".join(missing))
     return [os.environ[name] for name in names]
+
+
+def start():
+    """Run folder, corner, a deck runner and an empty parameter set for a command bench."""
+    folder, header, netlist, corner = environment()
+    note(f"block simulations at {corner}")
+    return folder, Runner(folder, header, netlist), blocks.Parameters()
+
+
+def report_parameters(parameters):
+    for name in sorted(parameters):
+        say(f"param_{name}", parameters[name])
 
 
 def report_cpu(runner):
