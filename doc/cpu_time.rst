@@ -45,7 +45,7 @@ The last line was read from the tt chain deck of the CI run on commit cecd598, c
 Runs in CI
 ----------
 
-The figures below are the wall times of each run in ``.ci/run`` on a clean clone of commit 617a9ef (2026-12-21, nothing else running, empty HOME, 8 cores), read from the first and last file written in each run folder under ``build/signoff/sopfscvfront/spec``. The whole ``.ci/run`` took 82.8 minutes of wall time and 610 CPU minutes (``/usr/bin/time -v``). The sign-off of sopfscvfront took 79.3 minutes for its rows and 2.7 minutes for its three planted faults. The error model's planted fault now reruns only the model's block simulations, where it had rerun a transistor window at every corner. A second clean-clone run, on commit 83ef639, took 82.1 minutes and 619 CPU minutes, and its slowest runs were within 10% of those below (the chain's 1369 s at most).
+The figures below are the wall times of each run in ``.ci/run`` on a clean clone of commit 617a9ef (2026-12-21, nothing else running, empty HOME, 8 cores), read from the first and last file written in each run folder under ``build/signoff/sopfscvfront/spec``. The whole ``.ci/run`` took 82.8 minutes of wall time and 610 CPU minutes (``/usr/bin/time -v``). The sign-off of sopfscvfront took 79.3 minutes for its rows and 2.7 minutes for its three planted faults. The error model's planted fault now reruns only the model's block simulations, where it had rerun a transistor window at every corner. A second clean-clone run, on commit 83ef639, took 82.1 minutes and 619 CPU minutes, and the slowest run of each long bench took at most 37% of its ``minutes`` (the chain's 1369 s against 62 minutes).
 
 .. list-table::
    :header-rows: 1
