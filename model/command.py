@@ -27,7 +27,7 @@ def environment():
 
 
 def start():
-    """Run folder, corner, a deck runner and an empty parameter set for a command bench."""
+    """Run folder, a deck runner and an empty parameter set for a command bench."""
     folder, header, netlist, corner = environment()
     note(f"block simulations at {corner}")
     return folder, Runner(folder, header, netlist), blocks.Parameters()
