@@ -91,10 +91,10 @@ crossings: netlists cosim
 dem_pump: netlists cosim
 	bash scripts/dem_pump.sh ff_hot
 
-# rejection over 200 mismatch samples at tt, outside CI
-rejection200: netlists
+# rejection over 200 mismatch samples at ff_hot, its worst corner, outside CI
+rejection200: netlists layout
 	@mkdir -p build
-	signoff sim signoff/sopfscvfront.toml rejection --corner tt --samples 200 -j 4 \
+	signoff sim signoff/sopfscvfront.toml rejection --corner ff_hot --samples 200 -j 4 \
 	  --out build/rejection200 | tee build/rejection200.log
 
 clean:

@@ -28,6 +28,10 @@ vscan SCAN 0 {vdd/2}
 * clock, 1 ns edges
 vclk clksrc 0 pulse(0 {dvdd} 100n 1n 1n 389.625n 781.25n)
 
+* time points after each comparator decision, as in the chain
+vtick tick 0 pulse(0 1 103n 3n 8n 6n 781.25n)
+rtick tick 0 1meg
+
 * reset released at once, start after 40 us
 * The operating point leaves the integrator at its rail, since the DAC holds one state with
 * the clock stopped, and the modulator needs about 35 us of clock to leave it.

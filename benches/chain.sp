@@ -7,10 +7,15 @@ chain: whole macro reading one 256-bit window of +-10 nA over the scan backgroun
 .param cdl=1n sign=1 slope=1
 .param ramp_sign={slope}
 .param current_sign={sign}
-.csparam window_open=250e-6
+
+* open the window once the start has settled
+* The integrator starts at its rail and leaves it after about 30 us. The front end's reading
+* then settles by about 100 us, while the double layers carry the background from t = 0.
+.csparam window_open=100e-6
 .csparam window_ideal={10e-9 * current_sign}
-.csparam stop_time=452e-6
+.csparam stop_time=302e-6
 .param vstart={vdd/2 - 0.07 * ramp_sign}
+.param vcharge={ramp_sign * 300 * cdl * 52k}
 .include benches/lib/supplies.inc
 .include benches/lib/electrodes.inc
 .include spice/afe.spice
@@ -18,8 +23,10 @@ chain: whole macro reading one 256-bit window of +-10 nA over the scan backgroun
 .include spice/sopfscvfront.spice
 .include spice/sequencer.spice
 
-* scan from the operating point at 300 V/s, up or down
-vscan SCAN 0 pwl(0 {vstart} 460u {vstart + ramp_sign * 300 * 460u})
+* scan at 300 V/s, up or down, with the double layers charged at once
+* The step at t = 0 is the drop of the ramp's background across 50 kohm and twice across
+* the 1 kohm scan resistor, the state of a triangle that has run for a while.
+vscan SCAN 0 pwl(0 {vstart} 1n {vstart + vcharge} 310u {vstart + vcharge + ramp_sign * 300 * 310u})
 
 * faradaic current across the sensing double layer
 ifar E1 WE1 dc {10n * current_sign}
@@ -27,8 +34,15 @@ ifar E1 WE1 dc {10n * current_sign}
 * clock, 1 ns edges
 vclk clksrc 0 pulse(0 {dvdd} 100n 1n 1n 389.625n 781.25n)
 
-* sequencer held in reset
-vrst rstsrc 0 0
+* time points after each comparator decision
+* A time step that spans a late decision can let the solver settle the flop's latches in
+* the wrong state, so the corners of this source fall 3, 6, 12 and 20 ns after each rising
+* clock edge, where the comparator decides, and ngspice takes short steps after each corner.
+vtick tick 0 pulse(0 1 103n 3n 8n 6n 781.25n)
+rtick tick 0 1meg
+
+* sequencer idle after reset, its DEM divider running
+vrst rstsrc 0 pwl(0 0 200n 0 201n {dvdd})
 vstart startsrc 0 0
 
 .include benches/lib/macro.inc
@@ -81,6 +95,7 @@ print iq_core_mn11 iq_core_mn12 iq_core_mp11 iq_core_mp12 >> iq.txt
 * window plan: opening time and ideal reading
 echo "window_open = $&window_open" > plan.txt
 echo "window_ideal = $&window_ideal" >> plan.txt
+echo "charged = 1" >> plan.txt
 let vdd_value = v(avdd)[0]
 let dvdd_value = v(dvdd)[0]
 echo "vdd = $&vdd_value" >> plan.txt

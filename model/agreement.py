@@ -32,7 +32,10 @@ def main():
 
     # prediction corrected by the integrator step across the window
     first_edge, index = blocks.window_timing(os.path.join(folder, "window"), plan["window_open"])
-    predicted, mean_current = errors.window_prediction(parameters, first_edge, index, faradaic, 1)
+    if plan.get("charged") not in (0.0, 1.0):
+        raise SimulationError("the window run's plan does not say how the double layers start")
+    predicted, mean_current = errors.window_prediction(parameters, first_edge, index, faradaic, 1,
+                                                       charged=plan["charged"] == 1.0)
     say("predicted_window_na", predicted)
     say("predicted_sum_na", mean_current)
     say("difference_na", predicted - figures["input_window_na"])

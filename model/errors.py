@@ -20,10 +20,17 @@ SIGNAL_GUARD_BINS = 3
 DC_GUARD_BINS = 3
 
 
-def background_na(times_s, ramp, cdl_f=CDL_F):
-    """Double-layer current into each WE pin after the scan starts from rest (ramp = +1 up, -1 down)."""
+def background_na(times_s, ramp, cdl_f=CDL_F, charged=False):
+    """Double-layer current into each WE pin (ramp = +1 up, -1 down).
+
+    The scan starts from rest, or with the double layers already charged to the ramp's
+    background by a step of the scan at time zero.
+    """
+    times_s = np.asarray(times_s, dtype=float)
+    if charged:
+        return np.full(times_s.shape, ramp * cdl_f * SCAN_V_PER_S * 1e9)
     tau = cdl_f * RS_OHM
-    return ramp * cdl_f * SCAN_V_PER_S * 1e9 * (1.0 - np.exp(-np.asarray(times_s) / tau))
+    return ramp * cdl_f * SCAN_V_PER_S * 1e9 * (1.0 - np.exp(-times_s / tau))
 
 
 def faradaic_pole(faradaic_na, parameters):
@@ -178,16 +185,17 @@ def overload_margin(parameters, count=4096, settle=256):
 # one transistor window, as the chain reads it
 
 def window_prediction(parameters, first_edge_s, window_index, faradaic_na, ramp,
-                      count=WINDOW_BITS):
+                      count=WINDOW_BITS, charged=False):
     """The window's reading corrected by the integrator step, as the model predicts it.
 
-    Period k is decided at first_edge_s + k T, and the scan starts at time zero from rest.
-    Returns the corrected reading and the mean current into SUM over the window.
+    Period k is decided at first_edge_s + k T, and the scan starts at time zero, from rest
+    or with the double layers charged. Returns the corrected reading and the mean current
+    into SUM over the window.
     """
     periods = window_index + count
     times = first_edge_s + np.arange(periods) * PERIOD_S
     pin = faradaic_pole(np.full(periods, faradaic_na), parameters)
-    current = sum_current_na(parameters, pin, background_na(times, ramp))
+    current = sum_current_na(parameters, pin, background_na(times, ramp, charged=charged))
     bits, charges = run_modulator(parameters, current)
     window = slice(window_index, periods)
     start = charges[window_index - 1] if window_index > 0 else 0.0

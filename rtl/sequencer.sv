@@ -16,7 +16,8 @@ module sequencer #(
     output logic test_cm,
     output logic test_cmr,
     output logic done,
-    output logic pass
+    output logic pass,
+    output logic dem
 );
 
     localparam int PHASE_BITS = GAP_BITS + WINDOW_BITS;
@@ -41,6 +42,7 @@ module sequencer #(
     logic last_bit, in_window;
     logic [COUNT_WIDTH-1:0] ones_next;
     logic signed [COUNT_WIDTH+1:0] diff_step, cm_step;
+    logic [5:0] dem_count;
 
     // synchronise START and take its rising edge
     always_ff @(posedge clk or negedge rst_n) begin
@@ -106,6 +108,15 @@ module sequencer #(
             end
         end
     end
+
+    // divide the clock by 64 for the conveyor's DEM phases
+    // The count moves on the falling edge, with the DAC update, so that each phase change
+    // lands half a period before a decision. A 256-bit window then holds four DEM periods.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) dem_count <= '0;
+        else dem_count <= dem_count + 1'b1;
+    end
+    assign dem = dem_count[5];
 
     // drive the test switches of the running window only
     always_comb begin

@@ -4,14 +4,14 @@
 
 module sequencer_cosim (
     input  wire [3:0] inputs,
-    output wire [4:0] outputs
+    output wire [5:0] outputs
 );
 
     wire clk = inputs[3];
     wire rst_n = inputs[2];
     wire start = inputs[1];
     wire bs = inputs[0];
-    wire test_diff, test_cm, test_cmr, done, pass;
+    wire test_diff, test_cm, test_cmr, done, pass, dem;
     reg [6:0] last_count;
 
     sequencer core (
@@ -23,11 +23,12 @@ module sequencer_cosim (
         .test_cm(test_cm),
         .test_cmr(test_cmr),
         .done(done),
-        .pass(pass)
+        .pass(pass),
+        .dem(dem)
     );
 
     // d_cosim takes the first signal of each vector as its top bit
-    assign outputs = {test_diff, test_cm, test_cmr, done, pass};
+    assign outputs = {test_diff, test_cm, test_cmr, done, pass, dem};
 
     // keep the last window's count, which the edge that raises done clears
     always @(posedge clk) last_count <= core.ones_next;

@@ -9,7 +9,7 @@ mkdir -p "$out"
 for phase in low high; do
   level=VSS
   [ "$phase" = high ] && level=DVDD
-  sed "s/^xshiftdem AVDD DVDD VSS dem_mod /xshiftdem AVDD DVDD VSS $level /" spice/sopfscvfront.spice \
+  sed "s/^xshiftdem AVDD DVDD VSS dem_seq /xshiftdem AVDD DVDD VSS $level /" spice/sopfscvfront.spice \
     > "$out/sopfscvfront_$phase.spice"
   grep -q "^xshiftdem AVDD DVDD VSS $level " "$out/sopfscvfront_$phase.spice"
   sed "s|^.include spice/sopfscvfront.spice|.include $out/sopfscvfront_$phase.spice|" benches/chain.sp \

@@ -1,5 +1,5 @@
 * sopfscvfront current-mode modulator
-.subckt modulator DVDD VSS IBD CLK SUM BS DEM
+.subckt modulator DVDD VSS IBD CLK SUM BS
 
 * bias the blocks and integrate SUM on Cint
 xbias DVDD VSS IBD VCM_MOD IB_OTA IB_DAC bias_mod
@@ -24,16 +24,6 @@ xdly6 CLKD5 VSS VSS DVDD DVDD CLKD sky130_fd_sc_hd__clkdlybuf4s50_1
 xcmp DVDD VSS CLKD VCM_MOD VINT DEC comparator
 xdff CLKN DEC VSS VSS DVDD DVDD Q Q_N sky130_fd_sc_hd__dfxbp_1
 xbuf Q VSS VSS DVDD DVDD BS sky130_fd_sc_hd__buf_2
-
-* divide the clock by 64 for the conveyor's DEM phases
-* A ripple of toggling flops, the first on the DAC update edge, so that each phase
-* change lands half a period before a decision and every 256-bit window holds four DEM periods.
-xdem1 CLKN dem1_n VSS VSS DVDD DVDD dem1 dem1_n sky130_fd_sc_hd__dfxbp_1
-xdem2 dem1_n dem2_n VSS VSS DVDD DVDD dem2 dem2_n sky130_fd_sc_hd__dfxbp_1
-xdem3 dem2_n dem3_n VSS VSS DVDD DVDD dem3 dem3_n sky130_fd_sc_hd__dfxbp_1
-xdem4 dem3_n dem4_n VSS VSS DVDD DVDD dem4 dem4_n sky130_fd_sc_hd__dfxbp_1
-xdem5 dem4_n dem5_n VSS VSS DVDD DVDD dem5 dem5_n sky130_fd_sc_hd__dfxbp_1
-xdem6 dem5_n dem6_n VSS VSS DVDD DVDD DEM dem6_n sky130_fd_sc_hd__dfxbp_1
 
 * dump the idle DAC half into VCM_MOD
 * SUM follows VCM_MOD through the OTA, so the switch nodes see the same voltage in either state.

@@ -135,6 +135,27 @@ def test_gain_and_offset_reach_the_window_with_their_signs():
     assert mean == pytest.approx(-0.98 * 10 + 0.5, abs=1e-3)
 
 
+def test_charged_double_layers_carry_the_whole_background_at_once():
+    print("background at the start, charged and from rest, both ramps")
+    times = np.array([0.0, 10e-6, 250e-6])
+    charged_up = errors.background_na(times, 1, charged=True)
+    assert charged_up == pytest.approx([300.0, 300.0, 300.0], rel=1e-9)
+    assert errors.background_na(times, -1, charged=True) == pytest.approx(-charged_up)
+    rest = errors.background_na(times, 1)
+    assert rest[0] == pytest.approx(0.0, abs=1e-9)
+    assert rest[1] == pytest.approx(300.0 * (1 - np.exp(-0.2)), rel=0.01)
+    assert rest[2] == pytest.approx(300.0, rel=0.01)
+
+
+def test_split_reaches_an_early_window_only_when_charged():
+    print("a split of 1% on a window opened 65 us after the start")
+    parameters = ideal_parameters(split_up=0.01)
+    _, charged = errors.window_prediction(parameters, 100e-9, 83, 10.0, 1, charged=True)
+    _, rest = errors.window_prediction(parameters, 100e-9, 83, 10.0, 1)
+    assert charged == pytest.approx(10.0 + 3.0, abs=1e-3)
+    assert rest < charged - 0.01
+
+
 def test_faradaic_pole_settles_with_rs_cdl():
     parameters = ideal_parameters(zin_ohm=0.0)
     step = np.concatenate([np.zeros(1), np.full(int(200e-6 / PERIOD_S), 10.0)])

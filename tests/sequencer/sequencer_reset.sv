@@ -10,7 +10,7 @@ module sequencer_reset;
     logic clk = 1'b0;
     logic clock_on = 1'b0;
     logic rst_n, start, bs;
-    logic test_diff, test_cm, test_cmr, done, pass;
+    logic test_diff, test_cm, test_cmr, done, pass, dem;
 
     int samples = 0;
     int unknown_outputs = 0;
@@ -22,9 +22,9 @@ module sequencer_reset;
 
     // count every output that is x or z
     task automatic sample(string where);
-        logic [4:0] outputs = {test_diff, test_cm, test_cmr, done, pass};
+        logic [5:0] outputs = {test_diff, test_cm, test_cmr, done, pass, dem};
         samples++;
-        for (int bit_index = 0; bit_index < 5; bit_index++) begin
+        for (int bit_index = 0; bit_index < 6; bit_index++) begin
             if ($isunknown(outputs[bit_index])) begin
                 unknown_outputs++;
                 if (unknown_outputs <= 20) $display("FAIL %s: outputs %b", where, outputs);

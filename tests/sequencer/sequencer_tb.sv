@@ -11,7 +11,7 @@ module sequencer_tb;
     logic rst_n = 1'b0;
     logic start = 1'b0;
     logic bs = 1'b0;
-    logic test_diff, test_cm, test_cmr, done, pass;
+    logic test_diff, test_cm, test_cmr, done, pass, dem;
 
     string folder;
     int checks = 0;
@@ -88,6 +88,27 @@ module sequencer_tb;
         $display("%s: %0d periods, verdicts %s, %0d failures so far", scenario, periods, seen, failures);
     endtask
 
+    // DEM phase from reset: low for 32 falling edges, then high for 32, through a START
+    task automatic check_dem(int periods);
+        int edges = 0;
+        @(negedge clk);
+        rst_n = 1'b0;
+        start = 1'b0;
+        #(PERIOD / 4);
+        expect_output("dem in reset", "dem", dem, 0);
+        @(posedge clk);
+        rst_n = 1'b1;
+        repeat (periods) begin
+            @(negedge clk);
+            edges++;
+            start = (edges >= 40 && edges < 44);
+            bs = edges % 3 == 0;
+            #(PERIOD / 8);
+            expect_output($sformatf("dem after %0d falling edges", edges), "dem", dem, (edges / 32) % 2);
+        end
+        $display("dem: %0d periods from reset, %0d failures so far", periods, failures);
+    endtask
+
     initial begin
         if (!$value$plusargs("bitstreams=%s", folder)) folder = "build/sequencer";
 
@@ -109,6 +130,9 @@ module sequencer_tb;
         replay("above_diff_max", "F");
         replay("above_cm_max", "F");
         replay("below_cm_min", "F");
+
+        // DEM divider
+        check_dem(256);
 
         if (checks == 0) fail("no output was checked");
         $display("checks = %0d", checks);
