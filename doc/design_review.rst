@@ -265,6 +265,9 @@ These rows are not in the specification. Each holds a case of the reviews above,
    * - ``dac_offset``
      - 0.9 nA, mean and 3 sigma
      - Half the DAC's source less sink offsets every reading untrimmed (N2). At 0.3 nA sigma it takes a fifth of the chain's 1.5 nA.
+   * - ``dac_full_scale``
+     - 0.005, sigma over the mean
+     - The full scale scales every reading untrimmed, and the chain runs nominal devices, so no other row sees its spread. At 1.5% for 3 sigma, a 10 nA reading moves by 0.15 nA, the gain error that the chain's budget holds.
    * - ``cmr_test_window``
      - -30 to -10 nA, every sample
      - A working CMR reads about -20 nA in the common-mode window less its reference and a dead one about 0 nA (D3). Each sample must stay at least 10 nA from a dead CMR's reading and within 10 nA of the nominal.

@@ -264,6 +264,7 @@ def dac(folder):
     say("dac_supply_na", max(source_supply, sink_supply) * 1e9)
     # positive when the source is the stronger, which reads high
     say("dac_offset_na", (source - sink) / 2 * 1e9)
+    say("full_scale_na", (source + sink) / 2 * 1e9)
 
 
 BENCHES = {"chain": chain, "rejection": rejection, "loop": loop, "noise": noise,

@@ -394,3 +394,21 @@ def test_dac_fails_without_a_state(tmp_path):
     os.remove(tmp_path / "op_sink.txt")
     code, figures, _ = run_post("dac", tmp_path)
     assert code == 1 and "dac_offset_na" not in figures
+
+
+def test_dac_full_scale_is_the_mean_of_both_sides(tmp_path):
+    place_dac(tmp_path, "dac_source_strong.txt", "dac_sink.txt")
+    assert run_post("dac", tmp_path)[1]["full_scale_na"] == pytest.approx(50.4)
+    place_dac(tmp_path, "dac_source_weak.txt", "dac_sink.txt")
+    assert run_post("dac", tmp_path)[1]["full_scale_na"] == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("source, sink", [
+    ("dac_source_garbled.txt", "dac_sink.txt"),
+    ("dac_source_strong.txt", "dac_sink_garbled.txt"),
+    ("dac_source_strong.txt", "dac_sink_wrong_sign.txt"),
+])
+def test_dac_full_scale_fails_on_a_bad_state(tmp_path, source, sink):
+    place_dac(tmp_path, source, sink)
+    code, figures, _ = run_post("dac", tmp_path)
+    assert code == 1 and "full_scale_na" not in figures

@@ -12,21 +12,22 @@ C {devices/ipin.sym} -200 0 0 0 {name=p5 lab=BS_N}
 C {devices/iopin.sym} -200 40 0 0 {name=p6 lab=SUM}
 C {devices/iopin.sym} -200 80 0 0 {name=p7 lab=DUMP}
 C {devices/ipin.sym} -200 120 0 0 {name=p8 lab=VCM_MOD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPR L=20 W=20 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPR L=20 W=20 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l200 lab=DVDD}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l201 lab=VBP}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l202 lab=XPR}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l203 lab=DVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPCR L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {eight units at 200 nA: both sides follow this diode, so it has four times the area of each output} 250 -435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPCR L=1 W=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l5 lab=XPR}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l7 lab=VBP}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l8 lab=DVDD}
-C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RP W=0.35 L=3000 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RP W=0.35 L=750 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l9 lab=VBP}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l10 lab=IREF}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l11 lab=VSS}
-T {3 Mohm: cascode drop at 50 nA} 250 35 0 0 0.2 0.2 {}
+T {750 kohm: cascode drop at 200 nA} 250 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -400 0 0 {name=MPS L=20 W=20 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -430 0 1 {name=l204 lab=DVDD}
 C {devices/lab_pin.sym} 440 -400 0 0 {name=l205 lab=VBP}
@@ -202,5 +203,5 @@ C {devices/capa.sym} 980 400 0 0 {name=Cw_VBN value=1f m=1}
 C {devices/lab_pin.sym} 980 370 0 1 {name=l73 lab=VBN}
 C {devices/lab_pin.sym} 980 430 0 1 {name=l74 lab=VSS}
 T {wire load estimate} 140 460 0 0 0.2 0.2 {}
-T {two units of W = L = 20 (mult = 2): area for matching, wide enough that IB_DAC keeps its headroom at ss_cold} 250 -365 0 0 0.2 0.2 {}
+T {outputs two units of W = L = 20 (mult = 2): area for matching, wide enough that IB_DAC keeps its headroom at ss_cold} 250 -365 0 0 0.2 0.2 {}
 T {ten L = 20 in series (L = 200): strong inversion for matching, separate instances so that each draws its own mismatch} 1290 235 0 0 0.2 0.2 {}
