@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout bitstreams cosim flow plots datasheet_plots datasheet_results test chain signoff check crossings rejection200 dem_pump clean
+.PHONY: all netlists layout bitstreams cosim flow plots datasheet_plots datasheet_results test chain signoff check crossings rejection200 dem_pump chain_mismatch clean
 
 all: netlists layout bitstreams cosim
 
@@ -96,6 +96,14 @@ rejection200: netlists
 	@mkdir -p build
 	signoff sim signoff/sopfscvfront.toml rejection --corner tt --samples 200 -j 4 \
 	  --out build/rejection200 | tee build/rejection200.log
+
+# chain over 10 mismatch samples at tt, one window each way, outside CI (doc/chain_mismatch.rst)
+chain_mismatch: netlists layout cosim
+	@mkdir -p build
+	signoff sim crossings/chain_mismatch.toml chain --corner tt --at sign=1 --at slope=1 -j 4 \
+	  --out build/chain_mismatch_up | tee build/chain_mismatch.log
+	signoff sim crossings/chain_mismatch.toml chain --corner tt --at sign=-1 --at slope=-1 -j 4 \
+	  --out build/chain_mismatch_down | tee -a build/chain_mismatch.log
 
 clean:
 	rm -rf build spec

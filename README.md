@@ -73,13 +73,14 @@ Build everything and pass the tests (the measurement tests, then `signoff run` o
 make check
 ```
 
-Three longer records run outside CI, and their results are kept in `doc/`:
+Four longer records run outside CI, and their results are kept in `doc/`:
 
 | Target | What it runs |
 |---|---|
 | `make rejection200` | the rejection bench over 200 mismatch samples at tt |
 | `make crossings` | each block's shortest bench, and one chain window, at the corners where the specification's ranges cross (`doc/crossings.rst`) |
 | `make dem_pump` | the nominal chain at ff_hot with DEM running and frozen in either phase |
+| `make chain_mismatch` | the chain at tt over 10 mismatch samples, +10 nA on the up-ramp and -10 nA on the down-ramp (`doc/chain_mismatch.rst`) |
 
 After `make check`, the datasheet's results table and curves are made from the same run with `make datasheet_results RUN="..."` (naming the run) and `make datasheet_plots`. Both are committed with the scripts that make them.
 
@@ -100,6 +101,6 @@ The pins, normal operation, the production test with its tester procedure, and t
 | `scripts/` | measurement of the files that the decks write, the production-test bench, and the datasheet's table and curves |
 | `model/` | the error and noise model, its block simulations, its command bench and the agreement bench against one transistor window, the production-test prediction, and the sequencer testbench's bitstreams |
 | `signoff/` | the configurations of the macro and of the drawn rejection amplifier, the locked limits and the pending list |
-| `crossings/` | the corners where the specification's ranges cross, for `make crossings` |
-| `doc/` | datasheet with its results table and curves, design review, design failures, CPU time, crossings, layout picture |
+| `crossings/` | the corners where the specification's ranges cross, for `make crossings`, and the chain's mismatch row, for `make chain_mismatch` |
+| `doc/` | datasheet with its results table and curves, design review, design failures, CPU time, crossings, chain over mismatch, layout picture |
 | `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/`, the sequencer's testbench and reset test in `tests/sequencer/`, and planted faults in `tests/faults/` |
