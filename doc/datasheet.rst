@@ -83,7 +83,7 @@ The input current is the current into WE1 from its electrode less the current in
 
    I = (2 ones / N - 1) x 50 nA
 
-and full scale is +-50 nA. The full scale is untrimmed, and it varies from part to part with the DAC's bias mirror in ``bias_mod``: 2.4 to 2.8 nA sigma (about 5.5%) over the model bench's 20 mismatch samples at the three corners, which scales every reading by the same factor. If your application needs better gain accuracy, calibrate it once with a known current. A window of 256 bits (200 us) has a quantization step of 0.39 nA. The conveyor's mirrors swap their devices at CLK/64 (dynamic element matching), and a window of a multiple of 256 bits holds whole swap periods, so mirror errors cancel in it.
+and full scale is +-50 nA. The full scale is untrimmed, and it varies from part to part with the DAC's reference: 0.19 to 0.22 nA sigma (1.11% to 1.31% at 3 sigma) over 20 mismatch samples at the three corners (``signoff sim signoff/sopfscvfront.toml dac --samples 20`` at tt, ss_cold and ff_hot, commit 61e8371), which scales every reading by the same factor. If your application needs better gain accuracy, calibrate it once with a known current. A window of 256 bits (200 us) has a quantization step of 0.39 nA. The conveyor's mirrors swap their devices at CLK/64 (dynamic element matching), and a window of a multiple of 256 bits holds whole swap periods, so mirror errors cancel in it.
 
 The faradaic current reaches WE1 through the electrode's Rs Cdl pole (50 us for 50 kohm and 1 nF). A reading of a step is therefore settled after about 250 us.
 
@@ -280,12 +280,12 @@ These figures come from the ``model`` and ``agreement`` benches in the sign-off 
      - 1358
      - 1077
 
-Every overload margin is set by full scale. About 40.1 nA reaches SUM, against a DAC side of about 50.5 nA less 3 sigma of its spread (7.2 to 8.4 nA, nearly all of it the full scale), while the integrator keeps about 90% of its range.
+Every overload margin is set by full scale. About 40.1 nA reaches SUM, against a DAC side of about 50.5 nA less 3 sigma of its spread (7.2 to 8.4 nA, nearly all of it the full scale), while the integrator keeps about 90% of its range. Those figures predate the DAC's matched reference. With it, ``signoff sim signoff/sopfscvfront.toml model --corner tt`` at commit 61e8371 takes 3 sigma of the DAC's spread as 0.72 nA (0.204 nA sigma of full scale and 0.126 nA of offset), and the margin at tt rises from 5.03% to 19.10%, still set by full scale.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
 
-The model runs nominal devices, as the chain bench does, except for the DAC's spread in the overload margin. There each DAC side is taken 3 sigma short, with the sigma of the offset (half of source less sink) and of the full scale (their mean, which the bias mirror of ``bias_mod`` sets) from the same 20-sample mismatch run, added in quadrature. The model does not see the bitstream's changes in mid-period that the chain bench counts as ``bs_glitches``.
+The model runs nominal devices, as the chain bench does, except for the DAC's spread in the overload margin. There each DAC side is taken 3 sigma short, with the sigma of the offset (half of source less sink) and of the full scale (their mean, which the DAC's reference sets) from the same 20-sample mismatch run, added in quadrature. The model does not see the bitstream's changes in mid-period that the chain bench counts as ``bs_glitches``.
 
 Production test
 ---------------

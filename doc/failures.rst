@@ -30,6 +30,9 @@ Unbiased CMR still sinks current
 DAC source and sink offset
    In ``signoff sim signoff/sopfscvfront.toml dac --corner tt --samples 20``, the first-cut DAC (separate 4 um2 mirrors for source and sink) gave an offset of 2.6 nA sigma. A first resize (PMOS W = L = 20 um, NMOS five W = 0.5 L = 20 um in series) gave 0.29 nA sigma and missed the 0.9 nA (3 sigma) row at tt and ss_cold, because the kit raises the NMOS threshold mismatch by 1.46 times at W = 0.5 um. PMOS units stacked in series were no better than one unit of the same area, since the PMOS runs in moderate inversion. The mirrors are now two W = L = 20 um PMOS units in parallel per device and ten W = 1 L = 20 um NMOS units in series, for 0.16 to 0.18 nA sigma at every corner.
 
+DAC full scale spread by its reference mirror
+   The DAC's reference IB_DAC came from one W = 1 L = 4 device of ``bias_mod`` in weak inversion, against a diode of 20 such units. In ``signoff sim signoff/sopfscvfront.toml dac --samples 20`` the full scale (the mean of the source and sink magnitudes) spread 2.64 nA sigma at tt, 2.80 nA at ss_cold and 2.38 nA at ff_hot, about 5.3% of 50 nA, and every untrimmed reading scales with it. With that mirror made 100 times larger in a trial netlist, 100 samples at tt still spread 0.26 nA sigma. About two thirds of that came from the DAC's PMOS reference diode, whose error reaches both sides in full while each output's error reaches only half. The ratio in ``bias_mod`` now uses units of ten W = 1 L = 20 devices in series in strong inversion, as in the DAC sink (20 units in the master diode, four for the DAC, one for the OTA). The DAC's reference diode has eight W = L = 20 units at 200 nA, four times the area of each output. Over the same 20 samples at commit 61e8371 the full scale spreads 0.204, 0.220 and 0.187 nA sigma (3 sigma over the mean 1.22%, 1.31% and 1.11%), and 100 samples at tt gave 0.201 nA. Most of what remains comes from the two PMOS outputs, which also set ``dac_offset``. DVDD carries 150 nA more. The noise bench, which holds the DAC static, fell from 107.8 to 77.5 pArms at tt, because the small weak-inversion reference device had carried most of the DAC's flicker noise.
+
 Replica electrode open oscillates
    ``signoff sim signoff/sopfscvfront.toml open_electrode --corner tt`` (WE2 left with its 2 pF pad) oscillated at about 225 kHz with 132 mV peak to peak on WE1, growing from the start of the run. In AC copies of ``cmr_loop`` and ``conveyor_loop`` with electrode 2 replaced by its pad, the CMR loop had -12 to +2 degrees at tt (-16 at ff_hot) and the conveyor loop 11 degrees (-28 at ff_hot). The open pin sees only the X2 follower (about 360 kohm) and 2.3 pF, a pole near 190 kHz inside the CMR's bandwidth, and the conveyor, which makes X2 follow X1, hands that node to the CMR as its whole load. A series RC between WE1 and WE2 did not help, because the conveyor holds both ends at the same voltage. Each conveyor input in ``cc_core`` now has 200 kohm in series with 87 pF, split between AVDD and VSS so that the network sits at mid-supply during power-up. With either electrode open the loops keep at least 47 degrees at every corner, and ``ripple_mv`` is 0.41 mV at tt and 0.44 mV at ff_hot.
 
