@@ -37,7 +37,10 @@ Replica electrode open oscillates
    ``signoff sim signoff/sopfscvfront.toml open_electrode --corner tt`` (WE2 left with its 2 pF pad) oscillated at about 225 kHz with 132 mV peak to peak on WE1, growing from the start of the run. In AC copies of ``cmr_loop`` and ``conveyor_loop`` with electrode 2 replaced by its pad, the CMR loop had -12 to +2 degrees at tt (-16 at ff_hot) and the conveyor loop 11 degrees (-28 at ff_hot). The open pin sees only the X2 follower (about 360 kohm) and 2.3 pF, a pole near 190 kHz inside the CMR's bandwidth, and the conveyor, which makes X2 follow X1, hands that node to the CMR as its whole load. A series RC between WE1 and WE2 did not help, because the conveyor holds both ends at the same voltage. Each conveyor input in ``cc_core`` now has 200 kohm in series with 87 pF, split between AVDD and VSS so that the network sits at mid-supply during power-up. With either electrode open the loops keep at least 47 degrees at every corner, and ``ripple_mv`` is 0.41 mV at tt and 0.44 mV at ff_hot.
 
 Bitstream change in mid-period
-   Every chain run prints ``bs_glitches``, the changes of BS that come more than 50 ns after a DAC update. In the clean-clone CI run of commit f614e10 (2026-12-20) they numbered 0 to 1 at ff_hot, 0 to 4 at tt and 1 to 7 at ss_cold in 579 periods, and they set the worst chain errors (0.625 nA at tt and ss_cold, against 0.16 to 0.23 nA without them). A flip holds the wrong DAC state for the rest of its period, which moves a 256-bit window by up to 0.39 nA, in the reading and in ``input_*_na`` alike. Failing periods were rerun from the sign-off decks with the flop's nodes saved. Every flip fell inside one time step of 0.5 to 10 ns that spanned a comparator decision: in some, Q fell while D (the comparator's DEC) had not yet moved, and in the others the comparator decided late (5 to 30 ns after the clock edge) and Q followed DEC although the flop's clock input had been low for several ns, once settling near 0.7 V for 30 ns, which a static CMOS output cannot do. With time points forced every 20 ps across a failing decision, that decision did not flip, at tt (57.13 us, sign -1, slope -1) and at ss_cold (164.17 us, sign 1, slope -1). The flips are therefore the solver settling the flop's latches in the wrong state within a large step, not a race in the circuit. Gear integration at the same bound gave no flip over a whole tt run, at 1.5 times the iterations, but still flipped at ss_cold, and ``xmu=0.4`` flipped six times and moved the conveyor current by 0.22 nA. Not fixed: forcing small steps across every decision would cost about two thirds more time points, so the clocked benches stay trapezoidal with ``trtol=15`` and print the count.
+   Every chain run prints ``bs_glitches``, the changes of BS that come more than 50 ns after a DAC update. In the clean-clone CI run of commit f614e10 (2026-12-20) they numbered 0 to 1 at ff_hot, 0 to 4 at tt and 1 to 7 at ss_cold in 579 periods, and they set the worst chain errors (0.625 nA at tt and ss_cold, against 0.16 to 0.23 nA without them). A flip holds the wrong DAC state for the rest of its period, which moves a 256-bit window by up to 0.39 nA, in the reading and in ``input_*_na`` alike. Failing periods were rerun from the sign-off decks with the flop's nodes saved. Every flip fell inside one time step of 0.5 to 10 ns that spanned a comparator decision: in some, Q fell while D (the comparator's DEC) had not yet moved, and in the others the comparator decided late (5 to 30 ns after the clock edge) and Q followed DEC although the flop's clock input had been low for several ns, once settling near 0.7 V for 30 ns, which a static CMOS output cannot do. With time points forced every 20 ps across a failing decision, that decision did not flip, at tt (57.13 us, sign -1, slope -1) and at ss_cold (164.17 us, sign 1, slope -1). The flips are therefore the solver settling the flop's latches in the wrong state within a large step, not a race in the circuit. Gear integration at the same bound gave no flip over a whole tt run, at 1.5 times the iterations, but still flipped at ss_cold, and ``xmu=0.4`` flipped six times and moved the conveyor current by 0.22 nA. Forcing small steps across every decision would cost about two thirds more time points. The chain and bist decks now hold a bench source whose corners fall 3, 6, 12 and 20 ns after each rising clock edge, and ngspice shortens its step after each corner. In copies of the tt chain deck (charged start, 387 or 342 periods, run side by side on 2026-12-21), seven runs with that source gave one flip and one without it gave one. The source added 23% time points and 4% Newton iterations a period, and 6% CPU. The flip with the source in place (sign 1, slope 1, integrator started mid-range) fell 0.1 ns after a rising clock edge, where the steps were already 0.1 to 0.3 ns, so it is of the first kind, and a time point after the decision does not remove it. The clocked benches still print the count.
+
+Chain window opened before the start had settled
+   With the double layers charged at t = 0, the chain window was first opened at 65 us (copies of the tt chain deck, 2026-12-21). The integrator starts at its rail, because the DAC holds one state at the operating point, and leaves it after about 30 us. Charge balance over 32-bit windows then read -12 nA at 44 us on the down-ramp at -10 nA, settling over the next 50 us, and the 256-bit window from 65 us read 0.16 nA off a plain start's window at 250 us. The same settling appears with a plain start, so it comes from the integrator's start and not from the double layers. The window now opens at 100 us. Note that a window's reading by charge balance also depends on where it starts by about 0.1 nA either way, through the bit pattern (a 160-bit cycle on the up-ramp at +10 nA). Over windows started every 8 periods from 100 us, a plain start read 9.96 nA (up) and -9.80 nA (down) on average. The charged run's window from 100 us read 9.94 and -9.74 nA, and the plain run's window at the same place read 9.92 and -9.70 nA.
 
 Chain bench too slow for CI
    The first chain deck ran with ``reltol=1e-4`` and a 10 ns print step, which ngspice also takes as its largest internal step. One corner had not finished after 21 CPU minutes. In copies of the tt deck cut to 40 us, the default ``reltol`` and a 100 ns step cut the transient from 27 s to 7 s. The next clean-clone CI, on a 2.0 GHz machine, timed out again: one 1.8 ms run of four windows cost 0.71 s of CPU a clock period, about 27 minutes. The chain now runs one 256-bit window a run (four runs a corner, about 579 periods each) with a looser truncation-error bound (``doc/cpu_time.rst``).
