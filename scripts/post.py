@@ -191,6 +191,12 @@ def startup(folder):
     if sum_peak > values["sum_limit"]:
         raise measure.MeasureError(f"SUM reached {sum_peak:.3f} V, over the 1.8 V devices' "
                                    f"{values['sum_limit']:.2f} V")
+    settle = measure.settle_time(time, settle_conditions(table), values["supplies_up"])
+    say("settle_us", settle * 1e6)
+
+
+def settle_conditions(table):
+    """Class-AB currents inside their band and WE1, WE2 within 5 mV of VREF, point by point."""
     conditions = []
     for name in table:
         if name.startswith("iq_"):
@@ -201,6 +207,23 @@ def startup(folder):
     vref = measure.column(table, "v(vref)")
     for pin in ("v(we1)", "v(we2)"):
         conditions.append(np.abs(measure.column(table, pin) - vref) <= 5e-3)
+    return conditions
+
+
+def startup_scan(folder):
+    values = measure.read_values(os.path.join(folder, "plan.txt"))
+    table = measure.read_table(os.path.join(folder, "startup.txt"))
+    time = measure.column(table, "time")
+    conditions = settle_conditions(table)
+
+    # quiescent currents where the run ends, judged like an operating point
+    final = {name: float(table[name][-1]) for name in table if name.startswith("iq_")}
+    for name, value in final.items():
+        say(name + "_na", abs(value) * 1e9)
+    outside = measure.check_band(final, QUIESCENT_LOW, QUIESCENT_HIGH)
+    if outside:
+        raise measure.MeasureError("quiescent current outside 25 to 100 nA at the end of the run: "
+                                   + ", ".join(short_name(name) for name in outside))
     settle = measure.settle_time(time, conditions, values["supplies_up"])
     say("settle_us", settle * 1e6)
 
@@ -268,7 +291,8 @@ def dac(folder):
 
 BENCHES = {"chain": chain, "rejection": rejection, "loop": loop, "noise": noise,
            "startup": startup, "quiescent": quiescent, "overload": overload,
-           "open_electrode": open_electrode, "cmr_test": cmr_test, "dac": dac}
+           "open_electrode": open_electrode, "cmr_test": cmr_test, "dac": dac,
+           "startup_scan": startup_scan}
 
 
 def main():

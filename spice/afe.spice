@@ -3,7 +3,7 @@
 .subckt afe AVDD VSS WE1 WE2 VREF IBA ITEST S1 S1B S2 S2B S3 S3B DEM DEMB SUM
 
 * bias and reference
-xbias VSS IBA ib_cmr ib_core ib_amp bias_afe
+xbias VSS IBA ib_cmr ib_core ib_amp ncas bias_afe
 xvref AVDD VSS VREF vref_afe
 
 * common-mode rejection, sensing and driving both electrodes
@@ -15,5 +15,8 @@ xamp AVDD VSS VREF WE1 WE2 reg ib_amp cc_amp
 
 * production-test current
 xinject AVDD VSS ITEST WE1 WE2 S1 S1B S2 S2B inject
+
+* start-up boost, off once each electrode is within about 40 mV of VREF
+xboost AVDD VSS VREF WE1 WE2 IBA ncas boost_afe
 
 .ends afe

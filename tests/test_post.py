@@ -394,3 +394,98 @@ def test_dac_fails_without_a_state(tmp_path):
     os.remove(tmp_path / "op_sink.txt")
     code, figures, _ = run_post("dac", tmp_path)
     assert code == 1 and "dac_offset_na" not in figures
+
+
+STARTUP_CURRENTS = ("iq_cmr_no1", "iq_cmr_no2", "iq_cmr_po1", "iq_cmr_po2",
+                    "iq_core_n11", "iq_core_n12", "iq_core_p11", "iq_core_p12")
+
+
+def write_startup(folder, settled, final=None, offset=1e-3, sum_peak=None, drop=None):
+    """A power-up run on a 1 us grid: each class-AB current at 1.5 uA and each WE pin 0.3 V
+    below VREF until its own time in `settled`, then inside its band to the end."""
+    plan = {"supplies_up": 119e-6}
+    if sum_peak is not None:
+        plan["sum_limit"] = 1.98
+    write_values(folder / "plan.txt", plan)
+    time = np.arange(1201) * 1e-6
+    vref = np.full_like(time, 1.65)
+    columns = {"time": time, "v(vref)": vref}
+    for pin in ("v(we1)", "v(we2)"):
+        columns[pin] = np.where(time < settled.get(pin, 0), vref - 0.3, vref + offset)
+    for name in STARTUP_CURRENTS:
+        # PMOS device probes read negative
+        sign = -1 if name.startswith("iq_core_p") else 1
+        current = np.where(time < settled.get(name, 0), 1.5e-6, 50e-9)
+        if final and name in final:
+            current[-1] = final[name]
+        columns[name] = sign * current
+    if sum_peak is not None:
+        columns["v(xdut.sum)"] = np.where(time < 200e-6, sum_peak, 0.9)
+    if drop:
+        del columns[drop]
+    with open(folder / "startup.txt", "w") as handle:
+        handle.write(" " + " ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_startup_scan_settles_when_the_last_condition_holds(tmp_path):
+    write_startup(tmp_path, {"iq_cmr_po1": 419e-6, "v(we1)": 300e-6})
+    code, figures, message = run_post("startup_scan", tmp_path)
+    assert code == 0, message
+    assert figures["settle_us"] == pytest.approx(300.0)
+    assert figures["iq_cmr_po1_na"] == pytest.approx(50.0)
+    assert figures["iq_core_p12_na"] == pytest.approx(50.0)
+    assert len([name for name in figures if name.startswith("iq_")]) == 8
+
+
+@pytest.mark.parametrize("settled", [
+    {"iq_core_p11": 500e-6, "v(we2)": 400e-6},
+    {"iq_core_p11": 400e-6, "v(we2)": 500e-6},
+])
+def test_startup_scan_takes_the_later_condition_in_either_order(tmp_path, settled):
+    write_startup(tmp_path, settled)
+    code, figures, message = run_post("startup_scan", tmp_path)
+    assert code == 0, message
+    assert figures["settle_us"] == pytest.approx(381.0)
+
+
+def test_startup_scan_holds_the_electrodes_within_5_mv(tmp_path):
+    write_startup(tmp_path, {"v(we1)": 300e-6}, offset=4.9e-3)
+    assert run_post("startup_scan", tmp_path)[1]["settle_us"] == pytest.approx(181.0)
+    write_startup(tmp_path, {"v(we1)": 300e-6}, offset=5.1e-3)
+    code, figures, message = run_post("startup_scan", tmp_path)
+    assert code == 1 and "settle_us" not in figures and "end of the run" in message
+
+
+@pytest.mark.parametrize("name, value", [("iq_cmr_no2", 20e-9), ("iq_core_n12", 120e-9)])
+def test_startup_scan_fails_outside_the_band_at_the_end(tmp_path, name, value):
+    write_startup(tmp_path, {"v(we1)": 300e-6}, final={name: value})
+    code, figures, message = run_post("startup_scan", tmp_path)
+    assert code == 1 and "settle_us" not in figures
+    assert figures[name + "_na"] == pytest.approx(value * 1e9)
+    assert "outside 25 to 100 nA" in message and message.strip().endswith(name[3:])
+
+
+def test_startup_scan_fails_on_a_missing_or_garbled_input(tmp_path):
+    write_startup(tmp_path, {}, drop="iq_core_n11")
+    code, _, message = run_post("startup_scan", tmp_path)
+    assert code == 1 and "7 class-AB device currents" in message
+    write_startup(tmp_path, {}, drop="v(we2)")
+    assert run_post("startup_scan", tmp_path)[0] == 1
+    shutil.copy(os.path.join(CASES, "wrdata_garbled.txt"), tmp_path / "startup.txt")
+    assert run_post("startup_scan", tmp_path)[0] == 1
+    write_startup(tmp_path, {})
+    os.remove(tmp_path / "plan.txt")
+    assert run_post("startup_scan", tmp_path)[0] == 1
+
+
+def test_startup_checks_sum_before_settling(tmp_path):
+    write_startup(tmp_path, {"iq_cmr_no1": 419e-6}, sum_peak=1.5)
+    code, figures, message = run_post("startup", tmp_path)
+    assert code == 0, message
+    assert figures["settle_us"] == pytest.approx(300.0)
+    assert figures["sum_peak_v"] == pytest.approx(1.5)
+    write_startup(tmp_path, {"iq_cmr_no1": 419e-6}, sum_peak=2.1)
+    code, figures, message = run_post("startup", tmp_path)
+    assert code == 1 and "settle_us" not in figures and "SUM reached" in message

@@ -10,6 +10,7 @@ C {devices/ipin.sym} -300 -220 0 0 {name=p2 lab=IBA}
 C {devices/opin.sym} -300 -200 0 0 {name=p3 lab=IB_CMR}
 C {devices/opin.sym} -300 -180 0 0 {name=p4 lab=IB_CORE}
 C {devices/opin.sym} -300 -160 0 0 {name=p5 lab=IB_AMP}
+C {devices/opin.sym} -300 -140 0 0 {name=p6 lab=ncas}
 T {master: IBA 1 uA into stacked diodes} -300 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -60 0 0 {name=MC0 L=8 W=2 nf=1 mult=10 model=nfet_g5v0d10v5 spiceprefix=X}
 T {ten units of 100 nA, long L for matching} 40 -90 0 0 0.2 0.2 {}
@@ -59,3 +60,4 @@ C {devices/capa.sym} 0 200 0 0 {name=Cw_ncas value=5f m=1}
 C {devices/lab_pin.sym} 0 170 0 1 {name=l33 lab=ncas}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l34 lab=VSS}
 T {wire load estimate} 30 190 0 0 0.2 0.2 {}
+T {ncas leaves the cell for the start-up boost's bias tap} -300 -100 0 0 0.2 0.2 {}
