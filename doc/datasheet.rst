@@ -77,7 +77,7 @@ Normal operation
 
 You connect the sensing electrode to WE1 and the replica electrode to WE2, and scan the shared solution node (RE) with your triangle, 1.4 V peak to peak about AVDD/2 at up to 300 V/s. The macro holds WE1 and WE2 at VREF, so the electrode sees the scan across its double layer. VREF is AVDD/2 from an internal divider, and it is an output for your scan generator that must not be loaded.
 
-Supply AVDD and DVDD in either order. Feed 1 uA into IBA and IBD, and 200 nA into ITEST, each from a source of at least 100 Mohm. Drive CLK at 1.28 MHz. Hold RST_N low, or release it and leave START low: the sequencer then keeps every test switch open.
+Supply AVDD and DVDD in either order, with your scan generator held at a fixed potential as the tester procedure states, and start the scan once the front end has settled. Feed 1 uA into IBA and IBD, and 200 nA into ITEST, each from a source of at least 100 Mohm. Drive CLK at 1.28 MHz. Hold RST_N low, or release it and leave START low: the sequencer then keeps every test switch open.
 
 The input current is the current into WE1 from its electrode less the current into WE2. A one on BS means the DAC sinks 50 nA from the summing node for the next period. BS is valid from one falling edge of CLK to the next, so sample it on the rising edge. The reading of N bits is
 
@@ -384,15 +384,41 @@ Tester procedure
 ~~~~~~~~~~~~~~~~
 
 1. Connect each WE pin to a fixed potential through an electrode load (the bench uses 50 kohm in series with 100 pF, to a node held at AVDD/2). Leave VREF unloaded.
-2. Apply AVDD (3.0 to 3.6 V) and DVDD (1.62 to 1.98 V) in either order, with RST_N and START low.
+2. Apply AVDD (3.0 to 3.6 V) and DVDD (1.62 to 1.98 V) in either order, with RST_N and START low. Hold the node that drives the electrode loads (your scan generator) at a fixed potential from 0 V to 0.4 V above VREF's nominal value (AVDD/2) while the supplies rise, and do not scan it.
 3. Feed 1 uA into IBA and into IBD and 200 nA into ITEST, each from a source of at least 100 Mohm.
 4. Start CLK at 1.28 MHz. Change RST_N and START only on falling edges of CLK, because the sequencer samples them on rising edges.
-5. Wait 500 us for the class-AB loops to settle (the start-up row), then release RST_N.
+5. Wait 500 us after the later supply has reached 90%, so that the class-AB loops settle and the double layers take their charge (the start-up rows), then release RST_N.
 6. Raise START for at least three CLK periods. A rising edge of START (re)starts the test.
 7. Wait for DONE. It rises on the 386th rising edge of CLK after the first one that sees START high, 302 us at 1.28 MHz. Allow 400 periods.
 8. Read PASS while DONE is high. PASS high means the chip passed.
 
 The test takes about 0.8 ms from power-up, of which 0.3 ms is the sequence itself. DONE and PASS stay valid until the next START or RST_N. Hold RST_N low or START low in normal operation, so that every test switch stays open.
+
+A scan generator that sits at its own potential while VREF rises leaves up to 1.65 nC on each 1 nF double layer, which the front end must deliver before its loops settle. A start-up boost (``boost_afe``) sources up to about 25 uA into each WE pin while the pin is more than about 40 mV below VREF, and is off at rest. The last part of the charge still flows through the electrode's own 50 kohm, with its 50 us time constant, so the wait cannot be much shorter. The table gives the settling times with 1 nF electrodes, 10 us supply ramps and DVDD first (the slower order), counted from the later supply at 90%, from ``signoff sim signoff/sopfscvfront.toml startup_scan -j 2`` on commit 639a77f. The 0 V and VREF - 0.4 V cases are the ``startup_scan`` row, which also runs AVDD first (at most 285.5 us). The other two columns come from the same bench with the generator's potential given by ``--at scan=...``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 V
+     - VREF - 0.4 V
+     - VREF
+     - VREF + 0.4 V
+   * - tt
+     - 376.3 us
+     - 352.7 us
+     - 349.9 us
+     - 347.5 us
+   * - ss_cold
+     - 385.7 us
+     - 362.1 us
+     - 358.3 us
+     - 354.9 us
+   * - ff_hot
+     - 371.4 us
+     - 348.4 us
+     - 346.0 us
+     - 343.8 us
 
 Verification of the production test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

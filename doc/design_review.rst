@@ -274,3 +274,6 @@ These rows are not in the specification. Each holds a case of the reviews above,
    * - ``overload_ripple``, ``open_electrode_ripple``
      - 5 mV peak to peak
      - The electrode potential must stay steady after an overload and with either electrode open, a common failure of a chronic implant (N7). 5 mV is under 0.4% of the 1.4 V scan, and 26 times below the 130 mV oscillation that an open electrode caused before the fix.
+   * - ``startup_scan``
+     - 500 us
+     - A scan generator held at its own potential (0 V, or 0.4 V below VREF) while the supplies rise leaves up to 1.65 nC on each double layer. The front end must settle by the start-up row's rule and limit in either supply order, so that the tester's wait holds.

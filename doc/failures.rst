@@ -80,3 +80,12 @@ Sequencer testbench missed three slips
 
 Model window without its sequencer, and a hang
    The error model's bench builds its transistor window from ``benches/chain.sp``, which includes ``spice/sequencer.spice``. Only signoff's own runs fill in ``$ROOT`` in the ``d_cosim`` path, so in the model's decks ngspice could not open the compiled sequencer ("Unable to open input file"). In the run of commit efe8323 each window went on with the sequencer not loaded, and the log check did not look for that message. In the clean-clone CI run of commit 811bc79, the tt window instead stopped with both of its threads waiting on each other, 11 s of CPU in 45 minutes, so the model bench ran out of its time at tt. The model's decks now give each included file that names ``$ROOT`` a copy in the run folder, pointing at a link to the compiled sequencer, as the bist bench does, and the log check fails a run on "unable to open".
+
+Start-up with the scan generator at its own potential
+   The start-up bench drives the solution node from AVDD/2, so the double layers take no charge at power-up. With the generator held at 0 V or 0.4 V below VREF instead, ``signoff sim signoff/sopfscvfront.toml startup_scan -j 2`` on the netlists of commit 29047db settled in 790.1 us at tt (0 V, DVDD first), 921.5 us at ss_cold and 705.0 us at ff_hot, against 500 us. The whole macro with its clock held gave the same figures within 4 us in its four tt cases (790.0, 546.6, 694.1 and 354.6 us), at about 90 CPU seconds a run against 20 for the afe into the integrator fixture, so the row runs the afe. The double layer needs up to 1.65 nC. The CMR's bias-loss detector holds its output stage off until VREF passes about 1.25 V (150 us at tt), the CMR then sources at most 1.6 uA with VP at its rail behind the 1 Mohm degeneration, and the conveyor's NMOS follower adds about 2.5 uA that falls as WE nears VREF.
+
+   A start-up boost, ``boost_afe``, now sits at the afe level outside the drawn CMR. A comparator on each WE pin trips about 40 mV below VREF, integrates on 0.1 pF and drives a PMOS mirror that sources up to about 25 uA into the pin. Its first cut switched 18 uA from a plain comparator. Each step then moved WE by 0.85 V across the electrode's 50 kohm, so it chattered near 1 MHz with the CMR sinking against it, and it settled in 375 us at tt on the schematic. An integrating cut with 10 uA and a 4:1 input pair (a threshold of 50 to 100 mV) settled in 421 us. The kept cut gives 376.3 us at tt, 385.7 us at ss_cold and 371.4 us at ff_hot on commit 639a77f. The rest of the time is the electrode's own: the current through Rs falls with its 50 us time constant and must fall under about 50 nA for the class-AB band, about 6.5 time constants after VREF has risen.
+
+   At rest the boost's output devices carry 0.6 fA at tt, 0.007 fA at ss_cold and 91 fA at ff_hot into each pin (channel current at the operating points on the schematic, while the simulator's gmin puts 6 to 7 pA across its drain junctions, as on every device at the pins), against the 0.1 nA of systematic mean in the rejection budget. The boost draws 53 nA from AVDD at tt (0.17 uW). In ``signoff sim`` runs at tt before and after the boost, the 20-sample rejection figure read 2.2028 nA both times, cmr_stability 58.00 and 57.98 degrees (55.87 at ff_hot after), conveyor_stability 73.17 degrees, noise 107.8 pArms, and the start-up row 289.7 and 289.4 us.
+
+   The boost's bias tap was first drawn in ``bias_afe``. Every later device then took another mismatch draw, and sample 2 of the tt rejection run came up with all four CMR output devices near 100 nA at its operating point, a second state of the class-AB control, with the boost off (0.6 fA). The tap now sits in ``boost_afe``, the last instance of ``afe``, so every earlier device keeps its draw. That state is not removed by this change.
