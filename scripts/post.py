@@ -17,6 +17,7 @@ WINDOW_BITS = 256
 DEM_BITS = 64
 GLITCH_GUARD = 50e-9
 RECOVERY_LIMIT = 1.5e-9
+OVERLOAD_LEVEL = 1.2 * FULL_SCALE
 RIPPLE_SPAN = 100e-6
 REJECTION_WINDOW = 200e-6
 REST_WINDOW = 200e-6
@@ -205,39 +206,83 @@ def startup(folder):
     say("settle_us", settle * 1e6)
 
 
+def period_means(time, signal, edges):
+    """Mean of a waveform over each period between consecutive edges."""
+    if len(edges) < 2:
+        raise measure.MeasureError("fewer than two clock edges")
+    if time[0] > edges[0] or time[-1] < edges[-1]:
+        raise measure.MeasureError("clock edges outside the run")
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)))
+    return np.diff(np.interp(edges, time, charge)) / np.diff(edges)
+
+
 def overload(folder):
     quiescent(folder)
     plan = measure.read_values(os.path.join(folder, "plan.txt"))
     table = measure.read_table(os.path.join(folder, "overload.txt"))
     time = measure.column(table, "time")
+    clock = measure.column(table, "v(clksrc)")
+    bits = measure.column(table, "v(bs)")
+    vint = measure.column(table, "v(xdut.xmod.vint)")
+    offset = measure.column(table, "v(we1)") - measure.column(table, "v(vref)")
+    pin_current = measure.column(table, "i(vmeter1)") - measure.column(table, "i(vmeter2)")
     threshold = plan["dvdd"] / 2
 
-    # one DEM period a window, so that the mirrors' exchange cancels in each
-    windows = measure.dac_windows(time, measure.column(table, "v(clksrc)"),
-                                  measure.column(table, "v(bs)"),
-                                  measure.column(table, "v(xdut.xmod.vint)"), plan["cint"],
-                                  threshold, plan["release"], DEM_BITS, DEM_BITS // 8, FULL_SCALE)
-    pin_current = measure.column(table, "i(vmeter1)") - measure.column(table, "i(vmeter2)")
-    errors = [current - measure.window_mean(time, pin_current, t_start, t_stop)
-              for t_start, t_stop, current in windows]
-    say("final_error_na", errors[-1] * 1e9)
-    recovery = measure.recovery_time(windows, errors, RECOVERY_LIMIT, plan["release"])
-    say("recovery_us", recovery * 1e6)
-    ripple(time, table, time[-1] - RIPPLE_SPAN)
+    # drive reached each way, from means over clock periods
+    # The DEM edges put spikes of several hundred nA on the pins for a fraction of a period,
+    # which a sample's peak would count.
+    edges = measure.crossings(time, clock, threshold, rising=False)
+    means = period_means(time, pin_current, edges)
+    lengths = np.diff(edges)
+    peak_pos, peak_neg = float(np.max(means)), float(np.min(means))
+    say("peak_pos_na", peak_pos * 1e9)
+    say("peak_neg_na", peak_neg * 1e9)
+    say("held_pos_us", float(np.sum(lengths[means > OVERLOAD_LEVEL])) * 1e6)
+    say("held_neg_us", float(np.sum(lengths[means < -OVERLOAD_LEVEL])) * 1e6)
+    say("drive_na", min(peak_pos, -peak_neg) * 1e9)
 
+    # recovery and ripple after each release
+    recoveries = []
+    ripples = []
+    for way in ("pos", "neg"):
+        release = plan[f"release_{way}"]
+        stop = plan[f"stop_{way}"]
+        if stop > time[-1]:
+            raise measure.MeasureError(f"{way}: recovery span ends after the run")
+        if stop - release < RIPPLE_SPAN:
+            raise measure.MeasureError(f"{way}: recovery span shorter than the ripple window")
+        span = time <= stop
 
-def ripple(time, table, t_start):
-    offset = measure.column(table, "v(we1)") - measure.column(table, "v(vref)")
-    say("ripple_mv", measure.peak_to_peak(time, offset, t_start, time[-1]) * 1e3)
+        # one DEM period a window, so that the mirrors' exchange cancels in each
+        windows = measure.dac_windows(time[span], clock[span], bits[span], vint[span], plan["cint"],
+                                      threshold, release, DEM_BITS, DEM_BITS // 8, FULL_SCALE)
+        errors = [current - measure.window_mean(time, pin_current, t_start, t_stop)
+                  for t_start, t_stop, current in windows]
+        say(f"final_error_{way}_na", errors[-1] * 1e9)
+        recoveries.append(measure.recovery_time(windows, errors, RECOVERY_LIMIT, release))
+        say(f"recovery_{way}_us", recoveries[-1] * 1e6)
+        ripples.append(measure.peak_to_peak(time, offset, stop - RIPPLE_SPAN, stop))
+        say(f"ripple_{way}_mv", ripples[-1] * 1e3)
+    say("recovery_us", max(recoveries) * 1e6)
+    say("ripple_mv", max(ripples) * 1e3)
+    say("bs_glitches", measure.mid_period_toggles(time, clock, bits, threshold, GLITCH_GUARD))
 
 
 def open_electrode(folder):
+    quiescent(folder)
     plan = measure.read_values(os.path.join(folder, "plan.txt"))
+    connected = plan["connected"]
+    if connected not in (1, 2):
+        raise measure.MeasureError(f"connected electrode {connected:g}, 1 or 2 expected")
     table = measure.read_table(os.path.join(folder, "open_electrode.txt"))
     time = measure.column(table, "time")
     if time[-1] - plan["settled"] < RIPPLE_SPAN * 0.99:
         raise measure.MeasureError("run too short after settling")
-    ripple(time, table, plan["settled"])
+
+    # ripple of the connected pin only
+    offset = (measure.column(table, f"v(we{connected:.0f})")
+              - measure.column(table, "v(vref)"))
+    say("ripple_mv", measure.peak_to_peak(time, offset, plan["settled"], time[-1]) * 1e3)
 
 
 def dac_state(folder, state, sign):

@@ -256,61 +256,209 @@ def test_rejection_fails_without_rest_window_or_data(tmp_path):
     assert run_post("rejection", tmp_path)[0] == 1
 
 
-def write_overload(folder, pin_current=12.5e-9, release=0.0):
-    """An overload run: 64 periods of ones, then 40 ones in every 64 with a flat integrator."""
-    write_values(folder / "plan.txt", {"release": release, "cint": 1e-12, "dvdd": 1.8})
-    write_values(folder / "iq.txt", cmr_currents(50e-9))
-    pattern = [1] * 64 + [1, 1, 1, 1, 1, 0, 0, 0] * 24
+def pattern_run(head, count, level):
+    """`count` periods of bits: `head` periods at `level`, then 5 ones in every 8 (+12.5 nA)."""
+    return [level] * head + ([1, 1, 1, 1, 1, 0, 0, 0] * count)[:count - head]
+
+
+def write_overload(folder, after=(64, 32), peaks=(80e-9, -80e-9), ripples=(1e-3, 1.5e-3),
+                   plan="plan.txt", spike=600e-9, glitch=False):
+    """An overload run of 580 periods, 20 points each, on the plan in tests/cases/overload.
+
+    +overload over periods 0 to 79, +12.5 nA from 80 to 279 with after[0] ones first, -overload
+    from 280 to 379, +12.5 nA from 380 with after[1] zeros first. WE1 carries a 100 kHz sine of
+    ripples[0] and ripples[1] in the two recovery spans and 20 mV from two periods into each
+    overload.
+    """
+    shutil.copy(os.path.join(CASES, "overload", plan), folder / "plan.txt")
+    place_iq(folder)
+    pattern = ([1] * 80 + pattern_run(after[0], 200, 1) + [0] * 100
+               + pattern_run(after[1], 200, 0))
+    levels = [peaks[0]] * 80 + [12.5e-9] * 200 + [peaks[1]] * 100 + [12.5e-9] * 200
+    amplitudes = [0.0] * 80 + [ripples[0]] * 200 + [0.0] * 100 + [ripples[1]] * 200
+    # clock high from 0.3 to 0.7 of each period, so that its edges cross at 0.275 and 0.725
     points = 20
-    time = np.arange(len(pattern) * points + 1) * PERIOD / points
-    phase = (time % PERIOD) / PERIOD
-    clock = np.where((phase > 0.25) & (phase < 0.75), 1.8, 0.0)
-    index = np.minimum((time / PERIOD + 0.25).astype(int), len(pattern) - 1)
+    sample = np.arange(len(pattern) * points + 1)
+    time = sample * PERIOD / points
+    phase = sample % points
+    clock = np.where((phase > points // 4) & (phase < 3 * points // 4), 1.8, 0.0)
+    index = np.minimum((sample + points // 4) // points, len(pattern) - 1)
     bits = np.array(pattern, dtype=float)[index] * 1.8
+    period = np.minimum(sample // points, len(pattern) - 1)
+    if glitch:
+        # BS low for five samples in mid-period, 200 periods after a one
+        bits[200 * points + 2:200 * points + 7] = 0.0
+
+    # WE1 leaves VREF two periods into each overload
+    amplitude = np.array(amplitudes)[period]
+    overloaded = (amplitude == 0) & (np.array(amplitudes)[np.maximum(period - 2, 0)] == 0)
     vref = np.full_like(time, 1.65)
-    we1 = vref + 1e-3 * np.sin(2 * np.pi * 100e3 * time)
+    we1 = vref + np.where(overloaded, 20e-3, amplitude * np.sin(2 * np.pi * 100e3 * time))
     vint = np.full_like(time, 0.9)
-    meter1 = np.full_like(time, pin_current)
+    meter1 = np.array(levels)[period]
+    # one sample of a DEM edge's spike
+    meter1[150 * points + 10] += spike
     meter2 = np.zeros_like(time)
     with open(folder / "overload.txt", "w") as handle:
         handle.write(" time v(clksrc) v(bs) v(we1) v(vref) v(xdut.xmod.vint) i(vmeter1) i(vmeter2)\n")
         for row in zip(time, clock, bits, we1, vref, vint, meter1, meter2):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def test_overload_recovery_and_ripple(tmp_path):
+RECOVERY_64 = 64.725 * PERIOD * 1e6
+RECOVERY_32 = 32.725 * PERIOD * 1e6
+
+
+def test_overload_known_drive_recovery_and_ripple(tmp_path):
     write_overload(tmp_path)
     code, figures, message = run_post("overload", tmp_path)
     assert code == 0, message
-    assert figures["recovery_us"] == pytest.approx(64.75 * PERIOD * 1e6, rel=1e-3)
-    assert figures["final_error_na"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["ripple_mv"] == pytest.approx(2.0, rel=0.02)
+    assert figures["peak_pos_na"] == pytest.approx(80.0, rel=1e-4)
+    assert figures["peak_neg_na"] == pytest.approx(-80.0, rel=1e-4)
+    assert figures["drive_na"] == pytest.approx(80.0, rel=1e-4)
+    assert figures["held_pos_us"] == pytest.approx(79 * PERIOD * 1e6, rel=1e-6)
+    assert figures["held_neg_us"] == pytest.approx(99 * PERIOD * 1e6, rel=1e-6)
+    assert figures["recovery_pos_us"] == pytest.approx(RECOVERY_64, rel=1e-3)
+    assert figures["recovery_neg_us"] == pytest.approx(RECOVERY_32, rel=1e-3)
+    assert figures["recovery_us"] == pytest.approx(RECOVERY_64, rel=1e-3)
+    assert figures["final_error_pos_na"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["final_error_neg_na"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["ripple_pos_mv"] == pytest.approx(2.0, rel=0.01)
+    assert figures["ripple_neg_mv"] == pytest.approx(3.0, rel=0.01)
+    assert figures["ripple_mv"] == pytest.approx(3.0, rel=0.01)
+    assert figures["bs_glitches"] == 0
 
 
-def test_overload_fails_when_never_recovered_or_garbled(tmp_path):
-    write_overload(tmp_path, pin_current=-12.5e-9)
+def test_overload_counts_a_bitstream_change_in_mid_period(tmp_path):
+    write_overload(tmp_path, glitch=True)
+    code, figures, message = run_post("overload", tmp_path)
+    assert code == 0, message
+    assert figures["bs_glitches"] == 2
+
+
+def test_overload_spike_does_not_count_as_drive(tmp_path):
+    write_overload(tmp_path, peaks=(50e-9, -80e-9), spike=2e-6)
+    code, figures, message = run_post("overload", tmp_path)
+    assert code == 0, message
+    assert figures["peak_pos_na"] == pytest.approx(12.5 + 2000 / 20, rel=1e-3)
+    write_overload(tmp_path, peaks=(50e-9, -80e-9))
+    code, figures, message = run_post("overload", tmp_path)
+    assert code == 0, message
+    assert figures["peak_pos_na"] == pytest.approx(50.0, rel=1e-4)
+    assert figures["drive_na"] == pytest.approx(50.0, rel=1e-4)
+    assert figures["held_pos_us"] == 0
+
+
+def test_overload_picks_the_worse_way_in_either_order(tmp_path):
+    write_overload(tmp_path, after=(32, 64), peaks=(90e-9, -70e-9), ripples=(1.5e-3, 1e-3))
+    code, figures, message = run_post("overload", tmp_path)
+    assert code == 0, message
+    assert figures["recovery_pos_us"] == pytest.approx(RECOVERY_32, rel=1e-3)
+    assert figures["recovery_us"] == pytest.approx(RECOVERY_64, rel=1e-3)
+    assert figures["ripple_mv"] == pytest.approx(3.0, rel=0.01)
+    assert figures["drive_na"] == pytest.approx(70.0, rel=1e-4)
+    write_overload(tmp_path, after=(64, 32), peaks=(70e-9, -90e-9), ripples=(1e-3, 1.5e-3))
+    figures = run_post("overload", tmp_path)[1]
+    assert figures["recovery_us"] == pytest.approx(RECOVERY_64, rel=1e-3)
+    assert figures["ripple_mv"] == pytest.approx(3.0, rel=0.01)
+    assert figures["drive_na"] == pytest.approx(70.0, rel=1e-4)
+
+
+def test_overload_drive_keeps_the_sign_of_a_missing_way(tmp_path):
+    write_overload(tmp_path, peaks=(80e-9, 5e-9))
+    code, figures, message = run_post("overload", tmp_path)
+    assert code == 0, message
+    assert figures["peak_neg_na"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["drive_na"] == pytest.approx(-5.0, rel=1e-3)
+    assert figures["held_neg_us"] == 0
+
+
+def test_overload_fails_when_never_recovered(tmp_path):
+    write_overload(tmp_path, after=(64, 200))
     code, figures, message = run_post("overload", tmp_path)
     assert code == 1 and "recovery_us" not in figures and "end of the run" in message
+
+
+@pytest.mark.parametrize("plan, message", [
+    ("plan_no_stop_neg.txt", "stop_neg"),
+    ("plan_short_span.txt", "shorter than the ripple window"),
+    ("plan_past_end.txt", "ends after the run"),
+])
+def test_overload_fails_on_a_bad_plan(tmp_path, plan, message):
+    write_overload(tmp_path, plan=plan)
+    code, figures, stderr = run_post("overload", tmp_path)
+    assert code == 1 and "recovery_us" not in figures and message in stderr
+
+
+def test_overload_fails_on_garbled_or_missing_data(tmp_path):
     write_overload(tmp_path)
     with open(tmp_path / "overload.txt", "a") as handle:
         handle.write("1e-3 x 0 0 0 0 0 0\n")
     assert run_post("overload", tmp_path)[0] == 1
+    write_overload(tmp_path)
+    with open(tmp_path / "overload.txt") as handle:
+        lines = handle.readlines()
+    with open(tmp_path / "overload.txt", "w") as handle:
+        handle.writelines(" ".join(line.split()[:-1]) + "\n" for line in lines)
+    code, _, message = run_post("overload", tmp_path)
+    assert code == 1 and "i(vmeter2)" in message
+    write_overload(tmp_path)
+    place_iq(tmp_path, "iq_high.txt")
+    code, figures, message = run_post("overload", tmp_path)
+    assert code == 1 and "drive_na" not in figures and "outside 25 to 100 nA" in message
 
 
-def test_open_electrode_ripple_and_short_run(tmp_path):
-    time = np.linspace(0, 300e-6, 3001)
+def write_open_electrode(folder, plan="plan_we2.txt"):
+    """WE1 with 4 mV and WE2 with 10 mV peak to peak from 40 us, 100 mV off before."""
+    shutil.copy(os.path.join(CASES, "open_electrode", plan), folder / "plan.txt")
+    place_iq(folder)
+    time = np.linspace(0, 150e-6, 3001)
     vref = np.full_like(time, 1.65)
-    we1 = vref + np.where(time > 190e-6, 5e-3 * np.sin(2 * np.pi * 225e3 * time), 0.1)
-    with open(tmp_path / "open_electrode.txt", "w") as handle:
-        handle.write(" time v(we1) v(vref)\n")
-        for row in zip(time, we1, vref):
+    wave = np.sin(2 * np.pi * 225e3 * time)
+    we1 = vref + np.where(time > 40e-6, 2e-3 * wave, 0.1)
+    we2 = vref + np.where(time > 40e-6, 5e-3 * wave, -0.1)
+    with open(folder / "open_electrode.txt", "w") as handle:
+        handle.write(" time v(we1) v(we2) v(vref) v(sum)\n")
+        for row in zip(time, we1, we2, vref, vref):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    write_values(tmp_path / "plan.txt", {"settled": 200e-6})
+
+
+@pytest.mark.parametrize("plan, ripple", [("plan_we1.txt", 4.0), ("plan_we2.txt", 10.0)])
+def test_open_electrode_ripple_of_the_connected_pin(tmp_path, plan, ripple):
+    write_open_electrode(tmp_path, plan)
     code, figures, message = run_post("open_electrode", tmp_path)
     assert code == 0, message
-    assert figures["ripple_mv"] == pytest.approx(10.0, rel=0.02)
-    write_values(tmp_path / "plan.txt", {"settled": 250e-6})
+    assert figures["ripple_mv"] == pytest.approx(ripple, rel=0.01)
+    assert figures["iq_cmr_no1_na"] == pytest.approx(44.19393)
+
+
+@pytest.mark.parametrize("plan, message", [
+    ("plan_we3.txt", "1 or 2 expected"),
+    ("plan_no_pin.txt", "connected"),
+    ("plan_garbled.txt", "cannot parse"),
+    ("plan_late.txt", "too short"),
+])
+def test_open_electrode_fails_on_a_bad_plan(tmp_path, plan, message):
+    write_open_electrode(tmp_path, plan)
+    code, figures, stderr = run_post("open_electrode", tmp_path)
+    assert code == 1 and "ripple_mv" not in figures and message in stderr
+
+
+def test_open_electrode_fails_on_missing_data_or_quiescent_current(tmp_path):
+    write_open_electrode(tmp_path)
+    place_iq(tmp_path, "iq_low_last.txt")
+    code, figures, message = run_post("open_electrode", tmp_path)
+    assert code == 1 and "ripple_mv" not in figures and "outside 25 to 100 nA" in message
+    write_open_electrode(tmp_path)
+    os.remove(tmp_path / "iq.txt")
     assert run_post("open_electrode", tmp_path)[0] == 1
+    write_open_electrode(tmp_path)
+    with open(tmp_path / "open_electrode.txt") as handle:
+        lines = handle.readlines()
+    with open(tmp_path / "open_electrode.txt", "w") as handle:
+        handle.writelines(line.replace("v(we2)", "v(we3)") for line in lines)
+    code, _, message = run_post("open_electrode", tmp_path)
+    assert code == 1 and "no column v(we2)" in message
 
 
 def stage_cmr_test(folder, **names):
