@@ -87,6 +87,101 @@ and full scale is +-50 nA. The full scale is untrimmed, and it varies from part 
 
 The faradaic current reaches WE1 through the electrode's Rs Cdl pole (50 us for 50 kohm and 1 nF). A reading of a step is therefore settled after about 250 us.
 
+Overload and open electrode
+---------------------------
+
+An input current beyond full scale saturates the bitstream, while the front end keeps holding both electrodes at VREF. The reading returns once the current is back within full scale. The ``overload`` bench checks this on the whole macro, with the scan running up or down at 300 V/s and the sequencer in reset. The faradaic current at WE1 steps from +10 nA to +80 nA (1.6 times full scale), back to +10 nA, then to -80 nA and back to +10 nA. Each step opens with a 4 us burst that sets the charge of the double layer, so the pin current reaches its new level within about 4 us instead of through the 52 us Rs Cdl pole. Each overload holds the pin current beyond 60 nA for about 211 us, four time constants of that pole, and each release is followed by 202 us at +10 nA. The recovery time runs from the release to the first 64-bit window after which every window reads within 1.5 nA of the pin current. The ripple of WE1 is taken over the last 100 us before the next step, and the drive is the smaller of the two peaks of the pin current, each a mean over one clock period.
+
+The figures below come from ``signoff sim signoff/sopfscvfront.toml overload`` on the decks of commit 2b1a1f8, with the CMR extracted. CPU is that of each ngspice run. The two tt runs shared the machine with about a dozen other simulations, and the later runs with a few.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Scan
+     - Drive (nA)
+     - Recovery after +80 nA (us)
+     - Recovery after -80 nA (us)
+     - Ripple (mV)
+     - ``bs_glitches``
+     - CPU (s)
+   * - tt
+     - up
+     - 81.9
+     - 132.0
+     - 37.8
+     - 0.38
+     - 2
+     - about 2000
+   * - tt
+     - down
+     - 81.9
+     - 25.7
+     - 37.8
+     - 0.38
+     - 3
+     - about 2000
+   * - ss_cold
+     - up
+     - 82.0
+     - 57.0
+     - 37.8
+     - 0.40
+     - 2
+     - 1452
+   * - ss_cold
+     - down
+     - 82.1
+     - 57.0
+     - 37.8
+     - 0.40
+     - 2
+     - 1538
+   * - ff_hot
+     - up
+     - 81.7
+     - 19.5
+     - 31.6
+     - 0.40
+     - 10
+     - 1171
+   * - ff_hot
+     - down
+     - 81.7
+     - 19.5
+     - 37.8
+     - 0.40
+     - 0
+     - 1139
+
+The 132 us at tt on the up-ramp is set by one 64-bit window that held two changes of the bitstream in mid-period, 131 and 171 us after the release, which the design failures (``doc/failures.rst``) describe. Every earlier window from 26 us on was within 1.5 nA.
+
+An open electrode leaves its pin with only its pad. The other electrode's background then reaches SUM as input current (300 nA with 1 nF at 300 V/s, 30 nA with 100 pF), beyond full scale, so the reading stays saturated until the electrode is mended. The CMR and the conveyor must stay stable meanwhile, and the connected electrode must stay at VREF. The ``open_electrode`` bench runs the front end alone into the integrator fixture (the real OTA with Cint and a 2 Mohm bench resistor across it), with its DEM phases from a 20 kHz bench source. WE1 or WE2 is open, the scan runs up or down, and the connected electrode has 100 pF or 1 nF. The scan steps at the start so that the connected double layer carries its background at once, and the figure is the connected pin's ripple, peak to peak over 100 us after 50 us of settling.
+
+The figures below come from ``signoff sim signoff/sopfscvfront.toml open_electrode`` on the decks of commit 2b1a1f8, with the CMR extracted. Each corner runs eight cases, and a case takes 5 to 8 s of CPU, about 2.5 CPU minutes for the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst ripple (mV)
+     - Case
+     - Other cases (mV)
+   * - tt
+     - 0.051
+     - WE2 open, 1 nF, up
+     - 0.020 to 0.038
+   * - ss_cold
+     - 6.88
+     - WE2 open, 1 nF, down
+     - 6.75 (WE1 open, 1 nF, up), the others 0.023 to 0.058
+   * - ff_hot
+     - 0.045
+     - WE2 open, 1 nF, up
+     - 0.019 to 0.031
+
+At ss_cold, with 1 nF on the connected electrode and an input current of -300 nA, the conveyor runs out of headroom. It carries the whole difference through the followers of X1, and the NMOS follower tops out near 190 nA with its gate at AVDD. WE1 and WE2 then drift apart at about 80 V/s, 14 mV each after 150 us, which misses the 5 mV row (listed in ``signoff/pending``). With a 100 pF electrode, or with the current of the other sign, the connected pin's ripple stays under 0.06 mV.
+
 Results
 -------
 

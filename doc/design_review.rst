@@ -271,6 +271,9 @@ These rows are not in the specification. Each holds a case of the reviews above,
    * - ``overload_recovery``
      - 150 us
      - After +-80 nA (1.6 times full scale) the reading must be back within 1.5 nA of the pin current, the chain's own limit, within 150 us, under 2% of a 9.33 ms scan cycle (N7).
+   * - ``overload_drive``
+     - 60 nA, the smaller way
+     - The recovery row means something only if the pin current itself went beyond full scale both ways. The drive reaches the pin through the electrode's Rs Cdl pole, so the bench prints the largest mean over one clock period in each direction, and the smaller must pass 1.2 times full scale.
    * - ``overload_ripple``, ``open_electrode_ripple``
      - 5 mV peak to peak
      - The electrode potential must stay steady after an overload and with either electrode open, a common failure of a chronic implant (N7). 5 mV is under 0.4% of the 1.4 V scan, and 26 times below the 130 mV oscillation that an open electrode caused before the fix.

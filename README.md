@@ -25,6 +25,7 @@ Every row of the specification, with its limit, worst corner, margin and source,
 |---|---|
 | Phase margin of the rejection amplifier alone, driving both electrode models (`signoff/cmr.toml`, at least 55 degrees) | 51.9 degrees at ff_hot with 100 pF, after three recorded attempts; the whole front end keeps 55.9 degrees |
 | The whole front end's CMR margin at the crossing of fast devices, 70 C and low supply, outside CI | 54.7 degrees at 100 pF |
+| Ripple of the connected electrode's pin with the other electrode open (own row, at most 5 mV) | 6.88 mV at ss_cold with 1 nF and -300 nA of input current, where the conveyor runs out of headroom (`signoff sim` on commit 2b1a1f8, outside the clean-clone run) |
 | CI time | 82.8 minutes and 610 CPU minutes on 8 cores, against an aim of 30 minutes and 200 CPU minutes |
 
 Every other row of the specification is met at every corner where it applies, and the stretch row for 55 dB of rejection is missed (2.39 nA against 0.53 nA).
