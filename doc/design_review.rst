@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan added cases S1 to S6. Each row gives the failing case, its severity, the fix and what covers it now. "Open" means the part that covers the case is not built yet, and the case stands in ``signoff/pending``.
+Before design work, the plan was checked against concrete cases worked through step by step: headroom, range, stability and start-up at the worst corner with real loads, the logic's sequences, and the CPU time of the longest run. A second reading of the plan added cases S1 to S6, and each landing since was read against its runs in the same way. Each row gives the failing case, its severity, the fix and what covers it now. "Open" means the part that covers the case is not built yet, and the case stands in ``signoff/pending``.
 
 Plan review
 -----------
@@ -198,7 +198,7 @@ Review of the revised plan
      - A DEM exchange that moves a drain between a diode node and SUM pumps about 0.4 nA into SUM per PMOS output.
      - serious
      - The exchange happens only at the self-cascode mirrors' intermediate nodes, which sit within a few mV of each other in both roles.
-     - chain row, and ``make dem_pump`` (nominal chain at ff_hot, +10 nA on the up-ramp): on 2026-12-20, before the damping network on the conveyor inputs was added, the conveyor current by charge balance read 9.879 nA with DEM running and 9.948 nA frozen in either phase, a pump of -0.07 nA against the 0.2 nA budget
+     - chain row, and ``make dem_pump`` (nominal chain at ff_hot, +10 nA on the up-ramp): on commit 07b21ab (2026-12-21, the DEM divider in the sequencer, the conveyor's input networks in place), the conveyor current by charge balance read 10.047 nA with DEM running and 10.011 nA frozen in either phase, a pump of +0.04 nA against the 0.2 nA budget. The run of 2026-12-20, before the input networks, read a pump of -0.07 nA
    * - D3
      - The test branch copies each branch's standing current, set by the offset between the two loops' common-mode set points, so a good chip can read like a dead one.
      - serious
@@ -208,12 +208,70 @@ Review of the revised plan
      - CMR terms of 0.45 nA sigma left a 20-sample estimate above 3 nA for about one seed in eight.
      - serious
      - CMR output branches 1.56 times larger (0.39 nA sigma rest split and 0.33 nA sigma down-ramp split at tt).
-     - rejection row, and the 200-sample run of ``make rejection200``
+     - rejection row, and the 200-sample run of ``make rejection200``: at ff_hot on commit 07b21ab, with the CMR extracted, 2.975 nA for mean and 3 sigma (0.99 nA sigma), within the 3 nA limit by under 1%, while the 20 samples of the CI row read 3.34 nA (``signoff/pending``)
    * - D5
      - The extra mirror stage was placed on X2 in the chain budget and on X1 in the blocks table.
      - minor
      - X1 in both, as built.
      - chain row
+
+Review of the third landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A clean-clone CI run took 99 minutes on 8 cores and 571 CPU minutes. The chain's 12 runs spent 320 of their 579 periods while the double layers took the background, the DEM divider's six kit flip-flops switched in every period, and the model's planted fault reran a transistor window at every corner.
+     - serious
+     - The model bench runs block simulations only and the agreement has a bench of its own. Every chain run starts with the double layers charged (the scan steps by the background's drop at t = 0) and opens its window at 100 us, after 387 periods in all. The DEM divider is a counter in the sequencer's RTL. ``minutes`` of each long bench comes from a whole CI run.
+     - CI on a clean clone, ``doc/cpu_time.rst``; ``ci_two_cores`` in ``signoff/pending`` while the aim is missed
+   * - F2
+     - bias_mod made the DAC's reference from one W = 1, L = 4 device against a diode of 20, so the full scale spread about 5.5% sigma, 1.65 nA at 3 sigma on a 10 nA reading, and the chain's nominal devices never saw it.
+     - serious
+     - IB_DAC and the DAC's PMOS reference diode are built from the same strong-inversion units as the DAC's outputs, with area where an error reaches both sides: bias_mod's mirror uses stacks of ten W = 1, L = 20 devices and the DAC's reference diode eight W = L = 20 units. The full scale now spreads 0.4% sigma (0.20 nA at tt).
+     - ``dac_full_scale`` row (own, 20 samples at every corner), and ``make chain_mismatch``
+   * - F3
+     - The overload bench drove +-80 nA for 80 us across Cdl1, so the pin reached about +64 nA and -48 nA, never beyond full scale on the negative side, and only on the up-ramp.
+     - serious
+     - The drive steps +10, +80, +10, -80 and +10 nA on both ramps. Each step opens with a 4 us burst that sets the double layer's charge at once, so the pin follows within about 4 us, and each overload holds the pin beyond 60 nA for about 211 us. The post step prints the drive reached each way, the recovery of the slower release and the ripple.
+     - ``overload_drive``, ``overload_recovery`` and ``overload_ripple`` rows (own, both ramps, every corner)
+   * - F4
+     - Only the replica electrode was opened, on the up-ramp, with 1 nF on the other, so an open sensing electrode and the CMR's 100 pF load were never run.
+     - serious
+     - Either electrode is opened, on both ramps, with 100 pF or 1 nF on the other, at afe level into the integrator fixture. At ss_cold, with 1 nF and a -300 nA input current, the conveyor's X1 NMOS follower tops out near 190 nA and the pins drift apart (6.88 mV against 5), which stands open in ``signoff/pending``.
+     - ``open_electrode_ripple`` row (own, eight cases at every corner)
+   * - F5
+     - The start-up bench's scan followed AVDD/2, so the double layers took no charge at power-up. With the generator at its own potential the front end settled in 790 us (0 V) and 608 us (0.4 V above VREF) at tt.
+     - serious
+     - A start-up boost at the afe level (``boost_afe``), outside the drawn CMR, sources up to about 25 uA into a pin that sits more than about 40 mV below VREF and is off at rest (under 0.1 pA per pin). The power-up condition and the tester's wait are in the datasheet's tester procedure.
+     - ``startup_scan`` row (own, four cases at every corner)
+   * - F6
+     - The worst chain readings came from bitstream changes in mid-period, traced to time steps that span a comparator decision.
+     - serious
+     - The chain and bist decks hold a bench source whose corners fall 3, 6, 12 and 20 ns after every rising clock edge, so ngspice takes short steps across each decision. See the failure note "Bitstream change in mid-period" for what it does not remove.
+     - ``bs_glitches`` printed by every chain run
+   * - F7
+     - No whole sign-off of main was recorded, the DEM pump and the 200-sample rejection figures predated the layout and the conveyor's input networks, and the results table called the DAC row "CMR extracted".
+     - minor
+     - One whole run names every figure of the README and the datasheet. ``make rejection200`` runs at ff_hot on the extracted CMR and ``make dem_pump`` was run again. The results table's source column follows each bench.
+     - README, datasheet, ``doc/results.rst``
+   * - F8
+     - The CMR's large output branches hold both its matching and its loop's slowest node, so its own margin is 51.9 degrees at ff_hot with 100 pF.
+     - serious
+     - Open. The two electrode branches are to exchange at every DEM phase, and the output stage then sized for the loop.
+     - ``cmr:spec:stability`` in ``signoff/pending``
+   * - F9
+     - One of 200 mismatch samples at ff_hot held its CMR output devices at about 200 nA, from its operating point and from a power-up ramp alike, so the class-AB control has a second state.
+     - serious
+     - Open. The output stage's redesign is to remove what holds that state.
+     - ``make rejection200`` (listed miss in ``signoff/pending``)
 
 Cases met while building the production test
 ---------------------------------------------
