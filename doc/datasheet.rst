@@ -90,7 +90,7 @@ The faradaic current reaches WE1 through the electrode's Rs Cdl pole (50 us for 
 Overload and open electrode
 ---------------------------
 
-An input current beyond full scale saturates the bitstream, while the front end keeps holding both electrodes at VREF. The reading returns once the current is back within full scale. The ``overload`` bench checks this on the whole macro, with the scan running up or down at 300 V/s and the sequencer in reset. The faradaic current at WE1 steps from +10 nA to +80 nA (1.6 times full scale), back to +10 nA, then to -80 nA and back to +10 nA. Each step opens with a 4 us burst that sets the charge of the double layer, so the pin current reaches its new level within about 4 us instead of through the 52 us Rs Cdl pole. Each overload holds the pin current beyond 60 nA for about 211 us, four time constants of that pole, and each release is followed by 202 us at +10 nA. The recovery time runs from the release to the first 64-bit window after which every window reads within 1.5 nA of the pin current. The ripple of WE1 is taken over the last 100 us before the next step, and the drive is the smaller of the two peaks of the pin current, each a mean over one clock period.
+An input current beyond full scale saturates the bitstream, while the front end keeps holding both electrodes at VREF. The reading returns once the current is back within full scale. The ``overload`` bench checks this on the whole macro, with the scan running up or down at 300 V/s and the sequencer idle after its reset, its DEM divider running. The faradaic current at WE1 steps from +10 nA to +80 nA (1.6 times full scale), back to +10 nA, then to -80 nA and back to +10 nA. Each step opens with a 4 us burst that sets the charge of the double layer, so the pin current reaches its new level within about 4 us instead of through the 52 us Rs Cdl pole. Each overload holds the pin current beyond 60 nA for about 211 us, four time constants of that pole, and each release is followed by 202 us at +10 nA. The recovery time runs from the release to the first 64-bit window after which every window reads within 1.5 nA of the pin current. The ripple of WE1 is taken over the last 100 us before the next step, and the drive is the smaller of the two peaks of the pin current, each a mean over one clock period.
 
 The figures below come from ``signoff sim signoff/sopfscvfront.toml overload`` on the decks of commit 2b1a1f8, with the CMR extracted. CPU is that of each ngspice run. The two tt runs shared the machine with about a dozen other simulations, and the later runs with a few.
 
@@ -337,7 +337,7 @@ On the transistors, :math:`\Delta V_{INT}` is read from the chain bench's wavefo
 Figures at the corners
 ~~~~~~~~~~~~~~~~~~~~~~
 
-These figures come from the ``model`` and ``agreement`` benches in the sign-off run named with the results table, with the rejection amplifier extracted and every other block from its schematic. The transistor window ran with the sequencer loaded and held in reset. CPU times are those of single ngspice runs on a machine with more runs than cores.
+These figures come from the ``model`` and ``agreement`` benches in the sign-off run named with the results table, with the rejection amplifier extracted and every other block from its schematic. The transistor window ran with the sequencer loaded and idle after its reset, its DEM divider running, as in the chain bench. CPU times are those of single ngspice runs on a machine with more runs than cores.
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,7 @@ sopfscvfront is a hard-macro current front end on SKY130 for an implantable dopa
 
 A class-AB common-mode rejection amplifier (a folded-cascode differential-difference amplifier with floating current sources and cascode compensation) holds both working electrodes at VREF and supplies their shared background push-pull. Only the difference reaches a translinear class-AB current conveyor, which regulates the differential voltage X1 - X2 and copies I_X1 - I_X2 into the summing node of a first-order current-mode modulator (two-stage Miller integrator, StrongARM comparator, +-50 nA single-bit DAC). The design follows Ying et al., "A 26.5 pArms Neurotransmitter Front-End With Class-AB Background Subtraction", Sections II and III.
 
-Every 1:1 mirror of the conveyor uses dynamic element matching: a divide-by-64 of kit flip-flops in the modulator swaps the two lower devices of each self-cascode mirror at 20 kHz, at intermediate nodes that sit at the same voltage in either role, so each mirror's error alternates in sign and cancels over every 256-bit window (four DEM periods). Each conveyor input carries a 200 kohm, 87 pF damping network, which keeps both loops stable when an electrode is open. A third push-pull branch of the CMR, matched to the two that drive the electrodes, reaches SUM through a switch during production test, so that a test can see the CMR's own output current.
+Every 1:1 mirror of the conveyor uses dynamic element matching: a divide-by-64 in the sequencer's logic, on the falling clock edge, swaps the two lower devices of each self-cascode mirror at 20 kHz, at intermediate nodes that sit at the same voltage in either role, so each mirror's error alternates in sign and cancels over every 256-bit window (four DEM periods). Each conveyor input carries a 200 kohm, 87 pF damping network, which keeps both loops stable when an electrode is open. A third push-pull branch of the CMR, matched to the two that drive the electrodes, reaches SUM through a switch during production test, so that a test can see the CMR's own output current.
 
 ```
  RE --Rs--Cdl-- WE1 --+-- cmr OUT1          cmr: senses (WE1+WE2)/2 - VREF,
