@@ -1,7 +1,7 @@
 CPU time
 ========
 
-Every ngspice run uses one thread, so the wall time of a run is its CPU time. The chain sets the length of CI: it runs four windows at each corner, one for each sign of the input current and of the scan, and each run simulates about 579 clock periods.
+Every ngspice run uses one thread, so the wall time of a run is its CPU time when the machine has a core for it. The clocked runs of the whole macro set the cost of CI: the chain runs four windows at each corner, one for each sign of the input current and of the scan, the overload bench two runs a corner, the bist bench three transients a corner and the agreement bench one window a corner.
 
 Cost of a clock period
 ----------------------
@@ -41,6 +41,35 @@ Time points and Newton iterations are counts, so they do not depend on the load 
      - 378
 
 The last line was read from the tt chain deck of the CI run on commit cecd598, cut to 40 us in the same way. The looser bound cuts the iterations of a period by 31%. Over a whole 452 us window at tt it moved the conveyor current (by charge balance) by 0.05 nA. The one-window runs carry more devices than the earlier landing (24 DEM switches, a divide-by-64 of six flip-flops, the test branch), which the counts above include. Gear integration was tried against the mid-period flips of the bitstream and not kept (``doc/failures.rst``).
+
+Start, divider and time points
+------------------------------
+
+A chain run now starts with the double layers charged: the scan steps by the background's drop across the electrode at t = 0 and then ramps, which is the state of a triangle that has run for a while. The window opens at 100 us, once the front end has settled after the integrator leaves its rail (``doc/failures.rst``), so a run simulates 387 periods in place of 579. The DEM divider is a counter in the sequencer's RTL, which removes six kit flip-flops (168 transistors) from every clocked period, and a bench source puts time-step corners after every comparator decision.
+
+Copies of the tt chain deck cut to 40 us (51 periods), run side by side on 2026-12-21 while other simulations shared the machine, gave the counts below. The CPU includes the operating point and the start-up of the run. The first line is the netlist of commit 29047db.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Time points a period
+     - Iterations a period
+     - CPU of the cut run
+   * - DEM divider of six kit flip-flops
+     - 59.7
+     - 381
+     - 130.8 s
+   * - DEM divider in the sequencer's RTL
+     - 60.1
+     - 364
+     - 89.6 s
+   * - DEM divider in RTL, time points after each decision
+     - 73.5
+     - 372
+     - 89.1 s
+
+Over whole chain runs at tt with the double layers charged (342 periods, the same load), the corners after each decision added 23% time points, 3.6% iterations and 6% CPU a period.
 
 Runs in CI
 ----------
