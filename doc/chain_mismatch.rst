@@ -8,4 +8,70 @@ The chain rows run nominal devices, so the spread of the parts that set a readin
 Results
 -------
 
-This record has not been run yet. When it is, give the commit and date of the run, and for each window the nominal reading error, the error of each sample, their mean and sigma, and the worst sample against 1.5 nA.
+The +10 nA up-ramp window ran on commit 07b21ab (2026-12-21, ``make chain_mismatch``, its first half) with other simulations sharing the machine. Each run took 540 to 780 s. The -10 nA down-ramp window has not been run yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Reading (nA)
+     - Conveyor current by charge balance (nA)
+     - Error (nA)
+     - ``bs_glitches``
+   * - nominal
+     - 9.766
+     - 9.973
+     - 0.234
+     - 0
+   * - sample 1
+     - 10.156
+     - 10.550
+     - 0.156
+     - 0
+   * - sample 2
+     - 10.156
+     - 10.202
+     - 0.156
+     - 0
+   * - sample 3
+     - 10.156
+     - 9.819
+     - 0.156
+     - 1
+   * - sample 4
+     - 9.766
+     - 9.525
+     - 0.234
+     - 1
+   * - sample 5
+     - 10.938
+     - 10.497
+     - 0.938
+     - 0
+   * - sample 6
+     - none
+     - none
+     - none
+     -
+   * - sample 7
+     - 10.156
+     - 10.000
+     - 0.156
+     - 0
+   * - sample 8
+     - 9.375
+     - 9.470
+     - 0.625
+     - 0
+   * - sample 9
+     - 10.156
+     - 9.820
+     - 0.156
+     - 0
+   * - sample 10
+     - 9.766
+     - 9.597
+     - 0.234
+     - 0
+
+Over the nine samples with a reading, the conveyor current by charge balance averaged 9.94 nA with 0.40 nA sigma, and the worst error was 0.94 nA (sample 5), within 1.5 nA. Sample 6 gave no reading. Its CMR output devices sat at about 206 nA from the operating point, the second quiescent state of the class-AB control that ``signoff/pending`` lists as ``cmr_second_state``, so the quiescent guard failed the run. The row therefore reads "not measured" for this window, a listed miss.
