@@ -74,7 +74,7 @@ Over whole chain runs at tt with the double layers charged (342 periods, the sam
 Runs in CI
 ----------
 
-The figures below are the wall times of each run in ``.ci/run`` on a clean clone of commit 617a9ef (2026-12-21, nothing else running, empty HOME, 8 cores), read from the first and last file written in each run folder under ``build/signoff/sopfscvfront/spec``. The whole ``.ci/run`` took 82.8 minutes of wall time and 610 CPU minutes (``/usr/bin/time -v``). The sign-off of sopfscvfront took 79.3 minutes for its rows and 2.7 minutes for its three planted faults. The error model's planted fault now reruns only the model's block simulations, where it had rerun a transistor window at every corner. A second clean-clone run, on commit 83ef639, took 82.1 minutes and 619 CPU minutes, and the slowest run of each long bench took at most 37% of its ``minutes`` (the chain's 1369 s against 62 minutes).
+The figures below are the wall times of each run in ``.ci/run`` on a clean clone of commit 12e4934 (2026-12-22, nothing else running, empty HOME, 8 cores), read from the first and last file written in each run folder under ``build/signoff/sopfscvfront/spec``. The whole ``.ci/run`` took 57.3 minutes of wall time and 396 CPU minutes (``/usr/bin/time -v``), against 82.8 minutes and 610 CPU minutes for commit 617a9ef. The sign-off of sopfscvfront took 53.7 minutes for its rows and 2.3 minutes for its three planted faults. The bist bench's three transients took 602 to 611 s of CPU each at tt (1.37 s a period), and the agreement's window 546 s at tt, 580 s at ss_cold and 459 s at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -85,74 +85,80 @@ The figures below are the wall times of each run in ``.ci/run`` on a clean clone
      - ss_cold
      - ff_hot
      - ``minutes``
-   * - chain
-     - 4
-     - 1188 to 1230 s
-     - 1176 to 1242 s
-     - 996 to 1045 s
-     - 62
-   * - agreement (block simulations and one window)
-     - 1
-     - 2152 s
-     - 2173 s
-     - 1767 s
-     - 109
+   * - overload (about 1075 periods)
+     - 2
+     - 1212 to 1238 s
+     - 1173 to 1251 s
+     - 913 to 922 s
+     - 63
    * - bist (three transients at once)
      - 1
-     - 1818 s
-     - 1825 s
-     - 1599 s
-     - 92
-   * - overload
+     - 1080 s
+     - 1146 s
+     - 986 s
+     - 58
+   * - agreement (block simulations and one window)
      - 1
-     - 1707 s
-     - 1677 s
-     - 898 s
-     - 86
-   * - open_electrode
-     - 1
-     - 683 s
-     - 619 s
-     - 510 s
-     - 35
+     - 969 s
+     - 1046 s
+     - 842 s
+     - 53
+   * - chain (387 periods)
+     - 4
+     - 474 to 492 s
+     - 500 to 527 s
+     - 390 to 399 s
+     - 27
    * - startup
      - 4
-     - 126 to 186 s
-     - 140 to 225 s
-     - 162 to 227 s
+     - 111 to 144 s
+     - 87 to 120 s
+     - 79 to 98 s
      - 12
+   * - startup_scan
+     - 4
+     - 39 to 47 s
+     - 52 to 81 s
+     - 59 to 77 s
+     - default
    * - model (block simulations)
      - 1
-     - 86 s
-     - 86 s
-     - 68 s
+     - 78 s
+     - 72 s
+     - 67 s
      - default
    * - rejection
      - 20 samples
-     - 21 to 28 s
-     - 23 to 33 s
-     - 21 to 31 s
+     - 23 to 42 s
+     - 21 to 37 s
+     - 18 to 28 s
      - 3
+   * - open_electrode (afe level)
+     - 8
+     - 8 to 14 s
+     - 7 to 8 s
+     - 7 to 8 s
+     - default
    * - cmr_test, dac
      - 20 samples
-     - under 15 s
-     - under 15 s
-     - under 15 s
+     - under 13 s
+     - under 10 s
+     - under 12 s
      - default
    * - cmr_loop, conveyor_loop, integrator_loop, conveyor, noise
      - 1 to 3
-     - under 21 s
-     - under 15 s
-     - under 18 s
+     - under 17 s
+     - under 14 s
+     - under 17 s
      - default
    * - flow (no corners)
      - 1
-     - 243 s
+     - 212 s
      -
      -
      - default
 
-The ``bist`` bench starts its three transients at once, but signoff counts it as one job, so for about half an hour 14 ngspice runs shared the 8 cores. The agreement's window then took 1351 CPU seconds at tt in 2152 s of wall time, and the overload run at tt, which overlapped it, took 2.3 times as long as in the run of commit cecd598. ``minutes`` of each long bench is three times its slowest run above, so a machine a third slower stays within it. The run took 610 CPU minutes, so a 2-core machine would need about five hours, over CI's 120 minutes. The case stands in ``signoff/pending``.
+The overload bench is now the largest: each run holds the pin beyond full scale for four Rs Cdl time constants each way and recovers after each release, about 1075 periods, and its six runs cost about as much as the chain's twelve. The chain fell from 229 to about 93 run-minutes. ``minutes`` of each long bench is three times its slowest run above, so a machine a third slower stays within it. These values were set after the run. The run took 396 CPU minutes, so a 2-core machine would need over three hours, against CI's 120 minutes, and the case stands in ``signoff/pending`` with what was tried.
 
 The sequencer
 -------------
