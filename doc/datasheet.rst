@@ -58,7 +58,7 @@ Pins
      - 1.28 MHz
    * - RST_N
      - digital input
-     - sequencer reset, active low
+     - sequencer and DEM divider reset, active low
    * - START
      - digital input
      - a rising edge starts the production test
@@ -77,13 +77,13 @@ Normal operation
 
 You connect the sensing electrode to WE1 and the replica electrode to WE2, and scan the shared solution node (RE) with your triangle, 1.4 V peak to peak about AVDD/2 at up to 300 V/s. The macro holds WE1 and WE2 at VREF, so the electrode sees the scan across its double layer. VREF is AVDD/2 from an internal divider, and it is an output for your scan generator that must not be loaded.
 
-Supply AVDD and DVDD in either order, with your scan generator held at a fixed potential as the tester procedure states, and start the scan once the front end has settled. Feed 1 uA into IBA and IBD, and 200 nA into ITEST, each from a source of at least 100 Mohm. Drive CLK at 1.28 MHz. Hold RST_N low, or release it and leave START low: the sequencer then keeps every test switch open.
+Supply AVDD and DVDD in either order, with your scan generator held at a fixed potential as the tester procedure states, and start the scan once the front end has settled. Feed 1 uA into IBA and IBD, and 200 nA into ITEST, each from a source of at least 100 Mohm. Drive CLK at 1.28 MHz. Release RST_N and leave START low: the sequencer then keeps every test switch open, and its divider runs the conveyor's DEM phases at CLK/64. While RST_N is low the DEM phases stop, and the conveyor's mirror errors (about 4 nA sigma) are no longer cancelled.
 
 The input current is the current into WE1 from its electrode less the current into WE2. A one on BS means the DAC sinks 50 nA from the summing node for the next period. BS is valid from one falling edge of CLK to the next, so sample it on the rising edge. The reading of N bits is
 
    I = (2 ones / N - 1) x 50 nA
 
-and full scale is +-50 nA. The full scale is untrimmed, and it varies from part to part with the DAC's reference: 0.19 to 0.22 nA sigma (1.11% to 1.31% at 3 sigma) over 20 mismatch samples at the three corners (``signoff sim signoff/sopfscvfront.toml dac --samples 20`` at tt, ss_cold and ff_hot, commit 61e8371), which scales every reading by the same factor. If your application needs better gain accuracy, calibrate it once with a known current. A window of 256 bits (200 us) has a quantization step of 0.39 nA. The conveyor's mirrors swap their devices at CLK/64 (dynamic element matching), and a window of a multiple of 256 bits holds whole swap periods, so mirror errors cancel in it.
+and full scale is +-50 nA. The full scale is untrimmed, and it varies from part to part with the DAC's reference: 0.19 to 0.22 nA sigma (1.11% to 1.31% at 3 sigma) over 20 mismatch samples at the three corners (the ``dac`` bench in the clean-clone run of commit 12e4934, the same figures as ``signoff sim signoff/sopfscvfront.toml dac --samples 20`` on commit 61e8371), which scales every reading by the same factor. If your application needs better gain accuracy, calibrate it once with a known current. A window of 256 bits (200 us) has a quantization step of 0.39 nA. The conveyor's mirrors swap their devices at CLK/64 (dynamic element matching), and a window of a multiple of 256 bits holds whole swap periods, so mirror errors cancel in it.
 
 The faradaic current reaches WE1 through the electrode's Rs Cdl pole (50 us for 50 kohm and 1 nF). A reading of a step is therefore settled after about 250 us.
 
@@ -92,7 +92,7 @@ Overload and open electrode
 
 An input current beyond full scale saturates the bitstream, while the front end keeps holding both electrodes at VREF. The reading returns once the current is back within full scale. The ``overload`` bench checks this on the whole macro, with the scan running up or down at 300 V/s and the sequencer idle after its reset, its DEM divider running. The faradaic current at WE1 steps from +10 nA to +80 nA (1.6 times full scale), back to +10 nA, then to -80 nA and back to +10 nA. Each step opens with a 4 us burst that sets the charge of the double layer, so the pin current reaches its new level within about 4 us instead of through the 52 us Rs Cdl pole. Each overload holds the pin current beyond 60 nA for about 211 us, four time constants of that pole, and each release is followed by 202 us at +10 nA. The recovery time runs from the release to the first 64-bit window after which every window reads within 1.5 nA of the pin current. The ripple of WE1 is taken over the last 100 us before the next step, and the drive is the smaller of the two peaks of the pin current, each a mean over one clock period.
 
-The figures below come from ``signoff sim signoff/sopfscvfront.toml overload`` on the decks of commit 2b1a1f8, with the CMR extracted. CPU is that of each ngspice run. The two tt runs shared the machine with about a dozen other simulations, and the later runs with a few.
+The figures below come from the ``overload`` bench in the clean-clone run of commit 12e4934 named with the results table, with the CMR extracted. The last column is the wall time of each run, with every core of the machine busy.
 
 .. list-table::
    :header-rows: 1
@@ -104,61 +104,61 @@ The figures below come from ``signoff sim signoff/sopfscvfront.toml overload`` o
      - Recovery after -80 nA (us)
      - Ripple (mV)
      - ``bs_glitches``
-     - CPU (s)
+     - Run (s)
    * - tt
      - up
      - 81.9
-     - 132.0
+     - 25.7
      - 37.8
-     - 0.38
-     - 2
-     - about 2000
+     - 0.37
+     - 0
+     - 1238
    * - tt
      - down
      - 81.9
      - 25.7
      - 37.8
-     - 0.38
-     - 3
-     - about 2000
+     - 0.37
+     - 0
+     - 1212
    * - ss_cold
      - up
      - 82.0
      - 57.0
-     - 37.8
+     - 100.3
      - 0.40
-     - 2
-     - 1452
+     - 3
+     - 1173
    * - ss_cold
      - down
-     - 82.1
+     - 82.0
      - 57.0
-     - 37.8
-     - 0.40
-     - 2
-     - 1538
+     - 144.1
+     - 0.41
+     - 5
+     - 1251
    * - ff_hot
      - up
      - 81.7
      - 19.5
-     - 31.6
-     - 0.40
-     - 10
-     - 1171
+     - 19.1
+     - 0.39
+     - 0
+     - 922
    * - ff_hot
      - down
      - 81.7
      - 19.5
-     - 37.8
-     - 0.40
+     - 19.1
+     - 0.39
      - 0
-     - 1139
+     - 913
 
-The 132 us at tt on the up-ramp is set by one 64-bit window that held two changes of the bitstream in mid-period, 131 and 171 us after the release, which the design failures (``doc/failures.rst``) describe. Every earlier window from 26 us on was within 1.5 nA.
+At tt and ff_hot every release recovers within 38 us. At ss_cold the reading was back within 1.5 nA of the pin current about 57 us after each release, but the runs held 3 and 5 changes of the bitstream in mid-period, and a 64-bit window that holds one can read up to 1.56 nA off. The 100 and 144 us after the -80 nA release are set by such windows (``doc/failures.rst``, Overload recovery set by bitstream flips), so the ss_cold figure of this row is close to its limit for a reason that lies in the simulation and stands in ``signoff/pending`` as ``bs_glitches``.
 
 An open electrode leaves its pin with only its pad. The other electrode's background then reaches SUM as input current (300 nA with 1 nF at 300 V/s, 30 nA with 100 pF), beyond full scale, so the reading stays saturated until the electrode is mended. The CMR and the conveyor must stay stable meanwhile, and the connected electrode must stay at VREF. The ``open_electrode`` bench runs the front end alone into the integrator fixture (the real OTA with Cint and a 2 Mohm bench resistor across it), with its DEM phases from a 20 kHz bench source. WE1 or WE2 is open, the scan runs up or down, and the connected electrode has 100 pF or 1 nF. The scan steps at the start so that the connected double layer carries its background at once, and the figure is the connected pin's ripple, peak to peak over 100 us after 50 us of settling.
 
-The figures below come from ``signoff sim signoff/sopfscvfront.toml open_electrode`` on the decks of commit 2b1a1f8, with the CMR extracted. Each corner runs eight cases, and a case takes 5 to 8 s of CPU, about 2.5 CPU minutes for the three corners.
+The figures below come from the ``open_electrode`` bench in the clean-clone run of commit 12e4934, with the CMR extracted, and equal those of ``signoff sim`` on commit 2b1a1f8. Each corner runs eight cases of 7 to 14 s each.
 
 .. list-table::
    :header-rows: 1
@@ -191,8 +191,9 @@ Every figure below comes from ngspice on the transistors (with the rejection amp
 
 Notes on the table:
 
-- The rejection stretch row (55 dB) is missed, at 2.39 nA against 0.53 nA. It gates nothing.
-- The worst chain reading, 1.02 nA at ss_cold for -10 nA on the up-ramp, is one window of 256 bits. The conveyor's output current over that window, by charge balance on Cint, was -9.54 nA, so 0.46 nA of the error is the front end's. The rest comes from the window's quantization and from two changes of the bitstream in mid-period in that run, which the design failures (``doc/failures.rst``) describe. Before the sequencer was placed in the macro the same window read 0.63 nA off.
+- The rejection row reads 3.34 nA at ff_hot over its 20 fixed samples, against 3 nA, and stands in ``signoff/pending``. Over 200 samples at ff_hot (``make rejection200`` on commit 07b21ab) the same bench gives 2.975 nA with 0.99 nA sigma, so the design meets the limit with no margin, and the CMR's split carries nearly all of it. The 20 samples drew other devices once bias_mod gained the DAC's matched reference, and the former set read 2.39 nA. The stretch row (55 dB) is missed. It gates nothing.
+- The worst chain reading, 0.94 nA at ss_cold for +10 nA on either ramp, is one window of 256 bits. Its runs held 3 and 2 changes of the bitstream in mid-period, which the time points after each decision removed at tt but not at ss_cold (``doc/failures.rst``). The conveyor's output current over those windows, by charge balance on Cint, read 10.57 and 10.41 nA, a figure that each flip also moves by up to about 0.2 nA.
+- The open-electrode row misses at ss_cold with 1 nF on the connected electrode (6.88 mV against 5), described under Overload and open electrode, and stands in ``signoff/pending``.
 - The CMR's phase margin in the whole front end is 55.9 degrees at ff_hot with 100 pF electrodes, 0.9 degrees above its limit. The rejection amplifier alone, without the conveyor's input networks, reads 51.9 degrees there (``signoff/cmr.toml``, listed in ``signoff/pending``).
 - The sequencer's rows are judged at one corner, because the RTL bench and the reset test see no process, and the flow times its own slow and fast Liberty corners.
 - bist_pass and bist_agreement hold at every corner. The window counts are given under Production test.
@@ -347,35 +348,37 @@ These figures come from the ``model`` and ``agreement`` benches in the sign-off 
      - ss_cold
      - ff_hot
    * - ``model.sndr_db`` (.noise estimate)
-     - 48.76
-     - 47.89
-     - 48.85
+     - 50.57
+     - 49.44
+     - 50.27
    * - ``model.overload_margin_pct``
-     - 5.03
-     - 3.74
-     - 6.87
+     - 19.10
+     - 18.74
+     - 19.47
    * - ``agreement.agreement_na``
-     - 0.202
-     - 0.019
-     - 0.112
+     - 0.180
+     - 0.153
+     - 0.022
    * - transistor window, corrected reading (nA)
-     - 9.917
-     - 10.205
-     - 9.916
+     - 9.973
+     - 10.406
+     - 10.047
    * - model, corrected reading (nA)
-     - 10.120
-     - 10.224
-     - 10.028
+     - 10.153
+     - 10.253
+     - 10.069
    * - CPU of the model's block simulations (s)
-     - 81
-     - 81
+     - 75
+     - 69
      - 64
    * - CPU of the agreement's transistor window (s)
-     - 1351
-     - 1358
-     - 1077
+     - 546
+     - 580
+     - 459
 
-Every overload margin is set by full scale. About 40.1 nA reaches SUM, against a DAC side of about 50.5 nA less 3 sigma of its spread (7.2 to 8.4 nA, nearly all of it the full scale), while the integrator keeps about 90% of its range. Those figures predate the DAC's matched reference. With it, ``signoff sim signoff/sopfscvfront.toml model --corner tt`` at commit 61e8371 takes 3 sigma of the DAC's spread as 0.72 nA (0.204 nA sigma of full scale and 0.126 nA of offset), and the margin at tt rises from 5.03% to 19.10%, still set by full scale.
+The transistor window at ss_cold held two changes of the bitstream in mid-period, which move its corrected reading by up to about 0.2 nA each (``signoff/pending``, ``bs_glitches``).
+
+Every overload margin is set by full scale. About 40 nA reaches SUM, against a DAC side of about 50.4 nA less 3 sigma of its spread (0.72 nA at tt, 0.204 nA sigma of full scale and 0.126 nA of offset), while the integrator keeps about 90% of its range. Before the DAC's matched reference the spread took 7.2 to 8.4 nA and the margin was 3.7 to 6.9%.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
@@ -461,7 +464,7 @@ The model's steps at every corner, from the same run:
    * - ss_cold
      - CMR output stage dead
      - +14
-     - +3
+     - +2
    * - ff_hot
      - as built
      - +14
@@ -487,9 +490,9 @@ Tester procedure
 7. Wait for DONE. It rises on the 386th rising edge of CLK after the first one that sees START high, 302 us at 1.28 MHz. Allow 400 periods.
 8. Read PASS while DONE is high. PASS high means the chip passed.
 
-The test takes about 0.8 ms from power-up, of which 0.3 ms is the sequence itself. DONE and PASS stay valid until the next START or RST_N. Hold RST_N low or START low in normal operation, so that every test switch stays open.
+The test takes about 0.8 ms from power-up, of which 0.3 ms is the sequence itself. DONE and PASS stay valid until the next START or RST_N. In normal operation keep RST_N high and START low, so that every test switch stays open and the DEM phases run.
 
-A scan generator that sits at its own potential while VREF rises leaves up to 1.65 nC on each 1 nF double layer, which the front end must deliver before its loops settle. A start-up boost (``boost_afe``) sources up to about 25 uA into each WE pin while the pin is more than about 40 mV below VREF, and is off at rest. The last part of the charge still flows through the electrode's own 50 kohm, with its 50 us time constant, so the wait cannot be much shorter. The table gives the settling times with 1 nF electrodes, 10 us supply ramps and DVDD first (the slower order), counted from the later supply at 90%, from ``signoff sim signoff/sopfscvfront.toml startup_scan -j 2`` on commit 639a77f. The 0 V and VREF - 0.4 V cases are the ``startup_scan`` row, which also runs AVDD first (at most 285.5 us). The other two columns come from the same bench with the generator's potential given by ``--at scan=...``.
+A scan generator that sits at its own potential while VREF rises leaves up to 1.65 nC on each 1 nF double layer, which the front end must deliver before its loops settle. A start-up boost (``boost_afe``) sources up to about 25 uA into each WE pin while the pin is more than about 40 mV below VREF, and is off at rest. The last part of the charge still flows through the electrode's own 50 kohm, with its 50 us time constant, so the wait cannot be much shorter. The table gives the settling times with 1 nF electrodes, 10 us supply ramps and DVDD first (the slower order), counted from the later supply at 90%, from ``signoff sim signoff/sopfscvfront.toml startup_scan -j 2`` on commit 639a77f. The clean-clone run of commit 12e4934 gave the same figures for the row's cases. The 0 V and VREF - 0.4 V cases are the ``startup_scan`` row, which also runs AVDD first (at most 285.5 us). The other two columns come from the same bench with the generator's potential given by ``--at scan=...``.
 
 .. list-table::
    :header-rows: 1
