@@ -256,7 +256,7 @@ Review of the third landing
      - The worst chain readings came from bitstream changes in mid-period, traced to time steps that span a comparator decision.
      - serious
      - The chain and bist decks hold a bench source whose corners fall 3, 6, 12 and 20 ns after every rising clock edge, so ngspice takes short steps across each decision. See the failure note "Bitstream change in mid-period" for what it does not remove.
-     - ``bs_glitches`` printed by every chain run
+     - ``bs_glitches`` printed by every chain and overload run; the flips left at ss_cold and ff_hot stand in ``signoff/pending``
    * - F7
      - No whole sign-off of main was recorded, the DEM pump and the 200-sample rejection figures predated the layout and the conveyor's input networks, and the results table called the DAC row "CMR extracted".
      - minor
