@@ -28,7 +28,7 @@ Every row of the specification, with its limit, worst corner, margin and source,
 | Phase margin of the rejection amplifier alone, driving both electrode models (`signoff/cmr.toml`, at least 55 degrees) | 51.9 degrees at ff_hot with 100 pF, after three recorded attempts; the whole front end keeps 55.9 degrees |
 | The whole front end's CMR margin at the crossing of fast devices, 70 C and low supply, outside CI | 54.7 degrees at 100 pF |
 | Bitstream changes in mid-period (`bs_glitches`) | 1 to 3 in three chain runs at ss_cold and one at ff_hot, 3 and 5 in the overload runs at ss_cold, none at tt |
-| The CMR's second quiescent state | sample 6 of 10 of `make chain_mismatch` at tt sat at 206 nA and gave no reading |
+| The CMR's second quiescent state | sample 6 of 10 of `make chain_mismatch` at tt sat at 206 nA on both ramps and gave no reading |
 | CI time | 57.3 minutes and 396 CPU minutes on 8 cores, against an aim of 30 minutes and 200 CPU minutes |
 
 Every other row of the specification is met at every corner where it applies, and the stretch row for 55 dB of rejection is missed (3.34 nA against 0.53 nA).
