@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 620 1540 0 0 {name=l86 lab=B2}
 C {devices/lab_pin.sym} 660 1510 0 1 {name=l87 lab=X2}
 C {devices/lab_pin.sym} 660 1540 0 1 {name=l88 lab=X2}
 T {follower mirror inputs} 200 1730 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1800 0 0 {name=MPD1 L=20 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1800 0 0 {name=MPD1 L=20 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1830 0 1 {name=l89 lab=pd1_low}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l90 lab=DN1}
 C {devices/lab_pin.sym} 320 1770 0 1 {name=l91 lab=AVDD}
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 1340 1770 0 1 {name=l101 lab=DP1}
 C {devices/lab_pin.sym} 1300 1800 0 0 {name=l102 lab=DP1}
 C {devices/lab_pin.sym} 1340 1830 0 1 {name=l103 lab=nd1}
 C {devices/lab_pin.sym} 1340 1800 0 1 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 1800 0 0 {name=MPD2 L=20 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 1800 0 0 {name=MPD2 L=20 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 1830 0 1 {name=l105 lab=pd2_low}
 C {devices/lab_pin.sym} 1640 1800 0 0 {name=l106 lab=DN2}
 C {devices/lab_pin.sym} 1680 1770 0 1 {name=l107 lab=AVDD}
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 620 2060 0 0 {name=l118 lab=DP2}
 C {devices/lab_pin.sym} 660 2090 0 1 {name=l119 lab=nd2}
 C {devices/lab_pin.sym} 660 2060 0 1 {name=l120 lab=VSS}
 T {X1 second stage} 200 2250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2320 0 0 {name=MPS1 L=20 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2320 0 0 {name=MPS1 L=20 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2350 0 1 {name=l121 lab=ps1_low}
 C {devices/lab_pin.sym} 280 2320 0 0 {name=l122 lab=DN1}
 C {devices/lab_pin.sym} 320 2290 0 1 {name=l123 lab=AVDD}
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 2020 2290 0 1 {name=l141 lab=EP1}
 C {devices/lab_pin.sym} 1980 2320 0 0 {name=l142 lab=DP1}
 C {devices/lab_pin.sym} 2020 2350 0 1 {name=l143 lab=ns1}
 C {devices/lab_pin.sym} 2020 2320 0 1 {name=l144 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2580 0 0 {name=MPE1 L=20 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2580 0 0 {name=MPE1 L=20 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2610 0 1 {name=l145 lab=pe1_low}
 C {devices/lab_pin.sym} 280 2580 0 0 {name=l146 lab=EP1}
 C {devices/lab_pin.sym} 320 2550 0 1 {name=l147 lab=AVDD}
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 620 2580 0 0 {name=l150 lab=EP1}
 C {devices/lab_pin.sym} 660 2550 0 1 {name=l151 lab=pe1}
 C {devices/lab_pin.sym} 660 2580 0 1 {name=l152 lab=pe1}
 T {outputs to SUM} 200 2770 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2840 0 0 {name=MPO1 L=20 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2840 0 0 {name=MPO1 L=20 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2870 0 1 {name=l153 lab=po1_low}
 C {devices/lab_pin.sym} 280 2840 0 0 {name=l154 lab=EP1}
 C {devices/lab_pin.sym} 320 2810 0 1 {name=l155 lab=AVDD}
@@ -239,7 +239,7 @@ C {devices/lab_pin.sym} 1340 2810 0 1 {name=l165 lab=SUM}
 C {devices/lab_pin.sym} 1300 2840 0 0 {name=l166 lab=EN1}
 C {devices/lab_pin.sym} 1340 2870 0 1 {name=l167 lab=no1}
 C {devices/lab_pin.sym} 1340 2840 0 1 {name=l168 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 2840 0 0 {name=MPO2 L=20 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 2840 0 0 {name=MPO2 L=20 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 2870 0 1 {name=l169 lab=po2_low}
 C {devices/lab_pin.sym} 1640 2840 0 0 {name=l170 lab=DN2}
 C {devices/lab_pin.sym} 1680 2810 0 1 {name=l171 lab=AVDD}
