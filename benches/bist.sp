@@ -2,6 +2,8 @@ bist: whole macro running its production test under the sequencer, no scan
 
 * loosen the truncation-error bound of the clocked run, as in the chain
 .option trtol=15
+* KLU solves the clocked macro in about four fifths of the time of the default sparse solver
+.option klu
 .param cdl=100p
 .csparam half_dvdd={dvdd/2}
 .include benches/lib/electrodes.inc

@@ -4,16 +4,20 @@ chain: whole macro reading one 256-bit window of +-10 nA over the scan backgroun
 * Edges set the step count. In a 452 us window at tt the conveyor current moved by 0.05 nA
 * from the default bound, for two thirds of the time points and iterations.
 .option trtol=15
+* KLU solves the clocked macro in about four fifths of the time of the default sparse solver
+.option klu
 .param cdl=1n sign=1 slope=1
 .param ramp_sign={slope}
 .param current_sign={sign}
 
 * open the window once the start has settled
-* The integrator starts at its rail and leaves it after about 30 us. The front end's reading
-* then settles by about 100 us, while the double layers carry the background from t = 0.
-.csparam window_open=100e-6
+* The integrator starts at the comparator's threshold, where a running modulator keeps it, and
+* not at the rail where the operating point's DAC state would leave it. The front end's reading
+* then settles within about 50 us, while the double layers carry the background from t = 0.
+.ic v(xdut.xmod.vint)={dvdd/2}
+.csparam window_open=50e-6
 .csparam window_ideal={10e-9 * current_sign}
-.csparam stop_time=302e-6
+.csparam stop_time=252e-6
 .param vstart={vdd/2 - 0.07 * ramp_sign}
 .param vcharge={ramp_sign * 300 * cdl * 52k}
 .include benches/lib/supplies.inc

@@ -1,5 +1,7 @@
 startup: class-AB loops and floating sources from ramped supplies, clock held
 
+* KLU solves the whole macro in about two thirds of the time of the default sparse solver here
+.option klu
 .param tramp=10u lag=1m cdl=1n
 .param ramp_time={tramp}
 .param dvdd_lag={lag}

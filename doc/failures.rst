@@ -103,7 +103,7 @@ Overload bench short of full scale
    The overload deck drove +80 nA and then -80 nA for 80 us each across Cdl1, on the up-ramp only. That current reaches the pin through the electrode's Rs Cdl pole (about 52 us with 50 kohm, the 1 kohm scan resistor and 1 nF), so the pin current peaks near +65 nA and reaches only about -49 nA before the release, and the negative overload never went beyond full scale. The deck now opens every change of the faradaic current with a 4 us burst that moves Cdl1's charge by the change times 52 us, and the pin current reaches its new level within about 4 us. Each way is held beyond 60 nA for about 211 us on both ramps, and the post step prints the drive that the pin reached each way (``overload_drive``).
 
 Open electrode clips the conveyor at ss_cold
-   The open-electrode deck opened only WE2, on the up-ramp, with 1 nF on WE1. With either electrode open on both ramps (``signoff sim signoff/sopfscvfront.toml open_electrode --corner ss_cold``), two of the eight cases missed the 5 mV row: 6.88 mV with WE2 open on the down-ramp and 6.75 mV with WE1 open on the up-ramp, both with 1 nF on the connected electrode, whose background makes the input current -300 nA. The conveyor carries the whole difference through the followers of X1. The NMOS follower's drain sits under the diode of its PMOS mirror, which takes about 1.5 V of the 3.0 V supply at 190 nA, so the follower leaves saturation with its gate at AVDD and tops out near 190 nA. The loops stay stable, but WE1 and WE2 drift apart at about 80 V/s. The other fourteen cases at ss_cold and ff_hot, and all eight at tt, read at most 0.06 mV. Not fixed: the conveyor's headroom at 300 nA is a change to ``cc_core``, and the row stands in ``signoff/pending``. A first attempt was run on a copy of the failing case's netlist (WE2 open, 1 nF, down-ramp, ss_cold, commit 7aabdad): the lower devices of the three PMOS mirrors that carry X1's and X2's follower currents (MPD1, MPS1, MPD2, MPO2, MPE1, MPO1) widened from W = 1 to 4 um at L = 20 um, which lowers their gate drive at 300 nA by about half. The pin then read 0.037 mV, with every quiescent current at 48 to 50 nA. The same change in ``xschem/cc_core.sch`` (branch try_headroom, commit ee9d046) then gave, with ``signoff sim`` at tt, ss_cold and ff_hot: the open-electrode row at most 0.069 mV in all 24 cases, cmr_stability 55.88 and conveyor_stability 72.47 degrees at ff_hot, conveyor_zin 2.41 kohm, noise 84.4 pA, startup_scan 384.3 us and the rejection row unchanged at 3.34 nA (20 samples at ff_hot). With the same branch, ``signoff sim signoff/sopfscvfront.toml overload bist agreement chain startup model`` at the three corners (2026-12-22, the machine otherwise idle) gave: the chain at most 0.625 nA in its 12 runs (``bs_glitches`` 0 to 4, the most at ss_cold), bist_pass and bist_agreement 1 at every corner, agreement 0.181, 0.215 and 0.064 nA (tt, ss_cold, ff_hot), model SNDR 49.5 dB and overload margin 18.8% at worst, and start-up at most 297.7 us. Five of the six overload runs reached the pin at 81.7 nA or more and recovered within 37.8 us at tt and ff_hot and 100.7 us on the ss_cold up-ramp (3 flips), with at most 0.32 mV of ripple. The ss_cold down-ramp run had not finished when this was written. The change is not in the product yet, because no whole sign-off has run with it.
+   The open-electrode deck opened only WE2, on the up-ramp, with 1 nF on WE1. With either electrode open on both ramps (``signoff sim signoff/sopfscvfront.toml open_electrode --corner ss_cold``), two of the eight cases missed the 5 mV row: 6.88 mV with WE2 open on the down-ramp and 6.75 mV with WE1 open on the up-ramp, both with 1 nF on the connected electrode, whose background makes the input current -300 nA. The conveyor carries the whole difference through the followers of X1. The NMOS follower's drain sits under the diode of its PMOS mirror, which takes about 1.5 V of the 3.0 V supply at 190 nA, so the follower leaves saturation with its gate at AVDD and tops out near 190 nA. The loops stay stable, but WE1 and WE2 drift apart at about 80 V/s. The other fourteen cases at ss_cold and ff_hot, and all eight at tt, read at most 0.06 mV. A first attempt was run on a copy of the failing case's netlist (WE2 open, 1 nF, down-ramp, ss_cold, commit 7aabdad): the lower devices of the three PMOS mirrors that carry X1's and X2's follower currents (MPD1, MPS1, MPD2, MPO2, MPE1, MPO1) widened from W = 1 to 4 um at L = 20 um, which lowers their gate drive at 300 nA by about half. The pin then read 0.037 mV, with every quiescent current at 48 to 50 nA. The same change in ``xschem/cc_core.sch`` (branch try_headroom, commit ee9d046) then gave, with ``signoff sim`` at tt, ss_cold and ff_hot: the open-electrode row at most 0.069 mV in all 24 cases, cmr_stability 55.88 and conveyor_stability 72.47 degrees at ff_hot, conveyor_zin 2.41 kohm, noise 84.4 pA, startup_scan 384.3 us and the rejection row unchanged at 3.34 nA (20 samples at ff_hot). With the same branch, ``signoff sim signoff/sopfscvfront.toml overload bist agreement chain startup model`` at the three corners (2026-12-22, the machine otherwise idle) gave: the chain at most 0.625 nA in its 12 runs (``bs_glitches`` 0 to 4, the most at ss_cold), bist_pass and bist_agreement 1 at every corner, agreement 0.181, 0.215 and 0.064 nA (tt, ss_cold, ff_hot), model SNDR 49.5 dB and overload margin 18.8% at worst, and start-up at most 297.7 us. Five of the six overload runs reached the pin at 81.7 nA or more and recovered within 37.8 us at tt and ff_hot and 100.7 us on the ss_cold up-ramp (3 flips), with at most 0.32 mV of ripple. The ss_cold down-ramp run reached 82.0 and -82.6 nA at the pin, recovered within 131.6 us (4 flips) and rippled 0.29 mV. Fixed: the change is merged into ``cc_core``; the whole sign-off that carries it is named in the datasheet's results.
 
 Overload recovery set by bitstream flips
    In ``signoff sim signoff/sopfscvfront.toml overload --corner tt``, the recovery after the positive overload on the up-ramp read 132 us against 150 us, while the same release on the down-ramp read 26 us. Within 26 us every 64-bit window was back within 1.5 nA of the pin current, until one window read 1.64 nA low. It held two changes of the bitstream in mid-period (130.8 and 170.6 us after the release), which are described under "Bitstream change in mid-period". In a 64-bit window one flip is worth up to 1.56 nA, against 0.39 nA in the chain's 256-bit window. Not fixed in the overload deck. The post step prints ``bs_glitches`` beside the recovery.
