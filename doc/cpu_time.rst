@@ -45,7 +45,7 @@ The last line was read from the tt chain deck of the CI run on commit cecd598, c
 Start, divider and time points
 ------------------------------
 
-A chain run now starts with the double layers charged: the scan steps by the background's drop across the electrode at t = 0 and then ramps, which is the state of a triangle that has run for a while. The window opens at 100 us, once the front end has settled after the integrator leaves its rail (``doc/failures.rst``), so a run simulates 387 periods in place of 579. The DEM divider is a counter in the sequencer's RTL, which removes six kit flip-flops (168 transistors) from every clocked period, and a bench source puts time-step corners after every comparator decision.
+A chain run now starts with the double layers charged: the scan steps by the background's drop across the electrode at t = 0 and then ramps, which is the state of a triangle that has run for a while. The integrator starts at the comparator's threshold rather than at its rail, and the window opens at 50 us, once the front end has settled (``doc/failures.rst``), so a run simulates 323 periods in place of 579. The DEM divider is a counter in the sequencer's RTL, which removes six kit flip-flops (168 transistors) from every clocked period, and a bench source puts time-step corners after every comparator decision.
 
 Copies of the tt chain deck cut to 40 us (51 periods), run side by side on 2026-12-21 while other simulations shared the machine, gave the counts below. The CPU includes the operating point and the start-up of the run. The first line is the netlist of commit 29047db.
 
@@ -70,6 +70,26 @@ Copies of the tt chain deck cut to 40 us (51 periods), run side by side on 2026-
      - 89.1 s
 
 Over whole chain runs at tt with the double layers charged (342 periods, the same load), the corners after each decision added 23% time points, 3.6% iterations and 6% CPU a period.
+
+Solver
+------
+
+ngspice solves with its default sparse solver unless a deck asks for KLU. Copies of the tt chain deck of the clean-clone run of commit 12e4934 (sign 1, slope 1, 387 periods), run side by side on 2026-12-22 with nothing else running, took the CPU below (``rusage all``). The matrix has 3,524 equations, and the loading of the devices takes about three quarters of the time with either solver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver
+     - Newton iterations
+     - CPU of the run
+   * - default sparse
+     - 150,219
+     - 517 s
+   * - KLU
+     - 150,043
+     - 405 s
+
+Both read 9.766 nA from the bits and 9.973 nA by charge balance, with no mid-period change of the bitstream. The chain, overload, bist and start-up decks, which hold the whole macro, now ask for KLU. The start-up deck's slowest case took 83 s with KLU against 122 s. The rejection, start-up with a fixed scan and open-electrode decks run the front end alone, where KLU gained nothing (26.5 against 25.6 s, 28.1 against 27.6 s, 10.0 against 10.1 s), and they keep the default. The noise bench keeps it as well, because KLU breaks ``.noise``.
 
 Runs in CI
 ----------

@@ -333,7 +333,7 @@ A single 256-bit window can read up to 0.47 nA off from quantization alone. Both
 
    I_{corr} = \left(\frac{2\,N_1}{N} - 1\right) 50\ \mathrm{nA} - \frac{C_{int}\,\Delta V_{INT}}{N\,T}
 
-On the transistors, :math:`\Delta V_{INT}` is read from the chain bench's waveforms. In the model it is :math:`-\Delta q\,T/C_{int}`. Both assume a 50 nA DAC on either side, so the model's prediction carries the DAC's real levels in the same way as the circuit does. The scan starts with a step of the background's drop across the electrode, so both double layers carry the ramp's background from t = 0, and the model's background is full from its first period as well. The window opens at the first decision 100 us after the start, once the front end has settled after the integrator leaves its rail, with the periods of the model counted from the transistor run's first clock edge.
+On the transistors, :math:`\Delta V_{INT}` is read from the chain bench's waveforms. In the model it is :math:`-\Delta q\,T/C_{int}`. Both assume a 50 nA DAC on either side, so the model's prediction carries the DAC's real levels in the same way as the circuit does. The scan starts with a step of the background's drop across the electrode, so both double layers carry the ramp's background from t = 0, and the model's background is full from its first period as well. The integrator starts at the comparator's threshold and the window opens at the first decision 50 us after the start, once the front end has settled, with the periods of the model counted from the transistor run's first clock edge.
 
 Figures at the corners
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -40,7 +40,7 @@ Bitstream change in mid-period
    Every chain run prints ``bs_glitches``, the changes of BS that come more than 50 ns after a DAC update. In the clean-clone CI run of commit f614e10 (2026-12-20) they numbered 0 to 1 at ff_hot, 0 to 4 at tt and 1 to 7 at ss_cold in 579 periods, and they set the worst chain errors (0.625 nA at tt and ss_cold, against 0.16 to 0.23 nA without them). A flip holds the wrong DAC state for the rest of its period, which moves a 256-bit window by up to 0.39 nA, in the reading and in ``input_*_na`` alike. Failing periods were rerun from the sign-off decks with the flop's nodes saved. Every flip fell inside one time step of 0.5 to 10 ns that spanned a comparator decision: in some, Q fell while D (the comparator's DEC) had not yet moved, and in the others the comparator decided late (5 to 30 ns after the clock edge) and Q followed DEC although the flop's clock input had been low for several ns, once settling near 0.7 V for 30 ns, which a static CMOS output cannot do. With time points forced every 20 ps across a failing decision, that decision did not flip, at tt (57.13 us, sign -1, slope -1) and at ss_cold (164.17 us, sign 1, slope -1). The flips are therefore the solver settling the flop's latches in the wrong state within a large step, not a race in the circuit. Gear integration at the same bound gave no flip over a whole tt run, at 1.5 times the iterations, but still flipped at ss_cold, and ``xmu=0.4`` flipped six times and moved the conveyor current by 0.22 nA. Forcing small steps across every decision would cost about two thirds more time points. The chain and bist decks now hold a bench source whose corners fall 3, 6, 12 and 20 ns after each rising clock edge, and ngspice shortens its step after each corner. In copies of the tt chain deck (charged start, 387 or 342 periods, run side by side on 2026-12-21), seven runs with that source gave one flip and one without it gave one. The source added 23% time points and 4% Newton iterations a period, and 6% CPU. The flip with the source in place (sign 1, slope 1, integrator started mid-range) fell 0.1 ns after a rising clock edge, where the steps were already 0.1 to 0.3 ns, so it is of the first kind, and a time point after the decision does not remove it. The clocked benches still print the count.
 
 Chain window opened before the start had settled
-   With the double layers charged at t = 0, the chain window was first opened at 65 us (copies of the tt chain deck, 2026-12-21). The integrator starts at its rail, because the DAC holds one state at the operating point, and leaves it after about 30 us. Charge balance over 32-bit windows then read -12 nA at 44 us on the down-ramp at -10 nA, settling over the next 50 us, and the 256-bit window from 65 us read 0.16 nA off a plain start's window at 250 us. The same settling appears with a plain start, so it comes from the integrator's start and not from the double layers. The window now opens at 100 us. Note that a window's reading by charge balance also depends on where it starts by about 0.1 nA either way, through the bit pattern (a 160-bit cycle on the up-ramp at +10 nA). Over windows started every 8 periods from 100 us, a plain start read 9.96 nA (up) and -9.80 nA (down) on average. The charged run's window from 100 us read 9.94 and -9.74 nA, and the plain run's window at the same place read 9.92 and -9.70 nA.
+   With the double layers charged at t = 0, the chain window was first opened at 65 us (copies of the tt chain deck, 2026-12-21). The integrator starts at its rail, because the DAC holds one state at the operating point, and leaves it after about 30 us. Charge balance over 32-bit windows then read -12 nA at 44 us on the down-ramp at -10 nA, settling over the next 50 us, and the 256-bit window from 65 us read 0.16 nA off a plain start's window at 250 us. The same settling appears with a plain start, so it comes from the integrator's start and not from the double layers. The window then opened at 100 us. The deck now starts the integrator at the comparator's threshold (``.ic`` on VINT at DVDD/2), where a running modulator keeps it. Copies of the chain deck from the clean-clone run of commit 12e4934 with that start (KLU, 2026-12-22) settled within about 40 us at tt, ss_cold and ff_hot on the up-ramp at +10 nA and on the down-ramp at -10 nA, and at tt the 256-bit window from 50 us read 9.956 and -9.779 nA by charge balance, 0.004 and 0.02 nA from a plain start's windows at 250 us. The window now opens at 50 us. Note that a window's reading by charge balance also depends on where it starts by about 0.1 nA either way, through the bit pattern (a 160-bit cycle on the up-ramp at +10 nA). Over windows started every 8 periods from 100 us, a plain start read 9.96 nA (up) and -9.80 nA (down) on average. The charged run's window from 100 us read 9.94 and -9.74 nA, and the plain run's window at the same place read 9.92 and -9.70 nA.
 
 Rejection over a new set of samples
    Once bias_mod gained the DAC's matched reference, its devices in the integrator fixture took more mismatch draws, and every device of the front end after them drew other values. The rejection row's 20 fixed samples then read 3.34 nA at ff_hot (0.94 nA sigma in the up-ramp window), where the former set had read 2.39 nA (``signoff sim signoff/sopfscvfront.toml rejection --corner tt,ss_cold,ff_hot --samples 20`` on commit 07b21ab, and the clean-clone run of commit 12e4934). Over 200 samples at ff_hot (``make rejection200``, commit 07b21ab) the bench gives 2.975 nA with 0.99 nA sigma. The design therefore meets the limit with no margin, and a 20-sample estimate can fall on either side. The CMR's split sets the figure, so the row stands in ``signoff/pending`` until the CMR's electrode branches exchange at every DEM phase. Keeping the former draws by reordering the netlist was not done, because it would only choose the samples.
@@ -107,3 +107,6 @@ Open electrode clips the conveyor at ss_cold
 
 Overload recovery set by bitstream flips
    In ``signoff sim signoff/sopfscvfront.toml overload --corner tt``, the recovery after the positive overload on the up-ramp read 132 us against 150 us, while the same release on the down-ramp read 26 us. Within 26 us every 64-bit window was back within 1.5 nA of the pin current, until one window read 1.64 nA low. It held two changes of the bitstream in mid-period (130.8 and 170.6 us after the release), which are described under "Bitstream change in mid-period". In a 64-bit window one flip is worth up to 1.56 nA, against 0.39 nA in the chain's 256-bit window. Not fixed in the overload deck. The post step prints ``bs_glitches`` beside the recovery.
+
+Planted fault that no longer applied
+   The clean-clone ``.ci/run`` of commit dfa1245 ended SIGNOFF FAIL: the patch of the planted fault ``cc_core_output_mirror_short`` did not apply, because the conveyor headroom change had widened MPO1 from W = 1 to 4 um, and signoff reported the fault as an error. The patch now shortens MPO1 from L = 20 to 10 um at its new width. Run with ``signoff run signoff/sopfscvfront.toml --only faults`` (2026-12-22), the fault's own run failed ``model_overload`` at every corner (-3209.6 to -2792.5%), so the fault is still caught; that command was stopped after 20 minutes while it reran the clean sign-off, and its other two faults were not run.
