@@ -94,7 +94,7 @@ Both read 9.766 nA from the bits and 9.973 nA by charge balance, with no mid-per
 Runs in CI
 ----------
 
-The figures below are the wall times of each run in ``.ci/run`` on a clean clone of commit 12e4934 (2026-12-22, nothing else running, empty HOME, 8 cores), read from the first and last file written in each run folder under ``build/signoff/sopfscvfront/spec``. The whole ``.ci/run`` took 57.3 minutes of wall time and 396 CPU minutes (``/usr/bin/time -v``), against 82.8 minutes and 610 CPU minutes for commit 617a9ef. The sign-off of sopfscvfront took 53.7 minutes for its rows and 2.3 minutes for its three planted faults. The bist bench's three transients took 602 to 611 s of CPU each at tt (1.37 s a period), and the agreement's window 546 s at tt, 580 s at ss_cold and 459 s at ff_hot.
+The figures below are the wall times of each run in ``.ci/run`` on a clean clone of commit c90a1dc (2026-12-22, nothing else running, empty HOME, 8 cores), read from the first and last file written in each run folder under ``build/signoff/sopfscvfront/spec``. The whole ``.ci/run`` took 52.4 minutes of wall time and 359 CPU minutes (``/usr/bin/time -v``: 356.3 user, 2.5 system), against 57.3 minutes and 396 CPU minutes for commit 12e4934 and 82.8 minutes and 610 CPU minutes for commit 617a9ef. The sign-off of sopfscvfront took 48.6 minutes for its rows and 2.9 minutes for its three planted faults. The bist bench's three transients took 446 to 454 s of CPU each at ff_hot, 550 to 560 s at tt and 586 to 607 s at ss_cold, and the agreement's window 409 s at tt, 441 s at ss_cold and 330 s at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -107,78 +107,78 @@ The figures below are the wall times of each run in ``.ci/run`` on a clean clone
      - ``minutes``
    * - overload (about 1075 periods)
      - 2
-     - 1212 to 1238 s
-     - 1173 to 1251 s
-     - 913 to 922 s
-     - 63
+     - 1105 to 1164 s
+     - 1164 to 1194 s
+     - 870 to 955 s
+     - 60
    * - bist (three transients at once)
      - 1
-     - 1080 s
-     - 1146 s
-     - 986 s
-     - 58
+     - 1002 s
+     - 1078 s
+     - 880 s
+     - 54
    * - agreement (block simulations and one window)
      - 1
-     - 969 s
-     - 1046 s
-     - 842 s
-     - 53
-   * - chain (387 periods)
+     - 755 s
+     - 799 s
+     - 633 s
+     - 40
+   * - chain (323 periods)
      - 4
-     - 474 to 492 s
-     - 500 to 527 s
-     - 390 to 399 s
-     - 27
+     - 379 to 384 s
+     - 420 to 423 s
+     - 270 to 281 s
+     - 22
    * - startup
      - 4
-     - 111 to 144 s
-     - 87 to 120 s
-     - 79 to 98 s
-     - 12
+     - 76 to 112 s
+     - 72 to 103 s
+     - 73 to 104 s
+     - 6
    * - startup_scan
      - 4
-     - 39 to 47 s
-     - 52 to 81 s
-     - 59 to 77 s
+     - 70 to 98 s
+     - 60 to 76 s
+     - 59 to 70 s
      - default
    * - model (block simulations)
      - 1
-     - 78 s
-     - 72 s
-     - 67 s
+     - 91 s
+     - 83 s
+     - 82 s
      - default
    * - rejection
      - 20 samples
-     - 23 to 42 s
-     - 21 to 37 s
-     - 18 to 28 s
+     - 25 to 42 s
+     - 26 to 36 s
+     - 22 to 28 s
      - 3
    * - open_electrode (afe level)
      - 8
-     - 8 to 14 s
-     - 7 to 8 s
+     - 9 to 18 s
+     - 7 to 10 s
      - 7 to 8 s
      - default
    * - cmr_test, dac
      - 20 samples
-     - under 13 s
-     - under 10 s
-     - under 12 s
+     - under 15 s
+     - under 15 s
+     - under 15 s
      - default
    * - cmr_loop, conveyor_loop, integrator_loop, conveyor, noise
      - 1 to 3
-     - under 17 s
+     - under 22 s
      - under 14 s
-     - under 17 s
+     - under 14 s
      - default
    * - flow (no corners)
      - 1
-     - 212 s
+     - 157 s
      -
      -
      - default
 
-The overload bench is now the largest: each run holds the pin beyond full scale for four Rs Cdl time constants each way and recovers after each release, about 1075 periods, and its six runs cost about as much as the chain's twelve. The chain fell from 229 to about 93 run-minutes. ``minutes`` of each long bench is three times its slowest run above, so a machine a third slower stays within it. These values were set after the run. The run took 396 CPU minutes, so a 2-core machine would need over three hours, against CI's 120 minutes, and the case stands in ``signoff/pending`` with what was tried.
+The chain's runs are 16% shorter than in the run of commit 12e4934 (323 periods in place of 387), and they took 20% less wall time at tt. KLU, which took 22% off a chain run with few other runs on the machine (Solver, above), showed no gain of that size in CI: a chain period took 1.11 s of ngspice's analysis CPU in this run, against 1.19 s with the default solver in the run of commit 12e4934 and 1.23 s in a clean-clone run of commit dfa1245, which carried the same decks as this one; the overload bench's six runs took 6,434 s, against 6,692 s and 7,217 s. The CPU of one run is not steady on this machine: the same 51-period copy of the tt chain deck took 35 s with one other run beside it and 49 to 50 s alone an hour later, and 55 to 57 s with eight at once. Figures of CPU from different hours therefore differ by up to about a third for reasons outside the decks, and the gains above are smaller than that spread in a whole CI run. ``minutes`` of each long bench is three times its slowest run above, so a machine a third slower stays within it. These values were set after the run. At 359 CPU minutes a 2-core machine would still need about three hours, against CI's 120 minutes, and the case stands in ``signoff/pending`` with what was tried.
 
 The sequencer
 -------------

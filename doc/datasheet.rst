@@ -83,7 +83,7 @@ The input current is the current into WE1 from its electrode less the current in
 
    I = (2 ones / N - 1) x 50 nA
 
-and full scale is +-50 nA. The full scale is untrimmed, and it varies from part to part with the DAC's reference: 0.19 to 0.22 nA sigma (1.11% to 1.31% at 3 sigma) over 20 mismatch samples at the three corners (the ``dac`` bench in the clean-clone run of commit 12e4934, the same figures as ``signoff sim signoff/sopfscvfront.toml dac --samples 20`` on commit 61e8371), which scales every reading by the same factor. If your application needs better gain accuracy, calibrate it once with a known current. A window of 256 bits (200 us) has a quantization step of 0.39 nA. The conveyor's mirrors swap their devices at CLK/64 (dynamic element matching), and a window of a multiple of 256 bits holds whole swap periods, so mirror errors cancel in it.
+and full scale is +-50 nA. The full scale is untrimmed, and it varies from part to part with the DAC's reference: 0.19 to 0.22 nA sigma (1.11% to 1.31% at 3 sigma) over 20 mismatch samples at the three corners (the ``dac`` bench in the clean-clone run of commit c90a1dc, the same figures as ``signoff sim signoff/sopfscvfront.toml dac --samples 20`` on commit 61e8371), which scales every reading by the same factor. If your application needs better gain accuracy, calibrate it once with a known current. A window of 256 bits (200 us) has a quantization step of 0.39 nA. The conveyor's mirrors swap their devices at CLK/64 (dynamic element matching), and a window of a multiple of 256 bits holds whole swap periods, so mirror errors cancel in it.
 
 The faradaic current reaches WE1 through the electrode's Rs Cdl pole (50 us for 50 kohm and 1 nF). A reading of a step is therefore settled after about 250 us.
 
@@ -92,7 +92,7 @@ Overload and open electrode
 
 An input current beyond full scale saturates the bitstream, while the front end keeps holding both electrodes at VREF. The reading returns once the current is back within full scale. The ``overload`` bench checks this on the whole macro, with the scan running up or down at 300 V/s and the sequencer idle after its reset, its DEM divider running. The faradaic current at WE1 steps from +10 nA to +80 nA (1.6 times full scale), back to +10 nA, then to -80 nA and back to +10 nA. Each step opens with a 4 us burst that sets the charge of the double layer, so the pin current reaches its new level within about 4 us instead of through the 52 us Rs Cdl pole. Each overload holds the pin current beyond 60 nA for about 211 us, four time constants of that pole, and each release is followed by 202 us at +10 nA. The recovery time runs from the release to the first 64-bit window after which every window reads within 1.5 nA of the pin current. The ripple of WE1 is taken over the last 100 us before the next step, and the drive is the smaller of the two peaks of the pin current, each a mean over one clock period.
 
-The figures below come from the ``overload`` bench in the clean-clone run of commit 12e4934 named with the results table, with the CMR extracted. The last column is the wall time of each run, with every core of the machine busy.
+The figures below come from the ``overload`` bench in the clean-clone run of commit c90a1dc named with the results table, with the CMR extracted. The last column is the wall time of each run, with every core of the machine busy.
 
 .. list-table::
    :header-rows: 1
@@ -110,55 +110,55 @@ The figures below come from the ``overload`` bench in the clean-clone run of com
      - 81.9
      - 25.7
      - 37.8
-     - 0.37
+     - 0.30
      - 0
-     - 1238
+     - 1164
    * - tt
      - down
      - 81.9
      - 25.7
      - 37.8
-     - 0.37
+     - 0.31
      - 0
-     - 1212
+     - 1105
    * - ss_cold
      - up
      - 82.0
-     - 57.0
-     - 100.3
-     - 0.40
+     - 100.7
+     - 44.1
+     - 0.29
      - 3
-     - 1173
+     - 1194
    * - ss_cold
      - down
      - 82.0
      - 57.0
-     - 144.1
-     - 0.41
-     - 5
-     - 1251
+     - 131.6
+     - 0.29
+     - 4
+     - 1164
    * - ff_hot
      - up
      - 81.7
      - 19.5
-     - 19.1
-     - 0.39
+     - 37.8
+     - 0.32
      - 0
-     - 922
+     - 955
    * - ff_hot
      - down
      - 81.7
      - 19.5
      - 19.1
-     - 0.39
+     - 0.32
      - 0
-     - 913
+     - 870
 
-At tt and ff_hot every release recovers within 38 us. At ss_cold the reading was back within 1.5 nA of the pin current about 57 us after each release, but the runs held 3 and 5 changes of the bitstream in mid-period, and a 64-bit window that holds one can read up to 1.56 nA off. The 100 and 144 us after the -80 nA release are set by such windows (``doc/failures.rst``, Overload recovery set by bitstream flips), so the ss_cold figure of this row is close to its limit for a reason that lies in the simulation and stands in ``signoff/pending`` as ``bs_glitches``.
+At tt and ff_hot every release recovers within 38 us. At ss_cold the reading was back within 1.5 nA of the pin current 44 to 57 us after the releases whose windows held no such change, but the runs held 3 and 4 changes of the bitstream in mid-period, and a 64-bit window that holds one can read up to 1.56 nA off. The 100.7 us after the +80 nA release on the up-ramp and the 131.6 us after the -80 nA release on the down-ramp are set by such windows (``doc/failures.rst``, Overload recovery set by bitstream flips), so the ss_cold figure of this row is close to its limit for a reason that lies in the simulation and stands in ``signoff/pending`` as ``bs_glitches``.
 
 An open electrode leaves its pin with only its pad. The other electrode's background then reaches SUM as input current (300 nA with 1 nF at 300 V/s, 30 nA with 100 pF), beyond full scale, so the reading stays saturated until the electrode is mended. The CMR and the conveyor must stay stable meanwhile, and the connected electrode must stay at VREF. The ``open_electrode`` bench runs the front end alone into the integrator fixture (the real OTA with Cint and a 2 Mohm bench resistor across it), with its DEM phases from a 20 kHz bench source. WE1 or WE2 is open, the scan runs up or down, and the connected electrode has 100 pF or 1 nF. The scan steps at the start so that the connected double layer carries its background at once, and the figure is the connected pin's ripple, peak to peak over 100 us after 50 us of settling.
 
-The figures below come from the ``open_electrode`` bench in the clean-clone run of commit 12e4934, with the CMR extracted, and equal those of ``signoff sim`` on commit 2b1a1f8. Each corner runs eight cases of 7 to 14 s each.
+The figures below come from the ``open_electrode`` bench in the clean-clone run of commit c90a1dc, with the CMR extracted. Each corner runs eight cases of 7 to 18 s each.
 
 .. list-table::
    :header-rows: 1
@@ -168,19 +168,19 @@ The figures below come from the ``open_electrode`` bench in the clean-clone run 
      - Case
      - Other cases (mV)
    * - tt
-     - 0.051
+     - 0.061
      - WE2 open, 1 nF, up
-     - 0.020 to 0.038
+     - 0.034 to 0.048
    * - ss_cold
-     - 6.88
-     - WE2 open, 1 nF, down
-     - 6.75 (WE1 open, 1 nF, up), the others 0.023 to 0.058
-   * - ff_hot
-     - 0.045
+     - 0.069
      - WE2 open, 1 nF, up
-     - 0.019 to 0.031
+     - 0.037 to 0.052
+   * - ff_hot
+     - 0.054
+     - WE2 open, 1 nF, up
+     - 0.030 to 0.040
 
-At ss_cold, with 1 nF on the connected electrode and an input current of -300 nA, the conveyor runs out of headroom. It carries the whole difference through the followers of X1, and the NMOS follower tops out near 190 nA with its gate at AVDD. WE1 and WE2 then drift apart at about 80 V/s, 14 mV each after 150 us, which misses the 5 mV row (listed in ``signoff/pending``). With a 100 pF electrode, or with the current of the other sign, the connected pin's ripple stays under 0.06 mV.
+With 1 nF on the connected electrode the input current reaches 300 nA, all of it carried by the followers of X1. Before the lower devices of the conveyor's PMOS signal mirrors were widened from 1 to 4 um, the NMOS follower topped out near 190 nA at ss_cold, WE1 and WE2 drifted apart, and two cases read 6.88 and 6.75 mV against 5 (``doc/failures.rst``, Open electrode clips the conveyor at ss_cold).
 
 Results
 -------
@@ -191,9 +191,8 @@ Every figure below comes from ngspice on the transistors (with the rejection amp
 
 Notes on the table:
 
-- The rejection row reads 3.34 nA at ff_hot over its 20 fixed samples, against 3 nA, and stands in ``signoff/pending``. Over 200 samples at ff_hot (``make rejection200`` on commit 07b21ab) the same bench gives 2.975 nA with 0.99 nA sigma, so the design meets the limit with no margin, and the CMR's split carries nearly all of it. The 20 samples drew other devices once bias_mod gained the DAC's matched reference, and the former set read 2.39 nA. The stretch row (55 dB) is missed. It gates nothing.
-- The worst chain reading, 0.94 nA at ss_cold for +10 nA on either ramp, is one window of 256 bits. Its runs held 3 and 2 changes of the bitstream in mid-period, which the time points after each decision removed at tt but not at ss_cold (``doc/failures.rst``). The conveyor's output current over those windows, by charge balance on Cint, read 10.57 and 10.41 nA, a figure that each flip also moves by up to about 0.2 nA.
-- The open-electrode row misses at ss_cold with 1 nF on the connected electrode (6.88 mV against 5), described under Overload and open electrode, and stands in ``signoff/pending``.
+- The rejection row reads 3.34 nA at ff_hot and 3.03 nA at tt over its 20 fixed samples, against 3 nA, and stands in ``signoff/pending``. Over 200 samples at ff_hot (``make rejection200`` on commit 07b21ab) the same bench gives 2.975 nA with 0.99 nA sigma, so the design meets the limit with no margin, and the CMR's split carries nearly all of it. The 20 samples drew other devices once bias_mod gained the DAC's matched reference, and the former set read 2.39 nA. The stretch row (55 dB) is missed. It gates nothing.
+- The worst chain reading, 0.94 nA at ff_hot for +10 nA on the down-ramp, is one window of 256 bits with no change of the bitstream in mid-period. The conveyor's output current over that window, by charge balance on Cint, read 9.87 nA: the window's bit count reads 10.94 nA because the integrator ends the window about 0.2 V from where it began, which a first-order modulator's 256-bit reading can carry, and which moves with the window's place in the bit pattern. At ss_cold two runs held 1 and 3 changes of the bitstream in mid-period (``doc/failures.rst``), and the worse read 0.55 nA.
 - The CMR's phase margin in the whole front end is 55.9 degrees at ff_hot with 100 pF electrodes, 0.9 degrees above its limit. The rejection amplifier alone, without the conveyor's input networks, reads 51.9 degrees there (``signoff/cmr.toml``, listed in ``signoff/pending``).
 - The sequencer's rows are judged at one corner, because the RTL bench and the reset test see no process, and the flow times its own slow and fast Liberty corners.
 - bist_pass and bist_agreement hold at every corner. The window counts are given under Production test.
@@ -348,35 +347,35 @@ These figures come from the ``model`` and ``agreement`` benches in the sign-off 
      - ss_cold
      - ff_hot
    * - ``model.sndr_db`` (.noise estimate)
-     - 50.57
-     - 49.44
-     - 50.27
+     - 50.35
+     - 49.52
+     - 50.00
    * - ``model.overload_margin_pct``
      - 19.10
-     - 18.74
-     - 19.47
+     - 18.76
+     - 19.46
    * - ``agreement.agreement_na``
-     - 0.180
-     - 0.153
-     - 0.022
+     - 0.202
+     - 0.350
+     - 0.026
    * - transistor window, corrected reading (nA)
-     - 9.973
-     - 10.406
+     - 9.948
+     - 10.592
      - 10.047
    * - model, corrected reading (nA)
-     - 10.153
-     - 10.253
-     - 10.069
+     - 10.150
+     - 10.242
+     - 10.074
    * - CPU of the model's block simulations (s)
-     - 75
-     - 69
-     - 64
+     - 88
+     - 80
+     - 78
    * - CPU of the agreement's transistor window (s)
-     - 546
-     - 580
-     - 459
+     - 409
+     - 441
+     - 330
 
-The transistor window at ss_cold held two changes of the bitstream in mid-period, which move its corrected reading by up to about 0.2 nA each (``signoff/pending``, ``bs_glitches``).
+The transistor window at ss_cold held three changes of the bitstream in mid-period, which move its corrected reading by up to about 0.2 nA each (``signoff/pending``, ``bs_glitches``).
 
 Every overload margin is set by full scale. About 40 nA reaches SUM, against a DAC side of about 50.4 nA less 3 sigma of its spread (0.72 nA at tt, 0.204 nA sigma of full scale and 0.126 nA of offset), while the integrator keeps about 90% of its range. Before the DAC's matched reference the spread took 7.2 to 8.4 nA and the margin was 3.7 to 6.9%.
 
@@ -492,7 +491,7 @@ Tester procedure
 
 The test takes about 0.8 ms from power-up, of which 0.3 ms is the sequence itself. DONE and PASS stay valid until the next START or RST_N. In normal operation keep RST_N high and START low, so that every test switch stays open and the DEM phases run.
 
-A scan generator that sits at its own potential while VREF rises leaves up to 1.65 nC on each 1 nF double layer, which the front end must deliver before its loops settle. A start-up boost (``boost_afe``) sources up to about 25 uA into each WE pin while the pin is more than about 40 mV below VREF, and is off at rest. The last part of the charge still flows through the electrode's own 50 kohm, with its 50 us time constant, so the wait cannot be much shorter. The table gives the settling times with 1 nF electrodes, 10 us supply ramps and DVDD first (the slower order), counted from the later supply at 90%, from ``signoff sim signoff/sopfscvfront.toml startup_scan -j 2`` on commit 639a77f. The clean-clone run of commit 12e4934 gave the same figures for the row's cases. The 0 V and VREF - 0.4 V cases are the ``startup_scan`` row, which also runs AVDD first (at most 285.5 us). The other two columns come from the same bench with the generator's potential given by ``--at scan=...``.
+A scan generator that sits at its own potential while VREF rises leaves up to 1.65 nC on each 1 nF double layer, which the front end must deliver before its loops settle. A start-up boost (``boost_afe``) sources up to about 25 uA into each WE pin while the pin is more than about 40 mV below VREF, and is off at rest. The last part of the charge still flows through the electrode's own 50 kohm, with its 50 us time constant, so the wait cannot be much shorter. The table gives the settling times with 1 nF electrodes, 10 us supply ramps and DVDD first (the slower order), counted from the later supply at 90%, from ``signoff sim signoff/sopfscvfront.toml startup_scan -j 2`` on commit 639a77f, before the conveyor's signal mirrors were widened. For the row's cases the clean-clone run of commit c90a1dc gave 375.5 and 352.5 us at tt, 384.3 and 361.5 us at ss_cold and 371.0 and 348.2 us at ff_hot (0 V and VREF - 0.4 V); the other two columns were not run again. The 0 V and VREF - 0.4 V cases are the ``startup_scan`` row, which also runs AVDD first (at most 284.3 us). The other two columns come from the same bench with the generator's potential given by ``--at scan=...``.
 
 .. list-table::
    :header-rows: 1
@@ -537,66 +536,66 @@ The table gives the window counts of the transistor runs in the sign-off run nam
      - Verdict
    * - tt
      - as built
-     - 31 (32)
+     - 32
      - 47
-     - 34 (33)
-     - 19
+     - 33
+     - 19 (18)
      - PASS
    * - tt
      - ITEST open
-     - 31 (32)
+     - 32
      - 32
      - 33
-     - 33
+     - 34 (33)
      - FAIL
    * - tt
      - CMR output stage dead
      - 32
      - 47
-     - 33 (32)
+     - 32
      - 40
      - FAIL
    * - ss_cold
      - as built
-     - 33 (32)
-     - 47 (46)
-     - 32
-     - 19
-     - PASS
-   * - ss_cold
-     - ITEST open
-     - 32
-     - 31 (32)
-     - 33
-     - 33 (32)
-     - FAIL
-   * - ss_cold
-     - CMR output stage dead
-     - 32
-     - 46
-     - 32
-     - 36 (35)
-     - FAIL
-   * - ff_hot
-     - as built
-     - 32
-     - 47 (46)
-     - 32 (34)
-     - 19
-     - PASS
-   * - ff_hot
-     - ITEST open
-     - 32
-     - 32
-     - 33 (34)
-     - 33 (34)
-     - FAIL
-   * - ff_hot
-     - CMR output stage dead
      - 32
      - 46
      - 32 (33)
-     - 41
+     - 19 (18)
+     - PASS
+   * - ss_cold
+     - ITEST open
+     - 32
+     - 32
+     - 32 (33)
+     - 33
+     - FAIL
+   * - ss_cold
+     - CMR output stage dead
+     - 32
+     - 46
+     - 32
+     - 32
+     - FAIL
+   * - ff_hot
+     - as built
+     - 31 (32)
+     - 46 (47)
+     - 33 (34)
+     - 19
+     - PASS
+   * - ff_hot
+     - ITEST open
+     - 31 (32)
+     - 32
+     - 34
+     - 33 (34)
+     - FAIL
+   * - ff_hot
+     - CMR output stage dead
+     - 32
+     - 46 (47)
+     - 32
+     - 40 (41)
      - FAIL
 
 The sequencer's own testbench (``tests/sequencer/sequencer_tb.sv``, Icarus) replays bitstreams that ``model/bitstreams.py`` writes with the behavioural modulator (``make bitstreams``), and checks every output in every period and every verdict:

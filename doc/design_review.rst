@@ -230,7 +230,7 @@ Review of the third landing
    * - F1
      - A clean-clone CI run took 99 minutes on 8 cores and 571 CPU minutes. The chain's 12 runs spent 320 of their 579 periods while the double layers took the background, the DEM divider's six kit flip-flops switched in every period, and the model's planted fault reran a transistor window at every corner.
      - serious
-     - The model bench runs block simulations only and the agreement has a bench of its own. Every chain run starts with the double layers charged (the scan steps by the background's drop at t = 0) and opens its window at 100 us, after 387 periods in all. The DEM divider is a counter in the sequencer's RTL. ``minutes`` of each long bench comes from a whole CI run.
+     - The model bench runs block simulations only and the agreement has a bench of its own. Every chain run starts with the double layers charged (the scan steps by the background's drop at t = 0) and the integrator at the comparator's threshold, and opens its window at 50 us, after 323 periods in all. The decks of the whole macro solve with KLU. The DEM divider is a counter in the sequencer's RTL. ``minutes`` of each long bench comes from a whole CI run.
      - CI on a clean clone, ``doc/cpu_time.rst``; ``ci_two_cores`` in ``signoff/pending`` while the aim is missed
    * - F2
      - bias_mod made the DAC's reference from one W = 1, L = 4 device against a diode of 20, so the full scale spread about 5.5% sigma, 1.65 nA at 3 sigma on a 10 nA reading, and the chain's nominal devices never saw it.
@@ -245,7 +245,7 @@ Review of the third landing
    * - F4
      - Only the replica electrode was opened, on the up-ramp, with 1 nF on the other, so an open sensing electrode and the CMR's 100 pF load were never run.
      - serious
-     - Either electrode is opened, on both ramps, with 100 pF or 1 nF on the other, at afe level into the integrator fixture. At ss_cold, with 1 nF and a -300 nA input current, the conveyor's X1 NMOS follower tops out near 190 nA and the pins drift apart (6.88 mV against 5), which stands open in ``signoff/pending``.
+     - Either electrode is opened, on both ramps, with 100 pF or 1 nF on the other, at afe level into the integrator fixture. At ss_cold, with 1 nF and a -300 nA input current, the conveyor's X1 NMOS follower topped out near 190 nA and the pins drifted apart (6.88 mV against 5). The lower devices of the conveyor's PMOS signal mirrors are now 4 um wide in place of 1 um, and every case reads at most 0.069 mV.
      - ``open_electrode_ripple`` row (own, eight cases at every corner)
    * - F5
      - The start-up bench's scan followed AVDD/2, so the double layers took no charge at power-up. With the generator at its own potential the front end settled in 790 us (0 V) and 608 us (0.4 V above VREF) at tt.

@@ -43,7 +43,7 @@ Chain window opened before the start had settled
    With the double layers charged at t = 0, the chain window was first opened at 65 us (copies of the tt chain deck, 2026-12-21). The integrator starts at its rail, because the DAC holds one state at the operating point, and leaves it after about 30 us. Charge balance over 32-bit windows then read -12 nA at 44 us on the down-ramp at -10 nA, settling over the next 50 us, and the 256-bit window from 65 us read 0.16 nA off a plain start's window at 250 us. The same settling appears with a plain start, so it comes from the integrator's start and not from the double layers. The window then opened at 100 us. The deck now starts the integrator at the comparator's threshold (``.ic`` on VINT at DVDD/2), where a running modulator keeps it. Copies of the chain deck from the clean-clone run of commit 12e4934 with that start (KLU, 2026-12-22) settled within about 40 us at tt, ss_cold and ff_hot on the up-ramp at +10 nA and on the down-ramp at -10 nA, and at tt the 256-bit window from 50 us read 9.956 and -9.779 nA by charge balance, 0.004 and 0.02 nA from a plain start's windows at 250 us. The window now opens at 50 us. Note that a window's reading by charge balance also depends on where it starts by about 0.1 nA either way, through the bit pattern (a 160-bit cycle on the up-ramp at +10 nA). Over windows started every 8 periods from 100 us, a plain start read 9.96 nA (up) and -9.80 nA (down) on average. The charged run's window from 100 us read 9.94 and -9.74 nA, and the plain run's window at the same place read 9.92 and -9.70 nA.
 
 Rejection over a new set of samples
-   Once bias_mod gained the DAC's matched reference, its devices in the integrator fixture took more mismatch draws, and every device of the front end after them drew other values. The rejection row's 20 fixed samples then read 3.34 nA at ff_hot (0.94 nA sigma in the up-ramp window), where the former set had read 2.39 nA (``signoff sim signoff/sopfscvfront.toml rejection --corner tt,ss_cold,ff_hot --samples 20`` on commit 07b21ab, and the clean-clone run of commit 12e4934). Over 200 samples at ff_hot (``make rejection200``, commit 07b21ab) the bench gives 2.975 nA with 0.99 nA sigma. The design therefore meets the limit with no margin, and a 20-sample estimate can fall on either side. The CMR's split sets the figure, so the row stands in ``signoff/pending`` until the CMR's electrode branches exchange at every DEM phase. Keeping the former draws by reordering the netlist was not done, because it would only choose the samples.
+   Once bias_mod gained the DAC's matched reference, its devices in the integrator fixture took more mismatch draws, and every device of the front end after them drew other values. The rejection row's 20 fixed samples then read 3.34 nA at ff_hot (0.94 nA sigma in the up-ramp window), where the former set had read 2.39 nA (``signoff sim signoff/sopfscvfront.toml rejection --corner tt,ss_cold,ff_hot --samples 20`` on commit 07b21ab, and the clean-clone run of commit 12e4934). Over 200 samples at ff_hot (``make rejection200``, commit 07b21ab) the bench gives 2.975 nA with 0.99 nA sigma. The design therefore meets the limit with no margin, and a 20-sample estimate can fall on either side. The CMR's split sets the figure, so the row stands in ``signoff/pending`` until the CMR's electrode branches exchange at every DEM phase. Keeping the former draws by reordering the netlist was not done, because it would only choose the samples. With the conveyor's wider signal mirrors (clean-clone run of commit c90a1dc) the same samples read 3.34 nA at ff_hot and 3.03 nA at tt, where tt had met the limit, and 2.78 nA at ss_cold.
 
 Chain bench too slow for CI
    The first chain deck ran with ``reltol=1e-4`` and a 10 ns print step, which ngspice also takes as its largest internal step. One corner had not finished after 21 CPU minutes. In copies of the tt deck cut to 40 us, the default ``reltol`` and a 100 ns step cut the transient from 27 s to 7 s. The next clean-clone CI, on a 2.0 GHz machine, timed out again: one 1.8 ms run of four windows cost 0.71 s of CPU a clock period, about 27 minutes. The chain now runs one 256-bit window a run (four runs a corner, about 579 periods each) with a looser truncation-error bound (``doc/cpu_time.rst``).
