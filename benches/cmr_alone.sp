@@ -27,7 +27,11 @@ vsum SUM 0 0.9
 vs3 S3 0 0
 vs3b S3B 0 {vdd}
 
-xcmr AVDD 0 VREF WE1 WE2 out1 out2 IB SUM S3 S3B cmr
+* branch exchange held in one phase
+vdem DEM 0 {vdd}
+vdemb DEMB 0 0
+
+xcmr AVDD 0 VREF WE1 WE2 out1 out2 IB SUM S3 S3B DEM DEMB cmr
 
 * conveyor stand-in across the electrodes
 * The conveyor gives the electrodes' differential mode its only DC path. Its input impedance is

@@ -11,7 +11,7 @@ vscan SCAN 0 {vdd/2}
 * front end with the regulation loop opened at REG
 xbias 0 IBA ib_cmr ib_core ib_amp ncas bias_afe
 xvref AVDD 0 VREF vref_afe
-xcmr AVDD 0 VREF WE1 WE2 WE1 WE2 ib_cmr SUM 0 AVDD cmr
+xcmr AVDD 0 VREF WE1 WE2 WE1 WE2 ib_cmr SUM 0 AVDD dem demb cmr
 xcore AVDD 0 VREF WE1 WE2 reg_core SUM ib_core dem demb cc_core
 xamp AVDD 0 VREF WE1 WE2 reg_amp ib_amp cc_amp
 xinject AVDD 0 ITEST WE1 WE2 0 AVDD 0 AVDD inject

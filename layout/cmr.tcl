@@ -10,8 +10,8 @@ set track_pitch 2.0
 set spine_pitch 2.4
 set device_gap 2.0
 
-set ports {AVDD VSS VREF IN1 IN2 OUT1 OUT2 IB OUT3 S3 S3B}
-set probes {SN1 SN2 SN3 SP1 SP2 SP3}
+set ports {AVDD VSS VREF IN1 IN2 OUT1 OUT2 IB OUT3 S3 S3B DEM DEMB}
+set probes {SN1 SN2 SN3 SP1 SP2 SP3 OA OB}
 
 # The output devices are single fingers placed symmetrically about their
 # reference, because the kit's mismatch model spreads half-width fingers more
@@ -26,20 +26,30 @@ set rows {
         {RESP array cmr_resp {A0 SP1 A1 AVDD B0 SP2 B1 AVDD C0 SP3 C1 EP3 D0 PS2 D1 AVDD}}
     }
     poutput {
-        {MPDUMMYL p 25 17.5 1 AVDD AVDD AVDD AVDD}
-        {MPO3 p 25 17.5 1 SP3 O3 VP AVDD}
-        {MPO1 p 25 17.5 1 SP1 OUT1 VP AVDD}
-        {MPOR p 25 17.5 1 PS2 PS1 PS1 AVDD}
-        {MPO2 p 25 17.5 1 SP2 OUT2 VP AVDD}
-        {MPDUMMYR p 25 17.5 1 AVDD AVDD AVDD AVDD}
+        {MPDUMMYL p 17.5 12.25 1 AVDD AVDD AVDD AVDD}
+        {MPO3 p 17.5 12.25 1 SP3 O3 VP AVDD}
+        {MPO1 p 17.5 12.25 1 SP1 OA VP AVDD}
+        {MPOR p 17.5 12.25 1 PS2 PS1 PS1 AVDD}
+        {MPO2 p 17.5 12.25 1 SP2 OB VP AVDD}
+        {MPDUMMYR p 17.5 12.25 1 AVDD AVDD AVDD AVDD}
     }
     noutput {
-        {MNDUMMYL n 10 12.5 1 VSS VSS VSS VSS}
-        {MNO3 n 10 12.5 1 SN3 O3 VN VSS}
-        {MNO1 n 10 12.5 1 SN1 OUT1 VN VSS}
-        {MNOR n 10 12.5 1 NS2 NS1 NS1 VSS}
-        {MNO2 n 10 12.5 1 SN2 OUT2 VN VSS}
-        {MNDUMMYR n 10 12.5 1 VSS VSS VSS VSS}
+        {MNDUMMYL n 7 8.75 1 VSS VSS VSS VSS}
+        {MNO3 n 7 8.75 1 SN3 O3 VN VSS}
+        {MNO1 n 7 8.75 1 SN1 OA VN VSS}
+        {MNOR n 7 8.75 1 NS2 NS1 NS1 VSS}
+        {MNO2 n 7 8.75 1 SN2 OB VN VSS}
+        {MNDUMMYR n 7 8.75 1 VSS VSS VSS VSS}
+    }
+    exchange {
+        {MNXA1 n 1 2 1 OUT1 OA DEM VSS}
+        {MNXB1 n 1 2 1 OUT2 OB DEM VSS}
+        {MNXB2 n 1 2 1 OUT1 OB DEMB VSS}
+        {MNXA2 n 1 2 1 OUT2 OA DEMB VSS}
+        {MPXA1 p 2 1 1 OUT1 OA DEMB AVDD}
+        {MPXB1 p 2 1 1 OUT2 OB DEMB AVDD}
+        {MPXB2 p 2 1 1 OUT1 OB DEM AVDD}
+        {MPXA2 p 2 1 1 OUT2 OA DEM AVDD}
     }
     nfold {
         {MNCD1 n 1 20 1 VCN1 VCN VCN VSS}
@@ -49,8 +59,8 @@ set rows {
         {MNLOSSI n 1 2 1 VSS LOSSP LOSSN VSS}
         {MN8R n 4 8 1 NS1 VBN VBN VSS}
         {MNCLAMP n 0.42 2 1 VSS VN LOSSN VSS}
-        {MN6 n 4 8 1 NB NA VBN VSS}
-        {MN8 n 4 8 1 VN VP VBN VSS}
+        {MN6 n 16 8 1 NB NA VBN VSS}
+        {MN8 n 16 8 1 VN VP VBN VSS}
         {MNC1 n 10 2 1 FOLDL NB VCN VSS}
         {MNC2 n 10 2 1 FOLDR VN VCN VSS}
     }
@@ -73,8 +83,8 @@ set rows {
         {MPT4 p 8 6 1 AVDD TPR NA AVDD}
         {MPC1 p 10 2 1 TPL NA VCP AVDD}
         {MPC2 p 10 2 1 TPR VP VCP AVDD}
-        {MP5 p 4 8 1 NA NB VBP AVDD}
-        {MP7 p 4 8 1 VP VN VBP AVDD}
+        {MP5 p 16 8 1 NA NB VBP AVDD}
+        {MP7 p 16 8 1 VP VN VBP AVDD}
         {XCC1 cap FOLDR OUT1}
         {XCC2 cap FOLDR OUT2}
         {XCC3 cap TPR OUT1}
@@ -84,13 +94,13 @@ set rows {
         {MNB0 n 4 8 1 VSS NBIAS NBIAS VSS}
         {MNR n 4 8 1 VSS VBP NBIAS VSS}
         {MNC n 4 8 1 VSS VCP NBIAS VSS}
-        {MNB1A n 4 8 11 VSS FOLDL NBIAS VSS}
-        {MNB2A n 4 8 11 VSS FOLDR NBIAS VSS}
+        {MNB1A n 4 8 13 VSS FOLDL NBIAS VSS}
+        {MNB2A n 4 8 13 VSS FOLDR NBIAS VSS}
     }
     nmirror_b {
         {MNLOSS n 4 8 4 VSS LOSSN NBIAS VSS}
-        {MNB2B n 4 8 11 VSS FOLDR NBIAS VSS}
-        {MNB1B n 4 8 11 VSS FOLDL NBIAS VSS}
+        {MNB2B n 4 8 13 VSS FOLDR NBIAS VSS}
+        {MNB1B n 4 8 13 VSS FOLDL NBIAS VSS}
     }
     pmirror_a {
         {MPB0 p 4 8 4 AVDD IB IB AVDD}
@@ -119,8 +129,17 @@ set rows {
     }
 }
 
-# Spines nearest to the rows first
-set close_nets {FOLDR FOLDL VP VN TPR TPL NA NB}
+# Spines nearest to the rows first. The DEM phases end right after the
+# high-impedance nodes, so no branch node runs beside them on its way to its
+# own spine.
+set close_nets {FOLDR FOLDL VP VN TPR TPL NA NB DEM DEMB}
+
+# Tracks of the exchange channel, top first. A branch node that couples more
+# to one DEM phase than the other takes a kick at each edge and carries it to
+# the electrode it joins next, which pumps one electrode against the other.
+# Both phases take the top tracks, so every gate stub is short and runs beside
+# an OA stub exactly as long as beside an OB stub.
+set track_order {exchange {DEM DEMB VSS OA OUT1 OUT2 OB AVDD}}
 
 # Geometry helpers in um on the 5 nm grid
 proc q {value} {
@@ -292,8 +311,9 @@ foreach {row devices} $rows {
 set y 0.0
 set channels {}
 foreach {row devices} $rows {
-    # nets of this row, in the order met
+    # nets of this row, in the order met unless the row fixes it
     set row_nets {}
+    if {[dict exists $track_order $row]} {set row_nets [dict get $track_order $row]}
     foreach spec $devices {
         switch [lindex $spec 1] {
             cap {set nets [lrange $spec 2 3]}
@@ -371,6 +391,12 @@ foreach channel $channels {
         via2_at $sx $ty
         if {![dict exists $low $net] || $sx < [dict get $low $net]} {dict set low $net $sx}
         if {![dict exists $high $net] || $sx > [dict get $high $net]} {dict set high $net $sx}
+    }
+    # a row with fixed tracks runs every track over its whole width, so every
+    # stub crosses the same tracks whichever device it leaves
+    if {[dict exists $track_order $row]} {
+        set row_left [expr {$right - [dict get $row_width $row]}]
+        foreach net [dict keys $tracks] {dict set low $net $row_left}
     }
     dict for {net ty} $tracks {
         set x2 [dict get $high $net]

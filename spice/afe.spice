@@ -7,7 +7,7 @@ xbias VSS IBA ib_cmr ib_core ib_amp ncas bias_afe
 xvref AVDD VSS VREF vref_afe
 
 * common-mode rejection, sensing and driving both electrodes
-xcmr AVDD VSS VREF WE1 WE2 WE1 WE2 ib_cmr SUM S3 S3B cmr
+xcmr AVDD VSS VREF WE1 WE2 WE1 WE2 ib_cmr SUM S3 S3B DEM DEMB cmr
 
 * regulated current conveyor, difference into SUM
 xcore AVDD VSS VREF WE1 WE2 reg SUM ib_core DEM DEMB cc_core

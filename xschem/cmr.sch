@@ -16,6 +16,8 @@ C {devices/iopin.sym} 80 -1420 0 0 {name=p8 lab=IB}
 C {devices/iopin.sym} 80 -1380 0 0 {name=p9 lab=OUT3}
 C {devices/ipin.sym} 80 -1340 0 0 {name=p10 lab=S3}
 C {devices/ipin.sym} 80 -1300 0 0 {name=p11 lab=S3B}
+C {devices/ipin.sym} 80 -1260 0 0 {name=p12 lab=DEM}
+C {devices/ipin.sym} 80 -1220 0 0 {name=p13 lab=DEMB}
 T {cmr, class-AB common-mode rejection amplifier} 300 -1900 0 0 0.6 0.6 {}
 T {Bias from IB, 50 nA units} 260 -1680 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -1580 0 0 {name=MPB0 L=8 W=4 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -55,13 +57,13 @@ C {devices/lab_pin.sym} 2120 -1610 0 1 {name=l25 lab=NBIAS}
 C {devices/lab_pin.sym} 2080 -1580 0 0 {name=l26 lab=NBIAS}
 C {devices/lab_pin.sym} 2120 -1550 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 2120 -1580 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -1580 0 0 {name=MNB1 L=8 W=4 nf=1 mult=22 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -1580 0 0 {name=MNB1 L=8 W=4 nf=1 mult=26 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -1610 0 1 {name=l29 lab=FOLDL}
 C {devices/lab_pin.sym} 2380 -1580 0 0 {name=l30 lab=NBIAS}
 C {devices/lab_pin.sym} 2420 -1550 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 2420 -1580 0 1 {name=l32 lab=VSS}
-T {tail plus about 140 nA of cascode current} 2340 -1535 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -1340 0 0 {name=MNB2 L=8 W=4 nf=1 mult=22 model=nfet_g5v0d10v5 spiceprefix=X}
+T {tail plus 125 nA for each folded branch} 2340 -1535 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -1340 0 0 {name=MNB2 L=8 W=4 nf=1 mult=26 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -1370 0 1 {name=l33 lab=FOLDR}
 C {devices/lab_pin.sym} 280 -1340 0 0 {name=l34 lab=NBIAS}
 C {devices/lab_pin.sym} 320 -1310 0 1 {name=l35 lab=VSS}
@@ -106,7 +108,7 @@ C {devices/lab_pin.sym} 280 -460 0 0 {name=l62 lab=VBN}
 C {devices/lab_pin.sym} 320 -430 0 1 {name=l63 lab=NS1}
 C {devices/lab_pin.sym} 320 -460 0 1 {name=l64 lab=VSS}
 T {copy of MN8} 240 -415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -460 0 0 {name=MNOR L=12.5 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -460 0 0 {name=MNOR L=8.75 W=7 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -490 0 1 {name=l65 lab=NS1}
 C {devices/lab_pin.sym} 580 -460 0 0 {name=l66 lab=NS1}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l67 lab=NS2}
@@ -120,7 +122,7 @@ C {sky130_fd_pr/res_high_po.sym} 1200 -460 0 0 {name=RPR W=1.41 L=4232 model=res
 C {devices/lab_pin.sym} 1200 -490 0 1 {name=l72 lab=AVDD}
 C {devices/lab_pin.sym} 1200 -430 0 1 {name=l73 lab=PS2}
 C {devices/lab_pin.sym} 1180 -460 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -460 0 0 {name=MPOR L=17.5 W=25 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -460 0 0 {name=MPOR L=12.25 W=17.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -430 0 1 {name=l75 lab=PS1}
 C {devices/lab_pin.sym} 1480 -460 0 0 {name=l76 lab=PS1}
 C {devices/lab_pin.sym} 1520 -490 0 1 {name=l77 lab=PS2}
@@ -187,35 +189,35 @@ C {devices/lab_pin.sym} 1780 420 0 0 {name=l120 lab=VCP}
 C {devices/lab_pin.sym} 1820 390 0 1 {name=l121 lab=TPR}
 C {devices/lab_pin.sym} 1820 420 0 1 {name=l122 lab=AVDD}
 T {Floating current source and class-AB control} 260 760 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 860 0 0 {name=MP5 L=8 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 860 0 0 {name=MP5 L=8 W=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 890 0 1 {name=l123 lab=NB}
 C {devices/lab_pin.sym} 280 860 0 0 {name=l124 lab=VBP}
 C {devices/lab_pin.sym} 320 830 0 1 {name=l125 lab=NA}
 C {devices/lab_pin.sym} 320 860 0 1 {name=l126 lab=AVDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 860 0 0 {name=MN6 L=8 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 860 0 0 {name=MN6 L=8 W=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 830 0 1 {name=l127 lab=NA}
 C {devices/lab_pin.sym} 580 860 0 0 {name=l128 lab=VBN}
 C {devices/lab_pin.sym} 620 890 0 1 {name=l129 lab=NB}
 C {devices/lab_pin.sym} 620 860 0 1 {name=l130 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 860 0 0 {name=MP7 L=8 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 860 0 0 {name=MP7 L=8 W=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 920 890 0 1 {name=l131 lab=VN}
 C {devices/lab_pin.sym} 880 860 0 0 {name=l132 lab=VBP}
 C {devices/lab_pin.sym} 920 830 0 1 {name=l133 lab=VP}
 C {devices/lab_pin.sym} 920 860 0 1 {name=l134 lab=AVDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 860 0 0 {name=MN8 L=8 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 860 0 0 {name=MN8 L=8 W=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l135 lab=VP}
 C {devices/lab_pin.sym} 1180 860 0 0 {name=l136 lab=VBN}
 C {devices/lab_pin.sym} 1220 890 0 1 {name=l137 lab=VN}
 C {devices/lab_pin.sym} 1220 860 0 1 {name=l138 lab=VSS}
-T {Matched push-pull outputs} 260 1200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1300 0 0 {name=MNO1 L=12.5 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1270 0 1 {name=l139 lab=OUT1}
+T {Push-pull outputs, branches A and B} 260 1200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1300 0 0 {name=MNO1 L=8.75 W=7 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1270 0 1 {name=l139 lab=OA}
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l140 lab=VN}
 C {devices/lab_pin.sym} 320 1330 0 1 {name=l141 lab=SN1}
 C {devices/lab_pin.sym} 320 1300 0 1 {name=l142 lab=VSS}
-T {125 um2 each: rest split under 0.4 nA sigma} 240 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1300 0 0 {name=MNO2 L=12.5 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1270 0 1 {name=l143 lab=OUT2}
+T {61 um2: the exchange carries the matching, so gate area stays off VN} 240 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1300 0 0 {name=MNO2 L=8.75 W=7 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1270 0 1 {name=l143 lab=OB}
 C {devices/lab_pin.sym} 580 1300 0 0 {name=l144 lab=VN}
 C {devices/lab_pin.sym} 620 1330 0 1 {name=l145 lab=SN2}
 C {devices/lab_pin.sym} 620 1300 0 1 {name=l146 lab=VSS}
@@ -223,19 +225,19 @@ C {sky130_fd_pr/res_high_po.sym} 900 1300 0 0 {name=RN1 W=1.41 L=4232 model=res_
 C {devices/lab_pin.sym} 900 1270 0 1 {name=l147 lab=SN1}
 C {devices/lab_pin.sym} 900 1330 0 1 {name=l148 lab=VSS}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l149 lab=VSS}
-T {1 Mohm: flat gm from rest to 300 nA, 1.41 um wide for matching} 840 1345 0 0 0.2 0.2 {}
+T {1 Mohm: flat gm from rest to 300 nA} 840 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 1300 0 0 {name=RN2 W=1.41 L=4232 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1270 0 1 {name=l150 lab=SN2}
 C {devices/lab_pin.sym} 1200 1330 0 1 {name=l151 lab=VSS}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l152 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1300 0 0 {name=MPO1 L=17.5 W=25 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1330 0 1 {name=l153 lab=OUT1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1300 0 0 {name=MPO1 L=12.25 W=17.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1330 0 1 {name=l153 lab=OA}
 C {devices/lab_pin.sym} 1480 1300 0 0 {name=l154 lab=VP}
 C {devices/lab_pin.sym} 1520 1270 0 1 {name=l155 lab=SP1}
 C {devices/lab_pin.sym} 1520 1300 0 1 {name=l156 lab=AVDD}
-T {437.5 um2: PMOS Avt is 1.5 times and sets the down-ramp split} 1440 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1300 0 0 {name=MPO2 L=17.5 W=25 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1330 0 1 {name=l157 lab=OUT2}
+T {214 um2: same area ratio to the NMOS as before} 1440 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1300 0 0 {name=MPO2 L=12.25 W=17.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1330 0 1 {name=l157 lab=OB}
 C {devices/lab_pin.sym} 1780 1300 0 0 {name=l158 lab=VP}
 C {devices/lab_pin.sym} 1820 1270 0 1 {name=l159 lab=SP2}
 C {devices/lab_pin.sym} 1820 1300 0 1 {name=l160 lab=AVDD}
@@ -261,8 +263,8 @@ C {devices/lab_pin.sym} 900 1550 0 1 {name=l172 lab=OUT1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1520 0 0 {name=CC4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1490 0 1 {name=l173 lab=TPR}
 C {devices/lab_pin.sym} 1200 1550 0 1 {name=l174 lab=OUT2}
-T {Test branch, a matched copy steered to OUT3} 260 2200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2300 0 0 {name=MNO3 L=12.5 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {Test branch, a copy steered to OUT3} 260 2200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2300 0 0 {name=MNO3 L=8.75 W=7 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2270 0 1 {name=lMNO3d lab=O3}
 C {devices/lab_pin.sym} 280 2300 0 0 {name=lMNO3g lab=VN}
 C {devices/lab_pin.sym} 320 2330 0 1 {name=lMNO3s lab=SN3}
@@ -278,7 +280,7 @@ C {devices/lab_pin.sym} 880 2300 0 0 {name=lMNEN3g lab=S3}
 C {devices/lab_pin.sym} 920 2330 0 1 {name=lMNEN3s lab=VSS}
 C {devices/lab_pin.sym} 920 2300 0 1 {name=lMNEN3b lab=VSS}
 T {cuts the branch off, Ron under 0.5% of RN3} 840 2345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2300 0 0 {name=MPO3 L=17.5 W=25 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2300 0 0 {name=MPO3 L=12.25 W=17.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2330 0 1 {name=lMPO3d lab=O3}
 C {devices/lab_pin.sym} 1180 2300 0 0 {name=lMPO3g lab=VP}
 C {devices/lab_pin.sym} 1220 2270 0 1 {name=lMPO3s lab=SP3}
@@ -368,3 +370,47 @@ C {devices/lab_pin.sym} 1780 2900 0 0 {name=lLOSS42 lab=LOSSP}
 C {devices/lab_pin.sym} 1820 2930 0 1 {name=lLOSS43 lab=VP}
 C {devices/lab_pin.sym} 1820 2900 0 1 {name=lLOSS44 lab=AVDD}
 T {small: adds under 1 fF to VP} 1740 2945 0 0 0.2 0.2 {}
+T {Branch exchange at every DEM phase} 260 1700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1800 0 0 {name=MNXA1 L=2 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1770 0 1 {name=lMNXA1d lab=OA}
+C {devices/lab_pin.sym} 280 1800 0 0 {name=lMNXA1g lab=DEM}
+C {devices/lab_pin.sym} 320 1830 0 1 {name=lMNXA1s lab=OUT1}
+C {devices/lab_pin.sym} 320 1800 0 1 {name=lMNXA1b lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1800 0 0 {name=MPXA1 L=1 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1770 0 1 {name=lMPXA1d lab=OA}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=lMPXA1g lab=DEMB}
+C {devices/lab_pin.sym} 620 1830 0 1 {name=lMPXA1s lab=OUT1}
+C {devices/lab_pin.sym} 620 1800 0 1 {name=lMPXA1b lab=AVDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1800 0 0 {name=MNXB1 L=2 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1770 0 1 {name=lMNXB1d lab=OB}
+C {devices/lab_pin.sym} 880 1800 0 0 {name=lMNXB1g lab=DEM}
+C {devices/lab_pin.sym} 920 1830 0 1 {name=lMNXB1s lab=OUT2}
+C {devices/lab_pin.sym} 920 1800 0 1 {name=lMNXB1b lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MPXB1 L=1 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1770 0 1 {name=lMPXB1d lab=OB}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=lMPXB1g lab=DEMB}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=lMPXB1s lab=OUT2}
+C {devices/lab_pin.sym} 1220 1800 0 1 {name=lMPXB1b lab=AVDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1800 0 0 {name=MNXA2 L=2 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1770 0 1 {name=lMNXA2d lab=OA}
+C {devices/lab_pin.sym} 1480 1800 0 0 {name=lMNXA2g lab=DEMB}
+C {devices/lab_pin.sym} 1520 1830 0 1 {name=lMNXA2s lab=OUT2}
+C {devices/lab_pin.sym} 1520 1800 0 1 {name=lMNXA2b lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1800 0 0 {name=MPXA2 L=1 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1770 0 1 {name=lMPXA2d lab=OA}
+C {devices/lab_pin.sym} 1780 1800 0 0 {name=lMPXA2g lab=DEM}
+C {devices/lab_pin.sym} 1820 1830 0 1 {name=lMPXA2s lab=OUT2}
+C {devices/lab_pin.sym} 1820 1800 0 1 {name=lMPXA2b lab=AVDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1800 0 0 {name=MNXB2 L=2 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1770 0 1 {name=lMNXB2d lab=OB}
+C {devices/lab_pin.sym} 2080 1800 0 0 {name=lMNXB2g lab=DEMB}
+C {devices/lab_pin.sym} 2120 1830 0 1 {name=lMNXB2s lab=OUT1}
+C {devices/lab_pin.sym} 2120 1800 0 1 {name=lMNXB2b lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 1800 0 0 {name=MPXB2 L=1 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1770 0 1 {name=lMPXB2d lab=OB}
+C {devices/lab_pin.sym} 2380 1800 0 0 {name=lMPXB2g lab=DEM}
+C {devices/lab_pin.sym} 2420 1830 0 1 {name=lMPXB2s lab=OUT1}
+C {devices/lab_pin.sym} 2420 1800 0 1 {name=lMPXB2b lab=AVDD}
+T {NMOS at L = 2 um: shorter ones give NaN thermal noise when fully on} 240 1845 0 0 0.2 0.2 {}
+T {small, PMOS channel area equal to the NMOS: edge charge on a 2 pF pad} 240 1865 0 0 0.2 0.2 {}
+T {both roles hold the drain at VREF, so the exchange moves no charge} 840 1845 0 0 0.2 0.2 {}
