@@ -123,7 +123,7 @@ def frontend(runner, parameters):
 
 
 def read_frontend(folder, parameters):
-    """Gain, offset, DEM residue, ramp splits and output conductance from the DC points."""
+    """Gain, offset, DEM residue, ramp splits, exchange residue and output conductance from the DC points."""
     currents = {}
     for case in CASES:
         for phase in (0, 1):
@@ -137,12 +137,20 @@ def read_frontend(folder, parameters):
     def mean(case):
         return (currents[case, 0] + currents[case, 1]) / 2
 
+    def alternating(case):
+        return (currents[case, 0] - currents[case, 1]) / 2
+
     rest = mean("rest")
+    residue = alternating("rest")
     parameters.set("offset_na", rest * 1e9)
-    parameters.set("dem_residue_na", (currents["rest", 0] - currents["rest", 1]) / 2 * 1e9)
+    parameters.set("dem_residue_na", residue * 1e9)
     parameters.set("conveyor_gain", (mean("signal") - rest) / SIGNAL_A)
     parameters.set("split_up", (mean("up") - rest) / BACKGROUND_A)
     parameters.set("split_down", (mean("down") - rest) / -BACKGROUND_A)
+
+    # the CMR's branches exchange with the DEM phase, so their split alternates with it
+    parameters.set("exchange_up", (alternating("up") - residue) / BACKGROUND_A)
+    parameters.set("exchange_down", (alternating("down") - residue) / -BACKGROUND_A)
     moved = (currents["supply", 0, "sum"] + currents["supply", 1, "sum"]
              - currents["rest", 0, "sum"] - currents["rest", 1, "sum"]) / 2
     if abs(moved) < SUPPLY_STEP_V / 10:

@@ -56,9 +56,10 @@ def sum_current_na(parameters, pin_na, common_na):
     pin_na = np.asarray(pin_na, dtype=float)
     common_na = np.broadcast_to(np.asarray(common_na, dtype=float), pin_na.shape)
     split = np.where(common_na >= 0, parameters["split_up"], parameters["split_down"])
+    exchange = np.where(common_na >= 0, parameters["exchange_up"], parameters["exchange_down"])
     return (parameters["conveyor_gain"] * pin_na + split * common_na
             + parameters["offset_na"] + parameters["pump_na"]
-            + parameters["dem_residue_na"] * dem_square(pin_na.size))
+            + (parameters["dem_residue_na"] + exchange * common_na) * dem_square(pin_na.size))
 
 
 def leak(parameters):

@@ -22,7 +22,7 @@ CASES = os.path.join(HERE, "cases", "model")
 def ideal_parameters(**changes):
     """A lossless front end and modulator, in the units the block simulations give."""
     values = {"conveyor_gain": 1.0, "offset_na": 0.0, "pump_na": 0.0, "dem_residue_na": 0.0,
-              "split_up": 0.0, "split_down": 0.0, "zin_ohm": 2e3, "dac_source_na": 50.0,
+              "split_up": 0.0, "split_down": 0.0, "exchange_up": 0.0, "exchange_down": 0.0, "zin_ohm": 2e3, "dac_source_na": 50.0,
               "dac_sink_na": 50.0, "dac_offset_sigma_na": 0.0, "dac_level_sigma_na": 0.0,
               "dac_switch_na": 0.0,
               "sum_conductance_ns": 0.0, "cint_pf": 1.0, "ota_gain": 1e4, "vcm_mod_v": 0.9,
@@ -240,6 +240,29 @@ def test_frontend_points_give_known_parameters():
     assert parameters["split_up"] == pytest.approx(0.001)
     assert parameters["split_down"] == pytest.approx(-0.002)
     assert parameters["sum_conductance_ns"] == pytest.approx(0.2)
+
+
+def test_exchange_residue_from_points_of_both_phases():
+    print("exchange residue from made-up DC points, unequal on the two ramps")
+    parameters = blocks.Parameters()
+    blocks.read_frontend(os.path.join(CASES, "frontend_exchange"), parameters)
+    assert parameters["split_up"] == pytest.approx(0.001)
+    assert parameters["split_down"] == pytest.approx(-0.002)
+    assert parameters["exchange_up"] == pytest.approx(0.001)
+    assert parameters["exchange_down"] == pytest.approx(0.4 / 300)
+    assert parameters["exchange_up"] != pytest.approx(parameters["exchange_down"])
+
+
+def test_exchange_residue_alternates_and_cancels_over_dem_periods():
+    print("an exchange residue of 1% on the up-ramp, over two DEM periods")
+    parameters = ideal_parameters(exchange_up=0.01, exchange_down=-0.03)
+    up = errors.sum_current_na(parameters, np.zeros(4 * errors.DEM_HALF_PERIODS), 300.0)
+    down = errors.sum_current_na(parameters, np.zeros(4 * errors.DEM_HALF_PERIODS), -300.0)
+    assert up[0] == pytest.approx(3.0)
+    assert up[errors.DEM_HALF_PERIODS] == pytest.approx(-3.0)
+    assert down[0] == pytest.approx(9.0)
+    assert up.mean() == pytest.approx(0.0, abs=1e-12)
+    assert down.mean() == pytest.approx(0.0, abs=1e-12)
 
 
 def test_frontend_points_garbled_missing_or_one_phase(tmp_path):
