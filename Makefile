@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout bitstreams cosim flow plots datasheet_plots datasheet_results test chain signoff check crossings rejection200 dem_pump chain_mismatch clean
+.PHONY: all netlists layout bitstreams cosim flow plots datasheet_plots datasheet_results test chain signoff check crossings rejection200 dem_pump chain_mismatch cmr_powerup clean
 
 all: netlists layout bitstreams cosim
 
@@ -104,6 +104,13 @@ chain_mismatch: netlists layout cosim
 	  --out build/chain_mismatch_up | tee build/chain_mismatch.log
 	signoff sim crossings/chain_mismatch.toml chain --corner tt --at sign=-1 --at slope=-1 -j 4 \
 	  --out build/chain_mismatch_down | tee -a build/chain_mismatch.log
+
+# CMR and conveyor class-AB currents after power-up, 50 mismatch samples at ss_cold and ff_hot, outside CI
+POWERUP_JOBS ?= 3
+cmr_powerup: netlists layout
+	@mkdir -p build
+	signoff sim crossings/cmr_powerup.toml cmr_powerup --corner ss_cold,ff_hot --samples 50 \
+	  -j $(POWERUP_JOBS) --out build/cmr_powerup | tee build/cmr_powerup.log
 
 clean:
 	rm -rf build spec

@@ -229,6 +229,26 @@ def startup_scan(folder):
     say("settle_us", settle * 1e6)
 
 
+def cmr_powerup(folder):
+    values = measure.read_values(os.path.join(folder, "plan.txt"))
+    table = measure.read_table(os.path.join(folder, "startup.txt"))
+    time = measure.column(table, "time")
+    conditions = settle_conditions(table)
+
+    # quiescent currents where the run ends, and the extremes that the rows judge
+    final = {name: abs(float(table[name][-1])) for name in table if name.startswith("iq_")}
+    if not all(np.isfinite(value) for value in final.values()):
+        raise measure.MeasureError("a quiescent current is not a number at the end of the run")
+    for name, value in final.items():
+        say(name + "_na", value * 1e9)
+    say("iq_low_na", min(final.values()) * 1e9)
+    say("iq_high_na", max(final.values()) * 1e9)
+
+    # A sample left outside the band has no settling time, and its rows report it.
+    if not measure.check_band(final, QUIESCENT_LOW, QUIESCENT_HIGH):
+        say("settle_us", measure.settle_time(time, conditions, values["supplies_up"]) * 1e6)
+
+
 def period_means(time, signal, edges):
     """Mean of a waveform over each period between consecutive edges."""
     if len(edges) < 2:
@@ -338,7 +358,7 @@ def dac(folder):
 BENCHES = {"chain": chain, "rejection": rejection, "loop": loop, "noise": noise,
            "startup": startup, "quiescent": quiescent, "overload": overload,
            "open_electrode": open_electrode, "cmr_test": cmr_test, "dac": dac,
-           "startup_scan": startup_scan}
+           "startup_scan": startup_scan, "cmr_powerup": cmr_powerup}
 
 
 def main():

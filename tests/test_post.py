@@ -655,3 +655,37 @@ def test_startup_checks_sum_before_settling(tmp_path):
     write_startup(tmp_path, {"iq_cmr_no1": 419e-6}, sum_peak=2.1)
     code, figures, message = run_post("startup", tmp_path)
     assert code == 1 and "settle_us" not in figures and "SUM reached" in message
+
+
+def test_cmr_powerup_known_extremes_and_settling(tmp_path):
+    write_startup(tmp_path, {"iq_cmr_po2": 319e-6, "v(we1)": 250e-6},
+                  final={"iq_cmr_no1": 40e-9, "iq_core_p11": 90e-9})
+    code, figures, message = run_post("cmr_powerup", tmp_path)
+    assert code == 0, message
+    assert figures["iq_low_na"] == pytest.approx(40.0)
+    assert figures["iq_high_na"] == pytest.approx(90.0)
+    assert figures["iq_core_p11_na"] == pytest.approx(90.0)
+    assert figures["settle_us"] == pytest.approx(200.0)
+    assert len([name for name in figures if name.startswith("iq_")]) == 10
+
+
+def test_cmr_powerup_reports_the_second_state_without_settling(tmp_path):
+    write_startup(tmp_path, {"v(we1)": 300e-6}, final={name: 200e-9 for name in STARTUP_CURRENTS[:4]})
+    code, figures, message = run_post("cmr_powerup", tmp_path)
+    assert code == 0, message
+    assert figures["iq_high_na"] == pytest.approx(200.0)
+    assert figures["iq_low_na"] == pytest.approx(50.0)
+    assert "settle_us" not in figures
+
+
+def test_cmr_powerup_fails_on_a_missing_or_garbled_input(tmp_path):
+    write_startup(tmp_path, {}, drop="iq_cmr_po1")
+    code, figures, message = run_post("cmr_powerup", tmp_path)
+    assert code == 1 and "7 class-AB device currents" in message and "iq_high_na" not in figures
+    shutil.copy(os.path.join(CASES, "wrdata_garbled.txt"), tmp_path / "startup.txt")
+    assert run_post("cmr_powerup", tmp_path)[0] == 1
+    write_startup(tmp_path, {}, final={"iq_core_n12": float("nan")})
+    assert run_post("cmr_powerup", tmp_path)[0] == 1
+    write_startup(tmp_path, {})
+    os.remove(tmp_path / "plan.txt")
+    assert run_post("cmr_powerup", tmp_path)[0] == 1

@@ -76,7 +76,7 @@ Build everything and pass the tests (the measurement tests, then `signoff run` o
 make check
 ```
 
-Four longer records run outside CI, and their results are kept in `doc/`:
+Five longer records run outside CI, and their results are kept in `doc/`:
 
 | Target | What it runs |
 |---|---|
@@ -84,6 +84,7 @@ Four longer records run outside CI, and their results are kept in `doc/`:
 | `make crossings` | each block's shortest bench, and one chain window, at the corners where the specification's ranges cross (`doc/crossings.rst`) |
 | `make dem_pump` | the nominal chain at ff_hot with DEM running and frozen in either phase |
 | `make chain_mismatch` | the chain at tt over 10 mismatch samples, +10 nA on the up-ramp and -10 nA on the down-ramp (`doc/chain_mismatch.rst`) |
+| `make cmr_powerup` | the front end's class-AB currents after ramped supplies, over 50 mismatch samples at ss_cold and at ff_hot (`doc/cmr_powerup.rst`) |
 
 After `make check`, the datasheet's results table and curves are made from the same run with `make datasheet_results RUN="..."` (naming the run) and `make datasheet_plots`. Both are committed with the scripts that make them.
 
