@@ -91,7 +91,7 @@ set rows {
         {XCC4 cap TPR OUT2}
     }
     nmirror_a {
-        {MNB0 n 4 8 1 VSS NBIAS NBIAS VSS}
+        {MNB0 n 4 8 8 VSS NBIAS NBIAS VSS}
         {MNR n 4 8 1 VSS VBP NBIAS VSS}
         {MNC n 4 8 1 VSS VCP NBIAS VSS}
         {MNB1A n 4 8 13 VSS FOLDL NBIAS VSS}
@@ -104,7 +104,7 @@ set rows {
     }
     pmirror_a {
         {MPB0 p 4 8 4 AVDD IB IB AVDD}
-        {MPN p 4 8 1 AVDD NBIAS IB AVDD}
+        {MPN p 4 8 8 AVDD NBIAS IB AVDD}
         {MPR p 4 8 1 AVDD VBN IB AVDD}
         {MPT1A p 4 8 10 AVDD TAIL1 IB AVDD}
         {MPT2A p 4 8 10 AVDD TAIL2 IB AVDD}

@@ -37,7 +37,8 @@ C {devices/lab_pin.sym} 920 -1550 0 1 {name=l9 lab=TAIL2}
 C {devices/lab_pin.sym} 880 -1580 0 0 {name=l10 lab=IB}
 C {devices/lab_pin.sym} 920 -1610 0 1 {name=l11 lab=AVDD}
 C {devices/lab_pin.sym} 920 -1580 0 1 {name=l12 lab=AVDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -1580 0 0 {name=MPN L=8 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -1580 0 0 {name=MPN L=8 W=4 nf=1 mult=8 model=pfet_g5v0d10v5 spiceprefix=X}
+T {8 units: its error reaches both folding sinks} 1140 -1535 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -1550 0 1 {name=l13 lab=NBIAS}
 C {devices/lab_pin.sym} 1180 -1580 0 0 {name=l14 lab=IB}
 C {devices/lab_pin.sym} 1220 -1610 0 1 {name=l15 lab=AVDD}
@@ -52,7 +53,8 @@ C {devices/lab_pin.sym} 1820 -1550 0 1 {name=l21 lab=VCN}
 C {devices/lab_pin.sym} 1780 -1580 0 0 {name=l22 lab=IB}
 C {devices/lab_pin.sym} 1820 -1610 0 1 {name=l23 lab=AVDD}
 C {devices/lab_pin.sym} 1820 -1580 0 1 {name=l24 lab=AVDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -1580 0 0 {name=MNB0 L=8 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -1580 0 0 {name=MNB0 L=8 W=4 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
+T {8 units, as MPN} 2040 -1535 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2120 -1610 0 1 {name=l25 lab=NBIAS}
 C {devices/lab_pin.sym} 2080 -1580 0 0 {name=l26 lab=NBIAS}
 C {devices/lab_pin.sym} 2120 -1550 0 1 {name=l27 lab=VSS}
