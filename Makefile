@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout bitstreams cosim flow plots datasheet_plots datasheet_results test chain signoff check crossings rejection200 dem_pump chain_mismatch cmr_powerup clean
+.PHONY: all netlists layout bitstreams cosim flow plots datasheet_plots datasheet_results test chain signoff check crossings rejection200 dem_pump chain_mismatch cmr_powerup exchange clean
 
 all: netlists layout bitstreams cosim
 
@@ -65,7 +65,7 @@ build/xschem/%.spice: xschem/%.sch
 test: netlists cosim
 	python3 -m pytest -q tests
 
-chain: netlists cosim
+chain: netlists layout cosim
 	signoff sim signoff/sopfscvfront.toml chain --corner tt
 
 signoff: netlists layout bitstreams cosim
@@ -79,7 +79,7 @@ check: test signoff
 
 # crossings of the specification's ranges, outside CI (recorded in doc/crossings.rst)
 CROSSINGS := slow_cold_nominal_passives,fast_hot_low_supply,slow_devices_low_passives,fast_devices_high_passives
-crossings: netlists cosim
+crossings: netlists layout cosim
 	@mkdir -p build
 	signoff sim crossings/crossings.toml cmr_loop conveyor_loop integrator_loop conveyor noise \
 	  cmr_test dac startup rejection --corner $(CROSSINGS) -j 4 --out build/crossings \
@@ -88,7 +88,7 @@ crossings: netlists cosim
 	  -j 4 --out build/crossings_chain | tee build/crossings_chain.log
 
 # DEM charge pump on the nominal chain at ff_hot, running against frozen, outside CI
-dem_pump: netlists cosim
+dem_pump: netlists layout cosim
 	bash scripts/dem_pump.sh ff_hot
 
 # rejection over 200 mismatch samples at ff_hot, its worst corner, outside CI
@@ -111,6 +111,14 @@ cmr_powerup: netlists layout
 	@mkdir -p build
 	signoff sim crossings/cmr_powerup.toml cmr_powerup --corner ss_cold,ff_hot --samples 50 \
 	  -j $(POWERUP_JOBS) --out build/cmr_powerup | tee build/cmr_powerup.log
+
+# CMR branch exchange running against frozen in either phase at ff_hot, outside CI
+exchange: netlists layout
+	@mkdir -p build
+	signoff sim crossings/exchange.toml exchange --corner ff_hot --samples 0 -j 3 \
+	  --out build/exchange_nominal | tee build/exchange.log
+	signoff sim crossings/exchange.toml exchange --corner ff_hot --samples 5 -j 3 \
+	  --out build/exchange_mismatch | tee -a build/exchange.log
 
 clean:
 	rm -rf build spec

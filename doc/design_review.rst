@@ -198,7 +198,7 @@ Review of the revised plan
      - A DEM exchange that moves a drain between a diode node and SUM pumps about 0.4 nA into SUM per PMOS output.
      - serious
      - The exchange happens only at the self-cascode mirrors' intermediate nodes, which sit within a few mV of each other in both roles.
-     - chain row, and ``make dem_pump`` (nominal chain at ff_hot, +10 nA on the up-ramp): on commit 07b21ab (2026-12-21, the DEM divider in the sequencer, the conveyor's input networks in place), the conveyor current by charge balance read 10.047 nA with DEM running and 10.011 nA frozen in either phase, a pump of +0.04 nA against the 0.2 nA budget. The run of 2026-12-20, before the input networks, read a pump of -0.07 nA
+     - chain row, and ``make dem_pump`` (nominal chain at ff_hot, +10 nA on the up-ramp): on commit 07b21ab (2026-12-21, the DEM divider in the sequencer, the conveyor's input networks in place), the conveyor current by charge balance read 10.047 nA with DEM running and 10.011 nA frozen in either phase, a pump of +0.04 nA against the 0.2 nA budget. The run of 2026-12-20, before the input networks, read a pump of -0.07 nA. The CMR's branch exchange switches at the same phases between drains that both sit at VREF, and ``make exchange`` (rejection deck at ff_hot with the exchange running or frozen in either phase, the conveyor's DEM running) reads its injection as 0.007 nA with nominal devices and within 0.035 nA over 5 samples (commit fab84bb)
    * - D3
      - The test branch copies each branch's standing current, set by the offset between the two loops' common-mode set points, so a good chip can read like a dead one.
      - serious
@@ -265,13 +265,13 @@ Review of the third landing
    * - F8
      - The CMR's large output branches hold both its matching and its loop's slowest node, so its own margin is 51.9 degrees at ff_hot with 100 pF.
      - serious
-     - Open. The two electrode branches are to exchange at every DEM phase, and the output stage then sized for the loop.
-     - ``cmr:spec:stability`` in ``signoff/pending``
+     - The two electrode branches exchange electrodes at every DEM phase through transmission gates at their drains, so their split alternates at SUM and cancels over every window. The output devices then halved their area, and the folded branches carry about 125 nA more. The switches are small, so that the charge of each DEM edge moves the electrodes by a few millivolts at most (see the failure notes "CMR split carried the rejection figure" and "Exchange switch edges on an open pin").
+     - ``signoff run signoff/cmr.toml`` (62.4 degrees extracted at ff_hot, 100 pF), ``cmr_stability``, rejection and its stretch row, ``make exchange``, overload and open-electrode ripple rows
    * - F9
      - One of 200 mismatch samples at ff_hot held its CMR output devices at about 200 nA, from its operating point and from a power-up ramp alike, so the class-AB control has a second state.
      - serious
-     - Open. The output stage's redesign is to remove what holds that state.
-     - ``make rejection200`` (listed miss in ``signoff/pending``)
+     - The state is the single operating point of a sample whose folding sinks carry no more than its tails, so that the folded branches and the floating class-AB source starve. NBIAS, which both sinks mirror, now comes from eight units of MPN and MNB0 in place of one, and the sinks carry 26 units against 21 in each tail (the failure note "CMR second quiescent state").
+     - ``make cmr_powerup`` (50 samples at ss_cold and ff_hot), ``make rejection200``, and the quiescent guards of every bench
 
 Cases met while building the production test
 ---------------------------------------------

@@ -63,6 +63,22 @@ Extracted CMR loses phase margin
 CMR alone short of its margin at 100 pF
    The rejection amplifier's own row, ``signoff run signoff/cmr.toml`` with only the CMR driving both electrode models, needs 55 degrees and reads 51.9 degrees at ff_hot, 53.4 at tt and 53.3 at ss_cold with 100 pF electrodes (61 to 64 degrees at 330 pF and 1 nF). Three attempts were made. Cascode compensation capacitors of 3 to 11 um a side gave 54.7 to 52.9 degrees on the schematic at ff_hot, the smallest being best, so they do not set the crossover. Folding sinks of 20 to 26 units and tails of 16 to 21 units gave at most 55.2 degrees on the schematic (tails of 21 units, output quiescent current 52 nA), and less with less output current. The wiring reductions of the previous entry brought the extracted figure from 46.6 to 51.4 degrees, and single-finger output devices (next entry) to 51.9. A fourth try shortened the PMOS output devices from 17.5 to 10 um, which gave 59.3 degrees on the schematic but 3.26 nA of rejection at ff_hot (20 samples), so it was not kept. Doubling the tails and the folding sinks together raised the loop gain by 4 dB and gave 57.6 degrees on the schematic, but the loop's phase above the zero did not move: at ff_hot with 100 pF it tops out at -122 degrees near 100 kHz whatever the first stage's current, so about 58 degrees on the schematic, and 3 degrees less extracted, is the most this output stage gives the CMR alone. The crossover sits near 50 kHz, just above the zero of the electrode's series resistance and double layer (32 kHz at 100 pF), so its phase comes mostly from that zero. Above the zero the loop gain is the input pair's transconductance times the degenerated output transconductance times Rs, divided by the gate capacitance of the output devices at VN and VP (about 2 pF), which the matching of the output branches sets. In the whole front end the conveyor's input networks (200 kohm and 87 pF on each pin) add the missing phase, and ``cmr_stability`` reads 55.9 degrees at ff_hot. The row stays pending with its best figure, 51.9 degrees.
 
+   Fixed by the exchange of the output branches (next entry). With the split cancelled at SUM, the output devices went from 125 and 437.5 um2 to 61 and 214 um2 (W and L each 0.7 times), and the folding sinks from 22 to 26 units against tails of 21, so each folded branch carries about 125 nA more and its cascode nodes move their poles up. The floating class-AB sources MP7, MN8 and their left copies MP5, MN6 are 16 um wide instead of 4, for the larger branch current. A capacitor across the floating source (1 and 3 pF, ideal, in a trial netlist) did not help at 100 pF (55.9 and 55.5 degrees). At ff_hot with 100 pF at rest, the loop's phase at 100 kHz is -113.6 degrees on the schematic (from -122.0) and -116.1 degrees extracted, and ``signoff run signoff/cmr.toml`` reads 62.4 degrees at ff_hot with 100 pF, extracted (65.1 on the schematic).
+
+CMR split carried the rejection figure
+   After the conveyor's DEM, the CMR's two electrode branches set the rejection figure: 3.34 nA at ff_hot over 20 samples, of which the split of the output branches carried nearly all (0.94 nA sigma in a ramp window). The branches now exchange electrodes at every DEM phase. Transmission gates at the drains steer branch A to OUT1 and B to OUT2 with DEM high, and A to OUT2 and B to OUT1 with DEM low. Both drains sit at VREF in either role, so the exchange moves no charge, and each branch's error alternates in sign at SUM and cancels over every 256-bit window. With ``signoff sim signoff/sopfscvfront.toml rejection --corner tt,ss_cold,ff_hot`` (20 samples, CMR extracted, commit 64fd8bd) the figure is 0.52 nA at ss_cold and below at tt and ff_hot, against 3 nA, and the stretch row (0.53 nA) is met there too. ``make exchange`` compares the exchange running and frozen in either phase at ff_hot (5 samples, commit fab84bb): frozen, the windows read -1.58 to +1.89 nA, and running, 0.02 to 0.26 nA. Running was within 0.035 nA of the mean of the two frozen phases in every sample and window, and 0.007 nA with nominal devices, so the switches' charge injection adds under 0.05 nA.
+
+Exchange pumped one electrode against the other in the drawn core
+   The first drawing of the exchange switches read +0.89 nA at rest in the nominal rejection bench at tt, against +0.08 nA on the schematic, with 0.08 nA sigma over 20 samples around a mean near 0.9 nA at every corner. Each DEM edge kicked the branch nodes OA and OB by 11 to 23 mV, of opposite sign, and every kick reached WE1 with the same sign at both edges. The channel below the exchange row had put OA's track next to DEM's and OB's next to DEMB's, so each branch node took a kick from one phase and handed it to the electrode it joined next. The channel's tracks are now fixed in the layout script (both DEM phases on top, then VSS, OA, OUT1, OUT2, OB and AVDD) and run over the whole row, and the DEM phases take the spines right after the high-impedance nodes, so no branch-node track runs beside them on its way to its own spine. Magic's wiring capacitance from DEM and DEMB to OA and to OB then agrees within 0.01 fF, and the nominal rest reading is 0.077 nA with the exchange running against 0.070 nA frozen, at ff_hot.
+
+Exchange switch edges on an open pin
+   With switches of W = 4 um, ``signoff sim signoff/sopfscvfront.toml open_electrode`` read 2.7 to 4.4 mV of ripple on the schematic (ff_hot and ss_cold), from charge at each DEM edge into the open pin's 2 pF pad and the connected pin. The switches' channel charge is now small and equal for both types (NMOS W = 1, L = 2 um, PMOS W = 2, L = 1 um), which gives 0.6 mV on the schematic. NMOS switches keep L = 2 um, because shorter fully-on NMOS devices give NaN thermal noise in the kit's model.
+
+   In the whole macro the DEM phases come from the level shifter, whose falling output takes about 0.5 ns and whose rising output 5 to 10 ns. ``signoff sim signoff/sopfscvfront.toml overload --corner tt,ss_cold,ff_hot --at slope=-1`` then read 4.9 mV of ripple at tt, 3.7 mV at ss_cold and 6.3 mV at ff_hot against 5 mV (0.41 mV before the exchange), each a spike at a DEM edge. An afe deck driven through the same level shifter gave 5.0 mV at ff_hot on a ramp. Two further attempts were made. Weak inverters that slowed the switches' phases gave 7.2 mV in that deck, because their input edges reached the outputs through the gate overlap and their rise and fall differed fourfold. An always-on pair and a 5 x 5 um MIM capacitor on each phase (about 100 ns) gave 2.6 mV in the afe deck at rest but 7.4 mV at tt and 9.4 mV at ss_cold in the overload runs. With slow phases both switches of a branch sit near VREF together, so all are off for tens of nanoseconds, and on a ramp the branch's 300 nA is cut from the pad. The level shifter's own edges turn both PMOS switches on during the change, so the plain drive never breaks the branch. The switches now keep the plain drive with half the channel charge (NMOS W = 0.42, L = 2 um, PMOS W = 0.84, L = 1 um), which gave 2.3 mV at ff_hot and 1.3 mV at ss_cold in the afe deck on a ramp.
+
+CMR second quiescent state
+   Some mismatch samples held all four CMR output devices near 200 nA from their operating point and from a power-up ramp alike. An operating-point scan of the afe over 1,000 samples on the schematic found four samples above 100 nA in 400 at ss_cold (``--seed 3``). The cause is the folded branches, each of which carried the folding sink's current less its tail's, about 135 nA with 45 to 50 nA sigma. The sinks are mirrored from NBIAS, which one unit of MPN and one of MNB0 set, so that error reaches both sinks in full. In sample 30080 the sinks and tails were equal within 1 nA, MPT3, MPT4, MP7 and MN8 carried picoamperes, and VN rose and VP fell until the output devices ran at 202 to 206 nA. A ``.nodeset`` at the normal state and a 1 ms supply ramp reached the same point, and an injected deficit in both folding nodes moved the output current smoothly with no hysteresis, so the state is the single operating point of such a sample, not a latch. MPN and MNB0 now have eight units each (0.4 uA more from AVDD), and the folding sinks carry 26 units against 21 in each tail. Over the same 400 samples the branch current reads 246 to 415 nA (27 nA sigma) and every output device 42.7 to 67.5 nA. ``make cmr_powerup`` runs the power-up over 50 samples at ss_cold and ff_hot (``doc/cmr_powerup.rst``).
+
 Half-width output fingers widen the rest split
    The first drawing split every CMR output device into two half-width fingers, interleaved with the other branches. In ``signoff sim signoff/sopfscvfront.toml rejection --corner tt`` the extracted CMR gave 2.86 nA at 3 sigma against 2.41 nA on the schematic, with the rest split up from 0.46 to 0.63 nA sigma. The same split in the schematic alone gave 3.12 nA, so the cause is the kit's mismatch model, which gives the 5 um and 12.5 um wide fingers a larger spread than one 10 um or 25 um finger of the same total area. Each output device is now one finger, placed symmetrically about its reference device with a dummy at each end of the row, which gives 2.20 nA at tt and 2.39 nA at ff_hot and ss_cold, extracted.
 

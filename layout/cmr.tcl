@@ -42,14 +42,14 @@ set rows {
         {MNDUMMYR n 7 8.75 1 VSS VSS VSS VSS}
     }
     exchange {
-        {MNXA1 n 1 2 1 OUT1 OA DEM VSS}
-        {MNXB1 n 1 2 1 OUT2 OB DEM VSS}
-        {MNXB2 n 1 2 1 OUT1 OB DEMB VSS}
-        {MNXA2 n 1 2 1 OUT2 OA DEMB VSS}
-        {MPXA1 p 2 1 1 OUT1 OA DEMB AVDD}
-        {MPXB1 p 2 1 1 OUT2 OB DEMB AVDD}
-        {MPXB2 p 2 1 1 OUT1 OB DEM AVDD}
-        {MPXA2 p 2 1 1 OUT2 OA DEM AVDD}
+        {MNXA1 n 0.42 2 1 OUT1 OA DEM VSS}
+        {MNXB1 n 0.42 2 1 OUT2 OB DEM VSS}
+        {MNXB2 n 0.42 2 1 OUT1 OB DEMB VSS}
+        {MNXA2 n 0.42 2 1 OUT2 OA DEMB VSS}
+        {MPXA1 p 0.84 1 1 OUT1 OA DEMB AVDD}
+        {MPXB1 p 0.84 1 1 OUT2 OB DEMB AVDD}
+        {MPXB2 p 0.84 1 1 OUT1 OB DEM AVDD}
+        {MPXA2 p 0.84 1 1 OUT2 OA DEM AVDD}
     }
     nfold {
         {MNCD1 n 1 20 1 VCN1 VCN VCN VSS}

@@ -373,42 +373,42 @@ C {devices/lab_pin.sym} 1820 2930 0 1 {name=lLOSS43 lab=VP}
 C {devices/lab_pin.sym} 1820 2900 0 1 {name=lLOSS44 lab=AVDD}
 T {small: adds under 1 fF to VP} 1740 2945 0 0 0.2 0.2 {}
 T {Branch exchange at every DEM phase} 260 1700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1800 0 0 {name=MNXA1 L=2 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1800 0 0 {name=MNXA1 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1770 0 1 {name=lMNXA1d lab=OA}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=lMNXA1g lab=DEM}
 C {devices/lab_pin.sym} 320 1830 0 1 {name=lMNXA1s lab=OUT1}
 C {devices/lab_pin.sym} 320 1800 0 1 {name=lMNXA1b lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1800 0 0 {name=MPXA1 L=1 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1800 0 0 {name=MPXA1 L=1 W=0.84 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1770 0 1 {name=lMPXA1d lab=OA}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=lMPXA1g lab=DEMB}
 C {devices/lab_pin.sym} 620 1830 0 1 {name=lMPXA1s lab=OUT1}
 C {devices/lab_pin.sym} 620 1800 0 1 {name=lMPXA1b lab=AVDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1800 0 0 {name=MNXB1 L=2 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1800 0 0 {name=MNXB1 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1770 0 1 {name=lMNXB1d lab=OB}
 C {devices/lab_pin.sym} 880 1800 0 0 {name=lMNXB1g lab=DEM}
 C {devices/lab_pin.sym} 920 1830 0 1 {name=lMNXB1s lab=OUT2}
 C {devices/lab_pin.sym} 920 1800 0 1 {name=lMNXB1b lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MPXB1 L=1 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MPXB1 L=1 W=0.84 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1770 0 1 {name=lMPXB1d lab=OB}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=lMPXB1g lab=DEMB}
 C {devices/lab_pin.sym} 1220 1830 0 1 {name=lMPXB1s lab=OUT2}
 C {devices/lab_pin.sym} 1220 1800 0 1 {name=lMPXB1b lab=AVDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1800 0 0 {name=MNXA2 L=2 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1800 0 0 {name=MNXA2 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1770 0 1 {name=lMNXA2d lab=OA}
 C {devices/lab_pin.sym} 1480 1800 0 0 {name=lMNXA2g lab=DEMB}
 C {devices/lab_pin.sym} 1520 1830 0 1 {name=lMNXA2s lab=OUT2}
 C {devices/lab_pin.sym} 1520 1800 0 1 {name=lMNXA2b lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1800 0 0 {name=MPXA2 L=1 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1800 0 0 {name=MPXA2 L=1 W=0.84 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1770 0 1 {name=lMPXA2d lab=OA}
 C {devices/lab_pin.sym} 1780 1800 0 0 {name=lMPXA2g lab=DEM}
 C {devices/lab_pin.sym} 1820 1830 0 1 {name=lMPXA2s lab=OUT2}
 C {devices/lab_pin.sym} 1820 1800 0 1 {name=lMPXA2b lab=AVDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1800 0 0 {name=MNXB2 L=2 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1800 0 0 {name=MNXB2 L=2 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1770 0 1 {name=lMNXB2d lab=OB}
 C {devices/lab_pin.sym} 2080 1800 0 0 {name=lMNXB2g lab=DEMB}
 C {devices/lab_pin.sym} 2120 1830 0 1 {name=lMNXB2s lab=OUT1}
 C {devices/lab_pin.sym} 2120 1800 0 1 {name=lMNXB2b lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 1800 0 0 {name=MPXB2 L=1 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 1800 0 0 {name=MPXB2 L=1 W=0.84 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1770 0 1 {name=lMPXB2d lab=OB}
 C {devices/lab_pin.sym} 2380 1800 0 0 {name=lMPXB2g lab=DEM}
 C {devices/lab_pin.sym} 2420 1830 0 1 {name=lMPXB2s lab=OUT1}
