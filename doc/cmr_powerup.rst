@@ -1,7 +1,7 @@
 CMR power-up over mismatch
 ==========================
 
-The rejection amplifier's class-AB control can leave all four output devices (MNO1, MNO2, MPO1, MPO2) near 200 nA, four times their quiescent current. This record shows what holds that state, how a trial netlist removes it, and how ``make cmr_powerup`` checks the quiescent currents after power-up over mismatch.
+The rejection amplifier's class-AB control could leave all four output devices (MNO1, MNO2, MPO1, MPO2) near 200 nA, four times their quiescent current. This record shows what held that state, how the design removes it, and how ``make cmr_powerup`` checks the quiescent currents after power-up over mismatch. The first two sections describe the CMR of commit b9a706a.
 
 What holds the state
 --------------------
@@ -46,8 +46,8 @@ The branch mean is only 2.7 sigma above zero. The output quiescent current depen
 
 Sample 30080 at ss_cold, from the set of 400 that ``--seed 3`` draws, holds the state. Its sinks carry 995 and 1010 nA and its tails 996 and 1010 nA, so nothing is left for the folded branches. MNC1 carries 0.6 fA, MPT3 and MPT4 about 4 pA, and the floating source MP7 and MN8 3 and 5 pA, each about 0.4 V below its threshold. MP5 of the left replica is in triode with NB equal to NA (2.327 V), and MN6 is off. VN sits at 1.186 V and VP at 1.542 V, where the loop balances picoampere currents, and MNO1, MNO2, MPO1 and MPO2 carry 206, 204, 202 and 202 nA. The bias-loss clamp takes no part: LOSSN is at 3 mV, and MNCLAMP and MPCLAMP carry under 1 fA. The same sample reaches the same state from an operating point with VN, VP, NA, NB and the fold nodes set to their normal values by ``.nodeset``, and from supplies ramped over 1 ms (180 nA 1.5 ms after the ramp). The state is therefore the only operating point of such a sample, and it follows from the sign of the sink less the tail. Sample 30045 of the same set, with 31 fA in the branch, reads 175 nA. Sample 30151, whose tails exceed its sinks by 0.2 nA, loses the loop altogether, and MNO1 carries 786 nA while MPO1 is off.
 
-Trial fix
----------
+Fix
+---
 
 A trial copy of the CMR netlist has MPN and MNB0 at eight units each in place of one, with NBIAS at 400 nA. Every other device and ratio is unchanged, and AVDD draws 0.40 uA more (1.2 uW at 3.0 V, 1.3 uW at 3.3 V). The instances keep their order, so each sample draws the same values as before. Over the same samples on the schematic:
 
@@ -85,7 +85,7 @@ A trial copy of the CMR netlist has MPN and MNB0 at eight units each in place of
      - 0.7 to 786 (4 samples over 100)
      - 35.3 to 60.0
 
-The branch mean stays 125 to 133 nA, now 6 to 7.5 sigma above zero, and the output spread falls from about 8 to 3.4 nA sigma. The conveyor followers do not change. Four units each gave 25 nA of branch sigma at tt for 0.5 uW. The trial netlist is not in ``xschem/cmr.sch``, whose output stage is being redesigned.
+The branch mean stays 125 to 133 nA, now 6 to 7.5 sigma above zero, and the output spread falls from about 8 to 3.4 nA sigma. The conveyor followers do not change. Four units each gave 25 nA of branch sigma at tt for 0.5 uW. The design now carries that change, with the folding sinks at 26 units against tails of 21 for the output stage of the branch exchange (``doc/failures.rst``, CMR second quiescent state). On the schematic of commit 64fd8bd, the same 400 samples of ``--seed 3`` at ss_cold give a branch current (MNC1) of 246 to 415 nA with 27 nA sigma, and every CMR output device carries 42.7 to 67.5 nA.
 
 Running it
 ----------

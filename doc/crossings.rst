@@ -123,7 +123,7 @@ Each cell gives the worst figure of the row at that corner. Rows with mismatch g
      - 0.55
      - 0.16
 
-One row misses at one crossing. At fast_hot_low_supply the CMR's phase margin with 100 pF electrodes is 54.7 degrees against 55 (57.0 on the schematic in the run of 2026-12-20). The changes tried are in the failure note "CMR margin at the fast, hot, low-supply crossing", and the case is listed in ``signoff/pending``. The start-up at ff devices with high passives, which read 496.9 us on the schematic and 505.8 us with the CMR first extracted, now settles in 338.3 us, because VREF's divider was halved (failure note "Start-up at a crossing with the CMR drawn"). Every other row is met at every crossing.
+The table describes the design before the CMR's branch exchange. In it one row missed at one crossing: at fast_hot_low_supply the CMR's phase margin with 100 pF electrodes was 54.7 degrees against 55 (failure note "CMR margin at the fast, hot, low-supply crossing"). With the exchange and the output stage sized for the loop, ``signoff sim crossings/crossings.toml cmr_loop`` at the four crossings on the netlists and layout of commit 7bfc33a (CMR extracted) reads at least 65.1 degrees (fast_hot_low_supply, 100 pF), 66.6 at fast_devices_high_passives, 68.4 at slow_devices_low_passives and 69.2 at slow_cold_nominal_passives. The other rows of the table were not run again on that commit. The start-up at ff devices with high passives, which read 496.9 us on the schematic and 505.8 us with the CMR first extracted, now settles in 338.3 us, because VREF's divider was halved (failure note "Start-up at a crossing with the CMR drawn"). Every other row is met at every crossing.
 
 The chain windows at the crossings were run with trapezoidal integration at ``trtol=15``, as in CI. Their conveyor currents by charge balance were 10.36, 9.92, 10.53 and 9.86 nA for the +10 nA input, and the bitstream changed in mid-period 7, 1, 4 and 1 times.
 

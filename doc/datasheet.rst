@@ -3,7 +3,7 @@ sopfscvfront datasheet
 
 sopfscvfront is a current front end for fast-scan cyclic voltammetry on SKY130, delivered as a hard macro. It reads the faradaic current of a carbon-fiber electrode scanned at 300 V/s, cancels the 300 nA double-layer background against a replica electrode before any gain, and returns a first-order delta-sigma bitstream at 1.28 MHz. The analog front end runs on AVDD (3.0 to 3.6 V, g5v0d10v5 devices) and the modulator and the test logic on DVDD (1.62 to 1.98 V). A production-test sequencer inside the macro injects test currents and raises a pass or fail verdict in 300 us.
 
-The design follows Ying et al., "A 26.5 pArms Neurotransmitter Front-End With Class-AB Background Subtraction" (Sections II and III). A class-AB common-mode rejection amplifier (CMR) holds both working electrodes at VREF and supplies their shared background push-pull, so only their difference enters a translinear class-AB current conveyor. The conveyor copies that difference into the summing node of a current-mode modulator: a two-stage Miller integrator with 1 pF, a StrongARM comparator on the rising edge of CLK, and a single-bit +-50 nA DAC updated on the falling edge.
+The design follows Ying et al., "A 26.5 pArms Neurotransmitter Front-End With Class-AB Background Subtraction" (Sections II and III). A class-AB common-mode rejection amplifier (CMR) holds both working electrodes at VREF and supplies their shared background push-pull, so only their difference enters a translinear class-AB current conveyor. The CMR's two electrode branches exchange electrodes at every DEM phase (CLK/64, the conveyor's own), so the mismatch between them alternates in sign at the summing node and cancels over every 256-bit window. The conveyor copies that difference into the summing node of a current-mode modulator: a two-stage Miller integrator with 1 pF, a StrongARM comparator on the rising edge of CLK, and a single-bit +-50 nA DAC updated on the falling edge.
 
 Block diagram
 -------------
@@ -92,7 +92,7 @@ Overload and open electrode
 
 An input current beyond full scale saturates the bitstream, while the front end keeps holding both electrodes at VREF. The reading returns once the current is back within full scale. The ``overload`` bench checks this on the whole macro, with the scan running up or down at 300 V/s and the sequencer idle after its reset, its DEM divider running. The faradaic current at WE1 steps from +10 nA to +80 nA (1.6 times full scale), back to +10 nA, then to -80 nA and back to +10 nA. Each step opens with a 4 us burst that sets the charge of the double layer, so the pin current reaches its new level within about 4 us instead of through the 52 us Rs Cdl pole. Each overload holds the pin current beyond 60 nA for about 211 us, four time constants of that pole, and each release is followed by 202 us at +10 nA. The recovery time runs from the release to the first 64-bit window after which every window reads within 1.5 nA of the pin current. The ripple of WE1 is taken over the last 100 us before the next step, and the drive is the smaller of the two peaks of the pin current, each a mean over one clock period.
 
-The figures below come from the ``overload`` bench in the clean-clone run of commit c90a1dc named with the results table, with the CMR extracted. The last column is the wall time of each run, with every core of the machine busy.
+The figures below come from the ``overload`` bench in the clean-clone run of commit 7bfc33a named with the results table, with the CMR extracted. The last column is the wall time of each run, with every core of the machine busy.
 
 .. list-table::
    :header-rows: 1
@@ -110,55 +110,55 @@ The figures below come from the ``overload`` bench in the clean-clone run of com
      - 81.9
      - 25.7
      - 37.8
-     - 0.30
+     - 2.56
      - 0
-     - 1164
+     - 732
    * - tt
      - down
      - 81.9
      - 25.7
      - 37.8
-     - 0.31
+     - 2.67
      - 0
-     - 1105
+     - 736
    * - ss_cold
      - up
      - 82.0
-     - 100.7
+     - 63.2
      - 44.1
-     - 0.29
-     - 3
-     - 1194
+     - 2.22
+     - 4
+     - 783
    * - ss_cold
      - down
      - 82.0
-     - 57.0
-     - 131.6
-     - 0.29
-     - 4
-     - 1164
+     - 63.2
+     - 44.1
+     - 2.15
+     - 3
+     - 738
    * - ff_hot
      - up
      - 81.7
      - 19.5
      - 37.8
-     - 0.32
+     - 3.32
      - 0
-     - 955
+     - 567
    * - ff_hot
      - down
      - 81.7
      - 19.5
      - 19.1
-     - 0.32
+     - 3.39
      - 0
-     - 870
+     - 520
 
-At tt and ff_hot every release recovers within 38 us. At ss_cold the reading was back within 1.5 nA of the pin current 44 to 57 us after the releases whose windows held no such change, but the runs held 3 and 4 changes of the bitstream in mid-period, and a 64-bit window that holds one can read up to 1.56 nA off. The 100.7 us after the +80 nA release on the up-ramp and the 131.6 us after the -80 nA release on the down-ramp are set by such windows (``doc/failures.rst``, Overload recovery set by bitstream flips), so the ss_cold figure of this row is close to its limit for a reason that lies in the simulation and stands in ``signoff/pending`` as ``bs_glitches``.
+At tt and ff_hot every release recovers within 38 us, and at ss_cold within 64 us. The ss_cold runs held 3 and 4 changes of the bitstream in mid-period, and a 64-bit window that holds one can read up to 1.56 nA off (``doc/failures.rst``, Overload recovery set by bitstream flips), so the ss_cold recovery moves from run to run by tens of microseconds. These flips stand in ``signoff/pending`` as ``bs_glitches``. The ripple is a spike of a few nanoseconds at each DEM edge, the charge of the CMR's exchange switches on the pad (``doc/failures.rst``, Exchange switch edges on an open pin). Before the exchange it read 0.29 to 0.32 mV.
 
 An open electrode leaves its pin with only its pad. The other electrode's background then reaches SUM as input current (300 nA with 1 nF at 300 V/s, 30 nA with 100 pF), beyond full scale, so the reading stays saturated until the electrode is mended. The CMR and the conveyor must stay stable meanwhile, and the connected electrode must stay at VREF. The ``open_electrode`` bench runs the front end alone into the integrator fixture (the real OTA with Cint and a 2 Mohm bench resistor across it), with its DEM phases from a 20 kHz bench source. WE1 or WE2 is open, the scan runs up or down, and the connected electrode has 100 pF or 1 nF. The scan steps at the start so that the connected double layer carries its background at once, and the figure is the connected pin's ripple, peak to peak over 100 us after 50 us of settling.
 
-The figures below come from the ``open_electrode`` bench in the clean-clone run of commit c90a1dc, with the CMR extracted. Each corner runs eight cases of 7 to 18 s each.
+The figures below come from the ``open_electrode`` bench in the clean-clone run of commit 7bfc33a, with the CMR extracted. Each corner runs eight cases.
 
 .. list-table::
    :header-rows: 1
@@ -168,17 +168,19 @@ The figures below come from the ``open_electrode`` bench in the clean-clone run 
      - Case
      - Other cases (mV)
    * - tt
-     - 0.061
-     - WE2 open, 1 nF, up
-     - 0.034 to 0.048
+     - 0.661
+     - WE1 open, 1 nF, down
+     - 0.611 to 0.652
    * - ss_cold
-     - 0.069
-     - WE2 open, 1 nF, up
-     - 0.037 to 0.052
+     - 0.608
+     - WE1 open, 1 nF, down
+     - 0.507 to 0.574
    * - ff_hot
-     - 0.054
-     - WE2 open, 1 nF, up
-     - 0.030 to 0.040
+     - 0.719
+     - WE2 open, 100 pF, up
+     - 0.684 to 0.718
+
+The ripple is the DEM edges' charge on the connected pin. Before the CMR's branch exchange every case read at most 0.069 mV.
 
 With 1 nF on the connected electrode the input current reaches 300 nA, all of it carried by the followers of X1. Before the lower devices of the conveyor's PMOS signal mirrors were widened from 1 to 4 um, the NMOS follower topped out near 190 nA at ss_cold, WE1 and WE2 drifted apart, and two cases read 6.88 and 6.75 mV against 5 (``doc/failures.rst``, Open electrode clips the conveyor at ss_cold).
 
@@ -191,9 +193,9 @@ Every figure below comes from ngspice on the transistors (with the rejection amp
 
 Notes on the table:
 
-- The rejection row reads 3.34 nA at ff_hot and 3.03 nA at tt over its 20 fixed samples, against 3 nA, and stands in ``signoff/pending``. Over 200 samples at ff_hot (``make rejection200`` on commit 07b21ab) the same bench gives 2.975 nA with 0.99 nA sigma, so the design meets the limit with no margin, and the CMR's split carries nearly all of it. The 20 samples drew other devices once bias_mod gained the DAC's matched reference, and the former set read 2.39 nA. The stretch row (55 dB) is missed. It gates nothing.
-- The worst chain reading, 0.94 nA at ff_hot for +10 nA on the down-ramp, is one window of 256 bits with no change of the bitstream in mid-period. The conveyor's output current over that window, by charge balance on Cint, read 9.87 nA: the window's bit count reads 10.94 nA because the integrator ends the window about 0.2 V from where it began, which a first-order modulator's 256-bit reading can carry, and which moves with the window's place in the bit pattern. At ss_cold two runs held 1 and 3 changes of the bitstream in mid-period (``doc/failures.rst``), and the worse read 0.55 nA.
-- The CMR's phase margin in the whole front end is 55.9 degrees at ff_hot with 100 pF electrodes, 0.9 degrees above its limit. The rejection amplifier alone, without the conveyor's input networks, reads 51.9 degrees there (``signoff/cmr.toml``, listed in ``signoff/pending``).
+- The rejection row reads 0.548 nA at ss_cold over its 20 fixed samples, against 3 nA, because the CMR's two electrode branches exchange at every DEM phase. Before the exchange it read 3.34 nA at ff_hot. The stretch row (55 dB, 0.53 nA) is missed by 0.018 nA at ss_cold and met at tt and ff_hot. It gates nothing.
+- The worst chain reading, 0.94 nA at ff_hot for +10 nA on the down-ramp, is one window of 256 bits with no change of the bitstream in mid-period. The conveyor's output current over that window, by charge balance on Cint, read 9.89 nA: the window's bit count reads 10.94 nA because the integrator ends the window about 0.2 V from where it began, which a first-order modulator's 256-bit reading can carry, and which moves with the window's place in the bit pattern. At ss_cold two runs held 2 and 4 changes of the bitstream in mid-period (``doc/failures.rst``), and the worse read 0.55 nA.
+- The CMR's phase margin in the whole front end is 65.8 degrees at ff_hot with 100 pF electrodes. The rejection amplifier alone, without the conveyor's input networks, reads 62.4 degrees there (``signoff/cmr.toml``, SIGNOFF PASS in the same run).
 - The sequencer's rows are judged at one corner, because the RTL bench and the reset test see no process, and the flow times its own slow and fast Liberty corners.
 - bist_pass and bist_agreement hold at every corner. The window counts are given under Production test.
 
@@ -220,7 +222,7 @@ The curves below are drawn by ``scripts/datasheet_plots.py`` (``make datasheet_p
 
 .. figure:: cmr_layout.png
 
-   Layout of the rejection amplifier's core (411 x 640 um), drawn by ``layout/cmr.tcl``.
+   Layout of the rejection amplifier's core (421.6 x 671.6 um), drawn by ``layout/cmr.tcl``.
 
 Error model
 -----------
