@@ -97,7 +97,7 @@ Running it
 Results
 -------
 
-The run on the netlists and layout of commit b9a706a, with the CMR extracted from its layout and the conveyor on its schematic, held every sample inside the band:
+The run on the netlists and layout of commit 7bfc33a (the branch exchange, NBIAS from eight units), with the CMR extracted from its layout and the conveyor on its schematic, held every sample inside the band:
 
 .. list-table::
    :header-rows: 1
@@ -105,14 +105,19 @@ The run on the netlists and layout of commit b9a706a, with the CMR extracted fro
    * - Corner
      - Smallest current (nA)
      - Largest current (nA)
+     - CMR output currents (nA)
      - Settling after the supplies (us)
    * - ss_cold
-     - 33.0 (sample 6)
-     - 71.6
-     - 186.1 to 266.3
+     - 38.5 (sample 47, a conveyor follower)
+     - 64.7
+     - 46.8 to 64.7
+     - 199.9 to 225.5
    * - ff_hot
-     - 35.8
-     - 74.5 (sample 17)
-     - 159.6 to 239.6
+     - 42.2
+     - 69.6 (sample 50)
+     - 52.8 to 69.6
+     - 162.2 to 184.6
 
-The 100 runs took 1858 CPU seconds, 18.6 s a sample, and 15.6 minutes on 2 cores. These 50 samples per corner include none in the second state. At the operating point, 4 of the 400 samples that ``--seed 3`` draws at ss_cold read over 100 nA, and none of the 200 of the default seed. A clean record of the current design is therefore no evidence that the state is gone.
+The 100 runs took about 19 s of CPU a sample on 6 cores, with another simulation on the machine. These 50 samples per corner are a small set against a state that four of 400 samples showed before the fix, so the operating-point scan of 400 samples under Fix is the stronger evidence that it is gone.
+
+The earlier run, on commit b9a706a before the fix, also held every sample inside the band (33.0 to 74.5 nA), which shows how little a clean record of 50 samples says on its own.

@@ -193,7 +193,7 @@ Every figure below comes from ngspice on the transistors (with the rejection amp
 
 Notes on the table:
 
-- The rejection row reads 0.548 nA at ss_cold over its 20 fixed samples, against 3 nA, because the CMR's two electrode branches exchange at every DEM phase. Before the exchange it read 3.34 nA at ff_hot. The stretch row (55 dB, 0.53 nA) is missed by 0.018 nA at ss_cold and met at tt and ff_hot. It gates nothing.
+- The rejection row reads 0.548 nA at ss_cold over its 20 fixed samples, against 3 nA, because the CMR's two electrode branches exchange at every DEM phase. Before the exchange it read 3.34 nA at ff_hot. The stretch row (55 dB, 0.53 nA) is missed by 0.018 nA at ss_cold and met at tt and ff_hot. It gates nothing. Over 200 samples at ff_hot (``make rejection200`` on commit 7bfc33a) the same bench gives 0.483 nA with 0.129 nA sigma, and every CMR output device and conveyor follower carries 42 to 70 nA at its operating point.
 - The worst chain reading, 0.94 nA at ff_hot for +10 nA on the down-ramp, is one window of 256 bits with no change of the bitstream in mid-period. The conveyor's output current over that window, by charge balance on Cint, read 9.89 nA: the window's bit count reads 10.94 nA because the integrator ends the window about 0.2 V from where it began, which a first-order modulator's 256-bit reading can carry, and which moves with the window's place in the bit pattern. At ss_cold two runs held 2 and 4 changes of the bitstream in mid-period (``doc/failures.rst``), and the worse read 0.55 nA.
 - The CMR's phase margin in the whole front end is 65.8 degrees at ff_hot with 100 pF electrodes. The rejection amplifier alone, without the conveyor's input networks, reads 62.4 degrees there (``signoff/cmr.toml``, SIGNOFF PASS in the same run).
 - The sequencer's rows are judged at one corner, because the RTL bench and the reset test see no process, and the flow times its own slow and fast Liberty corners.

@@ -198,7 +198,7 @@ Review of the revised plan
      - A DEM exchange that moves a drain between a diode node and SUM pumps about 0.4 nA into SUM per PMOS output.
      - serious
      - The exchange happens only at the self-cascode mirrors' intermediate nodes, which sit within a few mV of each other in both roles.
-     - chain row, and ``make dem_pump`` (nominal chain at ff_hot, +10 nA on the up-ramp): on commit 07b21ab (2026-12-21, the DEM divider in the sequencer, the conveyor's input networks in place), the conveyor current by charge balance read 10.047 nA with DEM running and 10.011 nA frozen in either phase, a pump of +0.04 nA against the 0.2 nA budget. The run of 2026-12-20, before the input networks, read a pump of -0.07 nA. The CMR's branch exchange switches at the same phases between drains that both sit at VREF, and ``make exchange`` (rejection deck at ff_hot with the exchange running or frozen in either phase, the conveyor's DEM running) reads its injection as 0.007 nA with nominal devices and within 0.035 nA over 5 samples (commit fab84bb)
+     - chain row, and ``make dem_pump`` (nominal chain at ff_hot, +10 nA on the up-ramp): on commit 07b21ab (2026-12-21, the DEM divider in the sequencer, the conveyor's input networks in place), the conveyor current by charge balance read 10.047 nA with DEM running and 10.011 nA frozen in either phase, a pump of +0.04 nA against the 0.2 nA budget. The run of 2026-12-20, before the input networks, read a pump of -0.07 nA. The CMR's branch exchange switches at the same phases between drains that both sit at VREF, and ``make exchange`` (rejection deck at ff_hot with the exchange running or frozen in either phase, the conveyor's DEM running) reads its injection as 0.006 nA with nominal devices, and running within 0.066 nA of the mean of the frozen phases over 5 samples whose frozen windows reach 3.08 nA (commit 7bfc33a)
    * - D3
      - The test branch copies each branch's standing current, set by the offset between the two loops' common-mode set points, so a good chip can read like a dead one.
      - serious

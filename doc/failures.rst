@@ -66,7 +66,7 @@ CMR alone short of its margin at 100 pF
    Fixed by the exchange of the output branches (next entry). With the split cancelled at SUM, the output devices went from 125 and 437.5 um2 to 61 and 214 um2 (W and L each 0.7 times), and the folding sinks from 22 to 26 units against tails of 21, so each folded branch carries about 125 nA more and its cascode nodes move their poles up. The floating class-AB sources MP7, MN8 and their left copies MP5, MN6 are 16 um wide instead of 4, for the larger branch current. A capacitor across the floating source (1 and 3 pF, ideal, in a trial netlist) did not help at 100 pF (55.9 and 55.5 degrees). At ff_hot with 100 pF at rest, the loop's phase at 100 kHz is -113.6 degrees on the schematic (from -122.0) and -116.1 degrees extracted, and ``signoff run signoff/cmr.toml`` reads 62.4 degrees at ff_hot with 100 pF, extracted (65.1 on the schematic).
 
 CMR split carried the rejection figure
-   After the conveyor's DEM, the CMR's two electrode branches set the rejection figure: 3.34 nA at ff_hot over 20 samples, of which the split of the output branches carried nearly all (0.94 nA sigma in a ramp window). The branches now exchange electrodes at every DEM phase. Transmission gates at the drains steer branch A to OUT1 and B to OUT2 with DEM high, and A to OUT2 and B to OUT1 with DEM low. Both drains sit at VREF in either role, so the exchange moves no charge, and each branch's error alternates in sign at SUM and cancels over every 256-bit window. With ``signoff sim signoff/sopfscvfront.toml rejection --corner tt,ss_cold,ff_hot`` (20 samples, CMR extracted, commit 64fd8bd) the figure is 0.52 nA at ss_cold and below at tt and ff_hot, against 3 nA, and the stretch row (0.53 nA) is met there too. ``make exchange`` compares the exchange running and frozen in either phase at ff_hot (5 samples, commit fab84bb): frozen, the windows read -1.58 to +1.89 nA, and running, 0.02 to 0.26 nA. Running was within 0.035 nA of the mean of the two frozen phases in every sample and window, and 0.007 nA with nominal devices, so the switches' charge injection adds under 0.05 nA.
+   After the conveyor's DEM, the CMR's two electrode branches set the rejection figure: 3.34 nA at ff_hot over 20 samples, of which the split of the output branches carried nearly all (0.94 nA sigma in a ramp window). The branches now exchange electrodes at every DEM phase. Transmission gates at the drains steer branch A to OUT1 and B to OUT2 with DEM high, and A to OUT2 and B to OUT1 with DEM low. Both drains sit at VREF in either role, so the exchange moves no charge, and each branch's error alternates in sign at SUM and cancels over every 256-bit window. With ``signoff sim signoff/sopfscvfront.toml rejection --corner tt,ss_cold,ff_hot`` (20 samples, CMR extracted, commit 64fd8bd) the figure is 0.52 nA at ss_cold and below at tt and ff_hot, against 3 nA, and the stretch row (0.53 nA) is met there too. In the clean-clone run of commit 7bfc33a it read 0.548 nA at ss_cold, and over 200 samples at ff_hot (``make rejection200``, commit 7bfc33a) 0.483 nA with 0.129 nA sigma. ``make exchange`` compares the exchange running and frozen in either phase at ff_hot, with the conveyor's DEM running (commit 7bfc33a). With nominal devices, running reads 0.006 nA above the mean of the two frozen phases in the rest and ramp windows, which is the switches' charge injection, against a budget of 0.05 nA. Over 5 samples the frozen windows read -2.71 to +3.08 nA and the running ones -0.12 to +0.26 nA, and running lies within 0.066 nA of the mean of the two frozen phases. That comparison also carries the conveyor's response to a standing split of up to 3 nA, which the running exchange does not have, so it bounds the injection's spread only loosely.
 
 Exchange pumped one electrode against the other in the drawn core
    The first drawing of the exchange switches read +0.89 nA at rest in the nominal rejection bench at tt, against +0.08 nA on the schematic, with 0.08 nA sigma over 20 samples around a mean near 0.9 nA at every corner. Each DEM edge kicked the branch nodes OA and OB by 11 to 23 mV, of opposite sign, and every kick reached WE1 with the same sign at both edges. The channel below the exchange row had put OA's track next to DEM's and OB's next to DEMB's, so each branch node took a kick from one phase and handed it to the electrode it joined next. The channel's tracks are now fixed in the layout script (both DEM phases on top, then VSS, OA, OUT1, OUT2, OB and AVDD) and run over the whole row, and the DEM phases take the spines right after the high-impedance nodes, so no branch-node track runs beside them on its way to its own spine. Magic's wiring capacitance from DEM and DEMB to OA and to OB then agrees within 0.01 fF, and the nominal rest reading is 0.077 nA with the exchange running against 0.070 nA frozen, at ff_hot.
