@@ -96,7 +96,7 @@ Runs in CI
 
 The clean-clone run of ``.ci/run`` on commit 7bfc33a (2026-12-22, nothing else running, empty HOME, 8 cores), which carries the CMR's branch exchange, took 37.3 minutes of wall time and 249 CPU minutes (``/usr/bin/time -v``: 245.7 user, 3.1 system). The sign-off of sopfscvfront took 33.4 minutes for its rows and 3.1 minutes for its three planted faults, and that of the drawn CMR about 20 s. Read from the first and last file of each run folder, the slowest runs were 299 s for a chain window (ss_cold), 783 s for an overload run (ss_cold), 761 s for the bist bench's three transients at a corner, 613 s for the agreement's window, 69 s for a start-up case and 23 s for a rejection sample. Each is under a third of its ``minutes``. The exchange added eight switches to the front end and no run to CI. The tables below describe the run of commit c90a1dc.
 
-Outside CI, ``make cmr_powerup`` costs about 19 s of CPU a sample (100 samples), and ``make exchange`` about 40 s a run (18 runs).
+Outside CI, ``make cmr_powerup`` costs about 19 s of CPU a sample (100 samples), and ``make exchange`` 18 to 23 s a run (18 runs).
 
 The figures below are the wall times of each run in ``.ci/run`` on a clean clone of commit c90a1dc (2026-12-22, nothing else running, empty HOME, 8 cores), read from the first and last file written in each run folder under ``build/signoff/sopfscvfront/spec``. The whole ``.ci/run`` took 52.4 minutes of wall time and 359 CPU minutes (``/usr/bin/time -v``: 356.3 user, 2.5 system), against 57.3 minutes and 396 CPU minutes for commit 12e4934 and 82.8 minutes and 610 CPU minutes for commit 617a9ef. The sign-off of sopfscvfront took 48.6 minutes for its rows and 2.9 minutes for its three planted faults. The bist bench's three transients took 446 to 454 s of CPU each at ff_hot, 550 to 560 s at tt and 586 to 607 s at ss_cold, and the agreement's window 409 s at tt, 441 s at ss_cold and 330 s at ff_hot.
 
