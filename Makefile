@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout bitstreams cosim flow plots datasheet_plots datasheet_results test chain signoff check crossings rejection200 dem_pump chain_mismatch cmr_powerup exchange clean
+.PHONY: all netlists layout bitstreams cosim flow plots datasheet_plots datasheet_results datasheet_production test chain signoff check crossings rejection200 dem_pump chain_mismatch cmr_powerup exchange clean
 
 all: netlists layout bitstreams cosim
 
@@ -35,6 +35,12 @@ datasheet_results:
 	@test -n "$(RUN)" || { echo "name the run: make datasheet_results RUN=..."; exit 1; }
 	python3 scripts/results_table.py $(SIGNOFF_RESULTS)/values.csv doc/results.rst --run "$(RUN)" \
 	  --config signoff/sopfscvfront.limits.toml signoff/sopfscvfront.toml
+
+# datasheet production-test tables from the bist bench's printed counts, committed; RUN names it
+BIST_LOGS ?= $(foreach corner,tt ss_cold ff_hot,$(corner)=$(SIGNOFF_RESULTS)/bist/$(corner)/command.log)
+datasheet_production:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet_production RUN=..."; exit 1; }
+	python3 scripts/production_tables.py $(BIST_LOGS) --out doc --run "$(RUN)"
 
 netlists: $(NETLISTS)
 
