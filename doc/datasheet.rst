@@ -389,7 +389,7 @@ The model runs nominal devices, as the chain bench does, except for the DAC's sp
 Production test
 ---------------
 
-The production test checks the whole signal path with currents made on the chip, so the tester needs no electrodes and no scan. The sequencer steers a 20 nA copy of the ITEST current into WE1 (differential window), then into both WE pins (common-mode window), and counts the ones of BS in 64-bit windows. A working CMR takes the common-mode current from the pins, and its test branch carries a copy of it into SUM, so the common-mode window reads about -20 nA. A chip whose CMR delivers no output current reads about zero there and fails. Each window is read against its own reference window, which cancels the offsets that the chip carries at rest.
+The production test checks the whole signal path with currents made on the chip, so the tester needs no electrodes and no scan. The sequencer steers a tenth of the current that reaches ITEST (20 nA of 200 nA) into WE1 (differential window), then into both WE pins (common-mode window), and counts the ones of BS in 64-bit windows. A working CMR takes the common-mode current from the pins, and its test branch carries a copy of it into SUM, so the common-mode window reads about -20 nA. A chip whose CMR delivers no output current reads about zero there and fails. Each window is read against its own reference window, which cancels the offsets that the chip carries at rest.
 
 .. list-table::
    :header-rows: 1
@@ -431,60 +431,16 @@ Each window follows a settling gap of 32 periods. PASS is asserted with DONE whe
      - -21, -7
      - ones
 
-The thresholds come from the model's prediction of the four windows at every corner. Each bound lies at least 6 ones from the model's step of a good chip. A chip with ITEST open has a differential step of 0, 7 ones below DIFF_MIN, and a chip whose CMR gives no output current has a common-mode step of +3 to +8, at least 10 ones above CM_MAX. One one is 1.56 nA in a 64-bit window.
+The thresholds come from the model's prediction of the four windows at every corner. The test current, and so each step, scales with the current that reaches ITEST, so the figures below hold for the source they name.
 
-The model's steps at every corner, from the same run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Case
-     - Differential step
-     - Common-mode step
-   * - tt
-     - as built
-     - +15
-     - -14
-   * - tt
-     - ITEST open
-     - 0
-     - 0
-   * - tt
-     - CMR output stage dead
-     - +15
-     - +8
-   * - ss_cold
-     - as built
-     - +14
-     - -13
-   * - ss_cold
-     - ITEST open
-     - 0
-     - -1
-   * - ss_cold
-     - CMR output stage dead
-     - +14
-     - +2
-   * - ff_hot
-     - as built
-     - +14
-     - -15
-   * - ff_hot
-     - ITEST open
-     - 0
-     - 0
-   * - ff_hot
-     - CMR output stage dead
-     - +14
-     - +8
+.. include:: production_steps.rst
 
 Tester procedure
 ~~~~~~~~~~~~~~~~
 
 1. Connect each WE pin to a fixed potential through an electrode load (the bench uses 50 kohm in series with 100 pF, to a node held at AVDD/2). Leave VREF unloaded.
 2. Apply AVDD (3.0 to 3.6 V) and DVDD (1.62 to 1.98 V) in either order, with RST_N and START low. Hold the node that drives the electrode loads (your scan generator) at a fixed potential from 0 V to 0.4 V above VREF's nominal value (AVDD/2) while the supplies rise, and do not scan it.
-3. Feed 1 uA into IBA and into IBD and 200 nA into ITEST, each from a source of at least 100 Mohm.
+3. Feed 1 uA into IBA and into IBD and 200 nA into ITEST, each from a source of at least 100 Mohm. The steps of the production test scale with the current that reaches ITEST, so a source whose resistance returns to VSS reads a smaller differential step than the table under Production test gives, and one whose resistance returns to AVDD, as in the bist bench, a larger one.
 4. Start CLK at 1.28 MHz. Change RST_N and START only on falling edges of CLK, because the sequencer samples them on rising edges.
 5. Wait 500 us after the later supply has reached 90%, so that the class-AB loops settle and the double layers take their charge (the start-up rows), then release RST_N.
 6. Raise START for at least three CLK periods. A rising edge of START (re)starts the test.
@@ -524,81 +480,7 @@ Verification of the production test
 
 The ``bist`` bench runs the whole macro on transistors, with the CMR extracted and the sequencer's RTL in a ``d_cosim`` instance under Icarus Verilog (``spice/sequencer.spice``, each output through a kit buffer), 100 pF per electrode and no scan. It runs three cases at every corner: as built, with ITEST open (the bench's source and its 100 Mohm taken out), and with the CMR's output stage dead (the sources of its six output devices cut from their degeneration nodes). RST_N is released at once and START rises after 40 us, because the operating point leaves the integrator at its rail. The model predicts the same three cases from an afe transient through the four test states (``model/production_test.py``), with no modulator, comparator, DAC or sequencer in it, and feeds the period means of SUM to the behavioural modulator. ``bist.agree`` is 1 only when the verdicts are PASS, FAIL and FAIL on both sides and every window count lies within 2 of the model's.
 
-The table gives the window counts of the transistor runs in the sign-off run named with the results table, with the model's in parentheses where they differ. Every verdict equals the model's, and no count differs by more than 2.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Case
-     - Zero
-     - Differential
-     - Common-mode reference
-     - Common mode
-     - Verdict
-   * - tt
-     - as built
-     - 32
-     - 47
-     - 33
-     - 19 (18)
-     - PASS
-   * - tt
-     - ITEST open
-     - 32
-     - 32
-     - 33
-     - 34 (33)
-     - FAIL
-   * - tt
-     - CMR output stage dead
-     - 32
-     - 47
-     - 32
-     - 40
-     - FAIL
-   * - ss_cold
-     - as built
-     - 32
-     - 46
-     - 32 (33)
-     - 19 (18)
-     - PASS
-   * - ss_cold
-     - ITEST open
-     - 32
-     - 32
-     - 32 (33)
-     - 33
-     - FAIL
-   * - ss_cold
-     - CMR output stage dead
-     - 32
-     - 46
-     - 32
-     - 32
-     - FAIL
-   * - ff_hot
-     - as built
-     - 31 (32)
-     - 46 (47)
-     - 33 (34)
-     - 19
-     - PASS
-   * - ff_hot
-     - ITEST open
-     - 31 (32)
-     - 32
-     - 34
-     - 33 (34)
-     - FAIL
-   * - ff_hot
-     - CMR output stage dead
-     - 32
-     - 46 (47)
-     - 32
-     - 40 (41)
-     - FAIL
+.. include:: production_counts.rst
 
 The sequencer's own testbench (``tests/sequencer/sequencer_tb.sv``, Icarus) replays bitstreams that ``model/bitstreams.py`` writes with the behavioural modulator (``make bitstreams``), and checks every output in every period and every verdict:
 

@@ -44,7 +44,7 @@ Plan review
      - An NMOS mirror sinks the test current, so the differential window reads with the wrong sign.
      - minor
      - A PMOS stage in ``inject`` sources the test current into WE1 and WE2.
-     - bist rows (the differential step reads +14 to +15 ones at every corner)
+     - bist rows (the differential step reads +14 to +16 ones on transistors at every corner, commit 563d4fb)
    * - R7
      - A CMR stuck at zero current passes start-up and even the chain, because the conveyor carries the background.
      - serious
@@ -272,6 +272,11 @@ Review of the third landing
      - serious
      - The state is the single operating point of a sample whose folding sinks carry no more than its tails, so that the folded branches and the floating class-AB source starve. NBIAS, which both sinks mirror, now comes from eight units of MPN and MNB0 in place of one, and the sinks carry 26 units against 21 in each tail (the failure note "CMR second quiescent state").
      - ``make cmr_powerup`` (50 samples at ss_cold and ff_hot), ``make rejection200``, and the quiescent guards of every bench
+   * - F10
+     - The datasheet's steps held only for the bist bench's ITEST source, and its dead-CMR guard band contradicted its own tables.
+     - minor
+     - Steps and guard bands are generated from one run's bist counts, naming the source.
+     - ``make datasheet_production``
 
 Cases met while building the production test
 ---------------------------------------------
