@@ -100,7 +100,7 @@ Six longer records run outside CI, and their results are kept in `doc/`:
 | `make exchange` | the rejection deck at ff_hot with the CMR's branch exchange running or frozen in either phase, nominal and over 5 mismatch samples |
 | `make cmr_powerup` | the front end's class-AB currents after ramped supplies, over 50 mismatch samples at ss_cold and at ff_hot (`doc/cmr_powerup.rst`) |
 
-After `make check`, the datasheet's results table and curves are made from the same run with `make datasheet_results RUN="..."` (naming the run) and `make datasheet_plots`. Both are committed with the scripts that make them.
+After `make check`, the datasheet's results table, curves and production-test tables are made from the same run with `make datasheet_results RUN="..."` (naming the run), `make datasheet_plots` and `make datasheet_production RUN="..."` (from the bist bench's printed counts). All are committed with the scripts that make them.
 
 ## Pins and production test
 
