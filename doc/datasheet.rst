@@ -431,7 +431,7 @@ Each window follows a settling gap of 32 periods. PASS is asserted with DONE whe
      - -21, -7
      - ones
 
-The thresholds come from the model's prediction of the four windows at every corner. The test current, and so each step, scales with the current that reaches ITEST, so the figures below hold for the source they name.
+The thresholds come from the model's prediction of the four windows at every corner. The test current, and so each step, scales with the current that reaches ITEST, so the figures below hold for the source they name. With the bench's source at tt, ITEST sits at 1.065 V, so its 100 Mohm from AVDD adds 22.4 nA, about a tenth, to the 200 nA (``itest_v`` of ``make chain`` on a fresh clone of commit dcc4e99, whose benches feed ITEST alike).
 
 .. include:: production_steps.rst
 

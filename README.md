@@ -81,7 +81,7 @@ Run the main job, the whole macro reading +10 nA and -10 nA on both ramps at the
 make chain
 ```
 
-It builds the netlists, the drawn rejection amplifier and the co-simulated sequencer first. On a fresh clone of commit f293274 it took 3.4 minutes of wall time on 8 cores (12.5 CPU minutes, with another simulation on the machine) and read +10.156 and -10.156 nA on both ramps, an error of 0.156 nA against 1.5 nA, at 33.2 to 35.2 uW.
+It builds the netlists, the drawn rejection amplifier and the co-simulated sequencer first. On a fresh clone of commit dcc4e99, with an empty HOME, it took 5.5 minutes of wall time on 8 cores and read +10.156 and -10.156 nA on both ramps, an error of 0.156 nA against 1.5 nA, at 33.2 to 35.2 uW.
 
 Build everything and pass the tests (the measurement tests, then `signoff run` on every configuration in `signoff/`, then the pending list):
 
