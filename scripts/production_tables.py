@@ -92,11 +92,6 @@ def read_log(path):
     return run
 
 
-def steps(counts):
-    """Differential step and common-mode step of one window set."""
-    return (counts["differential"] - counts["zero"], counts["common_mode"] - counts["cm_reference"])
-
-
 def fewest(rooms):
     """The smallest room of (room, corner) pairs, and every corner that has it, in order."""
     least = min(room for room, _ in rooms)
@@ -111,7 +106,7 @@ def good_margin(runs, thresholds, side):
     """Fewest ones from a good chip's step to the nearer bound, and the corners."""
     rooms = []
     for corner in CORNERS:
-        diff, cm = steps(runs[corner][(side, "built")]["counts"])
+        diff, cm = model.steps(runs[corner][(side, "built")]["counts"])
         rooms.append((min(diff - thresholds["DIFF_MIN"], thresholds["DIFF_MAX"] - diff,
                           cm - thresholds["CM_MIN"], thresholds["CM_MAX"] - cm), corner))
     return fewest(rooms)
@@ -120,7 +115,7 @@ def good_margin(runs, thresholds, side):
 def fault_band(runs, thresholds, case):
     """Range of the step that fails a fault, and its fewest ones past the bound."""
     index, bound, sign = {"itest_open": (0, "DIFF_MIN", -1), "cmr_dead": (1, "CM_MAX", 1)}[case]
-    values = [(steps(runs[corner][(side, case)]["counts"])[index], corner)
+    values = [(model.steps(runs[corner][(side, case)]["counts"])[index], corner)
               for corner in CORNERS for side in SIDES]
     low, high = min(value for value, _ in values), max(value for value, _ in values)
     room, corners = fewest([(sign * (value - thresholds[bound]), corner) for value, corner in values])
@@ -181,7 +176,7 @@ def steps_table(runs):
     for corner in CORNERS:
         for case in model.CASES:
             chip, predicted = (runs[corner][("transistors", case)], runs[corner][("model", case)])
-            chip_steps, model_steps = steps(chip["counts"]), steps(predicted["counts"])
+            chip_steps, model_steps = model.steps(chip["counts"]), model.steps(predicted["counts"])
             lines += [f"   * - {corner}", f"     - {CASE_NAMES[case]}"]
             lines += [f"     - {with_model(signed(a), signed(b))}"
                       for a, b in zip(chip_steps, model_steps)]

@@ -22,9 +22,9 @@ def runs(tt="tt", ss_cold="ss_cold", ff_hot="ff_hot"):
 
 def test_steps_have_their_signs_and_sizes():
     tt = runs()["tt"]
-    assert production_tables.steps(tt[("transistors", "built")]["counts"]) == (15, -14)
-    assert production_tables.steps(tt[("model", "built")]["counts"]) == (15, -15)
-    assert production_tables.steps(tt[("transistors", "cmr_dead")]["counts"]) == (15, 8)
+    assert production_tables.model.steps(tt[("transistors", "built")]["counts"]) == (15, -14)
+    assert production_tables.model.steps(tt[("model", "built")]["counts"]) == (15, -15)
+    assert production_tables.model.steps(tt[("transistors", "cmr_dead")]["counts"]) == (15, 8)
     assert tt[("model", "built")]["pass"] and not tt[("model", "cmr_dead")]["pass"]
 
 
